@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build and test targets for DENRO
+# ----------------------------------------------------------------------------
+
+PYTHON    ?= python3
+NGSPICE   ?= ngspice
+
+BUILD     := build
+COSIM_DIR := $(BUILD)/cosim
+TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
+
+CORNERS   := tt ss_cold ff_hot
+
+.PHONY: all build cosim test signoff sweep-isum sweep-headroom cases clean
+
+# ----------------------------------------------------------------------------
+# Oscillator at tt
+# ----------------------------------------------------------------------------
+
+all: build
+	signoff sim signoff/denro.toml osc --corner tt --samples 0
+
+build: cosim
+
+# ----------------------------------------------------------------------------
+# Trim logic for d_cosim
+# ----------------------------------------------------------------------------
+
+# vlnggen names its library after a .v source and leaves a bare .so for .sv
+# sources, so each library is built in a folder of its own and renamed.
+# Decks load them as simulation="$ROOT/build/cosim/NAME.so". ngspice lowers
+# the case of an unquoted path, so the quotes are needed for a clone whose
+# path holds capitals, and the sources are given by relative paths.
+#
+#   denro_trim_cosim.so      clk_ref from a pin (a 128 MHz source in the deck)
+#   denro_trim_cosim_ref.so  clk_ref generated inside the model
+cosim: $(COSIM_DIR)/denro_trim_cosim.so $(COSIM_DIR)/denro_trim_cosim_ref.so
+
+$(COSIM_DIR)/denro_trim_cosim.so: $(TRIM_RTL)
+	rm -rf $(COSIM_DIR)/pin
+	mkdir -p $(COSIM_DIR)/pin
+	cd $(COSIM_DIR)/pin && $(NGSPICE) vlnggen -- --no-timing --timescale 1ns/1fs \
+		--top-module denro_trim_cosim $(addprefix ../../../,$(TRIM_RTL)) > vlnggen.log 2>&1
+	mv $(COSIM_DIR)/pin/.so $@
+
+$(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
+	rm -rf $(COSIM_DIR)/ref
+	mkdir -p $(COSIM_DIR)/ref
+	cd $(COSIM_DIR)/ref && $(NGSPICE) vlnggen -- --timing --timescale 1ns/1fs \
+		--top-module denro_trim_cosim_ref $(addprefix ../../../,$(TRIM_RTL)) > vlnggen.log 2>&1
+	mv $(COSIM_DIR)/ref/.so $@
+
+# ----------------------------------------------------------------------------
+# Sign-off and recorded sweeps
+# ----------------------------------------------------------------------------
+
+signoff: build
+	signoff run signoff/denro.toml
+
+# I_SUM/VTH from -40 C to 125 C, and I_SUM against the ramp voltage at
+# code 63, at each corner. Each run leaves its table in its run folder.
+sweep-isum:
+	for corner in $(CORNERS); do \
+		signoff sim sweeps/sweeps.toml sweep_isum --corner $$corner --samples 0 \
+			--out $(BUILD)/sweeps/isum_$$corner || exit 1; \
+	done
+
+sweep-headroom:
+	for corner in $(CORNERS); do \
+		signoff sim sweeps/sweeps.toml sweep_headroom --corner $$corner --samples 0 \
+			--out $(BUILD)/sweeps/headroom_$$corner || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Measurement scripts
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf $(COSIM_DIR) $(BUILD)/sweeps

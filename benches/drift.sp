@@ -1,0 +1,97 @@
+DENRO frequency drift over temperature and supply
+* ----------------------------------------------------------------------------
+* drift.sp  Trimmed frequency from -40 C to 125 C and 1.62 V to 1.98 V
+* ----------------------------------------------------------------------------
+* The trim code comes from codes 0 and 63 at 25 C and 1.8 V, by linearity of
+* the summed current in the code, and a check run at that code gives the
+* trimmed frequency. The process corner stays as the sign-off tool set it.
+
+.include ../circuits/denro.spice
+
+* ----------------------------------------------------------------------------
+* Supply, enable and trim pins
+* ----------------------------------------------------------------------------
+
+VSUP  vsup   0     {vdd}
+RSUP  vsup   vdda  1
+VEN   en_src 0     {vdd}
+REN   en_src en    1k
+VCODE code   0     32
+
+BT0   t0_src 0     v = {vdd}*(floor(v(code)+0.5)     - 2*floor(floor(v(code)+0.5)/2))
+BT1   t1_src 0     v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor(floor((v(code)+0.5)/2)/2))
+BT2   t2_src 0     v = {vdd}*(floor((v(code)+0.5)/4)  - 2*floor(floor((v(code)+0.5)/4)/2))
+BT3   t3_src 0     v = {vdd}*(floor((v(code)+0.5)/8)  - 2*floor(floor((v(code)+0.5)/8)/2))
+BT4   t4_src 0     v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor(floor((v(code)+0.5)/16)/2))
+BT5   t5_src 0     v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor(floor((v(code)+0.5)/32)/2))
+RT0   t0_src t0    1k
+RT1   t1_src t1    1k
+RT2   t2_src t2    1k
+RT3   t3_src t3    1k
+RT4   t4_src t4    1k
+RT5   t5_src t5    1k
+
+* ----------------------------------------------------------------------------
+* Macro and load
+* ----------------------------------------------------------------------------
+
+XDUT  vdda 0 en t0 t1 t2 t3 t4 t5 clk_out denro
+CLOAD clk_out 0 0.2p
+
+* The running core has no operating point with a resolved latch, so the
+* latch and both ramps are held during the operating point and let go at 0.
+.ic v(xdut.xcore.q1)={vdd} v(xdut.xcore.q2)=0 v(xdut.isum1)=0 v(xdut.isum2)=0
+
+.control
+set num_threads=1
+
+* code from the two ends, at 25 C and 1.8 V
+* Results go into shell variables, since each analysis starts a new plot.
+alterparam vdd = 1.8
+reset
+option temp = 25
+alter vcode dc = 0
+tran 0.2n 2.2u 0 1n
+meas tran period0 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=5
+set period_code0 = "$&period0"
+alter vcode dc = 63
+tran 0.2n 2.2u 0 1n
+meas tran period63 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=5
+let f0  = 3/$period_code0
+let f63 = 3/period63
+let code = floor(63*(4e6 - f0)/(f63 - f0) + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 63
+  let code = 63
+end
+echo "code = $&code"
+set trim_code = "$&code"
+
+* check run at the trim point
+alter vcode dc = $trim_code
+tran 0.2n 3u 0 1n
+wrdata drift_trim.txt v(clk_out)
+
+* corners of temperature and supply
+foreach temperature -40 125
+  foreach supply 1.62 1.8 1.98
+    alterparam vdd = $supply
+    reset
+    option temp = $temperature
+    alter vcode dc = $trim_code
+    tran 0.2n 3u 0 1n
+    wrdata drift_{$temperature}_{$supply}.txt v(clk_out)
+  end
+end
+foreach supply 1.62 1.98
+  alterparam vdd = $supply
+  reset
+  option temp = 25
+  alter vcode dc = $trim_code
+  tran 0.2n 3u 0 1n
+  wrdata drift_25_{$supply}.txt v(clk_out)
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# drift_post.py  Worst drift from the trimmed frequency
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import clock_measure  # noqa: E402
+
+START = 0.3e-6
+POINTS = [("-40", "1.62"), ("-40", "1.8"), ("-40", "1.98"),
+          ("125", "1.62"), ("125", "1.8"), ("125", "1.98"),
+          ("25", "1.62"), ("25", "1.98")]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        trimmed = clock_measure.measure_file(os.path.join(folder, "drift_trim.txt"), start=START, min_cycles=6)
+        points = [clock_measure.measure_file(os.path.join(folder, f"drift_{temp}_{supply}.txt"),
+                                             start=START, min_cycles=6)
+                  for temp, supply in POINTS]
+        worst_index, worst = clock_measure.worst_deviation([point.frequency for point in points],
+                                                           trimmed.frequency)
+    except clock_measure.MeasureError as error:
+        print(f"drift_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"f_trim_mhz = {trimmed.f_mhz:.6f}")
+    for (temp, supply), point in zip(POINTS, points):
+        name = f"dev_{temp.replace('-', 'm')}c_{supply.replace('.', 'v')}_pct"
+        print(f"{name} = {100.0 * (point.frequency / trimmed.frequency - 1.0):.4f}")
+    print(f"drift_pct = {100.0 * abs(worst):.4f}")
+    temp, supply = POINTS[worst_index]
+    print(f"drift_worst_temp = {temp}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

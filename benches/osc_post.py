@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# osc_post.py  Frequency and duty from the osc records
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import clock_measure  # noqa: E402
+
+# The first half period after the .ic release carries the bias kick, so every
+# record is read from 0.3 us on.
+START = 0.3e-6
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        mid = clock_measure.measure_file(os.path.join(folder, "osc_code32.txt"), start=START, min_cycles=6)
+        low = clock_measure.measure_file(os.path.join(folder, "osc_code0.txt"), start=START, min_cycles=2)
+        high = clock_measure.measure_file(os.path.join(folder, "osc_code63.txt"), start=START, min_cycles=2)
+    except clock_measure.MeasureError as error:
+        print(f"osc_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"f_mhz = {mid.f_mhz:.6f}")
+    print(f"duty_pct = {mid.duty_pct:.4f}")
+    print(f"f_code0_mhz = {low.f_mhz:.6f}")
+    print(f"f_code63_mhz = {high.f_mhz:.6f}")
+    print(f"cycles_code32 = {mid.cycles}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+* ----------------------------------------------------------------------------
+* current_summer.spice  PTAT and CTAT current summer with trim DAC
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Steering cell
+* ----------------------------------------------------------------------------
+* The trim input is buffered here. The segment current goes either to SUM or
+* to DUMP, which the replica cascode holds at the voltage of SUM, so the
+* mirror units never switch off and see one drain voltage in both states.
+
+.subckt summer_steer VDDA VSSA TRIM SEG SUM DUMP
+XN1  TRIMB TRIM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ input inverter
+XP1  TRIMB TRIM  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ input inverter
+XN2  TRIMQ TRIMB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ true-phase buffer
+XP2  TRIMQ TRIMB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ true-phase buffer
+XSS  SUM   TRIMB SEG  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ few mV drop at 3 uA
+XSD  DUMP  TRIMQ SEG  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XSS, same drop
+.ends summer_steer
+
+* ----------------------------------------------------------------------------
+* Cascode gate switch
+* ----------------------------------------------------------------------------
+* PH high passes VCAS to the cascode gate; PH low ties the gate to VDDA.
+
+.subckt summer_gate VDDA VSSA PH VCAS GATE
+XN1  PHB   PH   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ phase inverter
+XP1  PHB   PH   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ phase inverter
+XTN  GATE  PH   VCAS VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pass gate, VCAS near 0.8 V
+XTP  GATE  PHB  VCAS VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pass gate
+XOF  GATE  PH   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pulls gate off
+.ends summer_gate
+
+* ----------------------------------------------------------------------------
+* current_summer
+* ----------------------------------------------------------------------------
+
+.subckt current_summer VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PH1 PH2 ISUM1 ISUM2
+
+* fixed units, 76 of each kind
+XFP0 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFP1 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFP2 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFP3 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFC0 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFC1 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFC2 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+XFC3 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+
+* trim DAC, binary
+* Each segment is a kit device with m and mult equal to its unit count. The
+* kit scales the mismatch draw by 1/sqrt(mult), so a segment spreads like
+* its units summed, and one device per segment keeps the whole circuit
+* inside its CPU budget.
+XDP0 SEG0 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  mult=1   $ LSB
+XDC0 SEG0 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  mult=1   $ LSB
+XDP1 SEG1 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  mult=2   $ 2 units
+XDC1 SEG1 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  mult=2   $ 2 units
+XDP2 SEG2 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  mult=4   $ 4 units
+XDC2 SEG2 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  mult=4   $ 4 units
+XDP3 SEG3 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  mult=8   $ 8 units
+XDC3 SEG3 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  mult=8   $ 8 units
+XDP4 SEG4 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ 16 units
+XDC4 SEG4 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ 16 units
+XDP5 SEG5 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32  $ 32 units
+XDC5 SEG5 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32  $ 32 units
+
+XW0  VDDA VSSA TRIM0 SEG0 SUM DUMP summer_steer
+XW1  VDDA VSSA TRIM1 SEG1 SUM DUMP summer_steer
+XW2  VDDA VSSA TRIM2 SEG2 SUM DUMP summer_steer
+XW3  VDDA VSSA TRIM3 SEG3 SUM DUMP summer_steer
+XW4  VDDA VSSA TRIM4 SEG4 SUM DUMP summer_steer
+XW5  VDDA VSSA TRIM5 SEG5 SUM DUMP summer_steer
+
+* cascode bias
+* Each phase change dumps a cascode gate's charge onto VCAS, so VCAS is
+* held by 2 pF to VDDA and a 2 uA diode to keep the kick near 20 mV.
+XBP  NB   VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 mult=37  $ 2 uA, PTAT
+XBN  NB   NB   NS   VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink mirror input
+XBM  VCAS NB   NS   VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink mirror output
+XBE  NS   EN   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ enable, tiny drop
+XBD  VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode sets VDDA-VCAS above cascode VSG
+XBC  VCAS VDDA           sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, absorbs gate charge
+
+* output cascodes, switched by the core phases
+XG1  VDDA VSSA PH1 VCAS G1 summer_gate
+XG2  VDDA VSSA PH2 VCAS G2 summer_gate
+XC1  ISUM1 G1   SUM  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low VSG at 13 uA keeps mirror headroom
+XC2  ISUM2 G2   SUM  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XC1
+XCD  VSSA  VCAS DUMP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ replica, density of mid-code dump current
+
+.ends current_summer

@@ -1,0 +1,99 @@
+=====================
+DENRO design notes
+=====================
+
+1. Failures met while building
+==============================
+
+Each entry gives what failed, its cause and its fix. All runs are schematic
+runs through ``signoff sim`` unless an entry says otherwise.
+
+1.1 Bias blocks
+---------------
+
+**Mirror mismatch read six times too high.** A kit device with ``m=N`` alone
+draws its mismatch once at the spread of a single unit, because the kit's
+mismatch expression divides by ``sqrt(mult)`` and ``m`` does not set
+``mult``. I_PTAT read 6.3% (1 sigma) before the fix. Every ``m=N`` on a kit
+device now carries ``mult=N`` beside it (bandgap, ctat_bias, current_summer
+and comparator).
+
+**Bandgap amplifier with 5.5 degrees of margin.** The amplifier's bias was
+first taken from VBP, its own output, so the output-stage sink tracked VBP
+and added a conductance near minus gm2 that undid the pole splitting. The
+bias now comes from a 2.2 MOhm res_high_po reference, which gives about
+60 degrees.
+
+**Input pair enlarged for offset cost 13 degrees.** The larger pair added
+capacitance at the first-stage output. A 41 kOhm nulling resistor in series
+with the Miller capacitor now places the zero near the output pole.
+
+**CTAT OTA offset of 10 mV.** Resistor degeneration between two tails
+multiplies the load's mismatch by about six. The load and tail devices were
+enlarged, which lowered the mirror pole, so 9 pF of MIM now goes from VBPC to
+VDDA. The offset is still 2 to 3.5 mV (1 sigma), which moves the drift by
+about 0.05%.
+
+**CTAT loop slewed for 16 us after the supply ramp at ss_cold.** The OTA alone
+pulls the several pF on VBPC down too slowly. A slew-boost device pulls VBPC
+down while node X is low and turns off once X passes about 0.35 V.
+
+**Leakage held VA near 0.6 V at -40 C with EN low.** This delayed the start-up
+at the next enable. VA is now grounded while EN is low.
+
+**Comparison written as ``>`` in ngspice.** In a ``let`` it is output
+redirection, so a settling time was silently wrong. The benches use ``gt``.
+
+1.2 Summer
+----------
+
+**Cascode bias kicked by every phase change.** Each time a cascode gate
+switches from VDDA to VCAS its charge lands on VCAS, which was held only by a
+1 uA diode. VCAS rose from 0.38 V to 0.95 V, the next cascode turned on over
+more than 10 ns, and the half period grew by 3% in a way that moves with
+temperature. VCAS now has 2 pF of MIM to VDDA and a 2 uA diode.
+
+**Whole circuit at 6.7 CPU seconds per simulated microsecond.** The 126
+separate DAC unit devices cost about 40% of the transient time. Each binary
+segment is now one kit device with ``m`` and ``mult`` equal to its unit count.
+The kit scales the mismatch draw by ``1/sqrt(mult)``, so each segment spreads
+as its units summed, and the rate fell to about 4 seconds per microsecond.
+
+**Frequency drift of +1.9% and -3.0% at tt.** The first weights put 57% of the
+current in the PTAT part, so I_SUM/VTH rose with temperature by about
+300 ppm/K. The CTAT pass device went from 77 to 66 units and the bandgap
+mirrors from 37 to 39 units, which moves the PTAT share to 52% and the
+mid-code frequency up by about 4%. The drift at tt fell to 1.1%, where the
+curvature of VEB and of res_high_po now leaves both ends about 1% low.
+
+1.3 Relaxation core
+-------------------
+
+**First comparator stage too slow.** A single-ended first stage with a mirror
+load took 7.3 ns, because its output had to slew 0.6 V with 4 uA into
+35 fF. Diode loads on both sides and a two-times mirror output stage leave
+only one node to slew, and the delay is 3.45 ns.
+
+**Comparator output pulse too short to measure.** The pulse ends as soon as
+the sequence resets the capacitor, so it never reaches a full swing. The
+delay is measured at the inverted comparator output or at the latch.
+
+**Bench bias left on at EN low.** A bench VBP diode whose sink stays on keeps
+the comparator bias running at EN low (1.8 uA). A bench that stands in for
+the bandgap must pull VBP to VDDA with EN low, as the bandgap does.
+
+1.4 Simulation
+--------------
+
+**Time step and tolerance set the frequency.** With the default reltol of
+1e-3 the frequency at tt read 0.15% to 0.7% high against reltol 1e-4, and with
+a 2 ns step limit it read 1.8% high against 0.5 ns. The configuration sets
+reltol to 1e-4 for every run, and the frequency benches limit the step to
+1 ns, which agrees with 0.5 ns within 0.03%.
+
+**DC sweeps of the bias blocks fail Newton at every point.** With bandgap and
+ctat_bias in one circuit each DC point needs gmin stepping, so the 64-code
+sweep of the ``dac`` bench takes about 75 s. Skipping gmin stepping
+(``gminsteps=0``) made source stepping land on a wrong solution at one code
+(a step of -2765%), so the default is kept. Each block alone converges
+directly, and the node that is weakly defined has not been found.

@@ -1,0 +1,158 @@
+===========================
+DENRO design review record
+===========================
+
+1. Scope
+========
+
+The architecture plan was reviewed before design work by reviewers who had no
+part in it and who were given only the specification and the plan. A second
+reading of the plan added three more cases. Every finding was a worked case,
+checked against the kit's model files, and the plan was changed where the
+finding held. Nothing in the first review was simulated. The last column
+names the bench, row or recorded run that now covers each case.
+
+2. Findings of the first review
+===============================
+
+The findings of the first review, and what the design does about them, are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With R1 and R3 both of res_high_po and zero slope at 25 C, the
+       curvature of I_SUM/VTH alone takes the frequency 1.1% low at 125 C,
+       which with the other budget lines breaks the 2% drift limit.
+     - High
+     - The vertex of the frequency curve is placed near 42 C, which halves
+       the excursion at each end. R3 stays of res_high_po because of case
+       S1 below, so the curvature is carried in the drift budget at about
+       ±0.7% instead of ±0.35%.
+     - ``drift`` and ``drift_mismatch`` rows, and the recorded
+       ``make sweep-isum`` target (I_SUM/VTH from -40 to 125 C at each
+       corner).
+   * - DR2
+     - Make-before-break PMOS steering joins C1 and C2 through about
+       10 kOhm for 0.3 ns and moves 0.7% to 2% of a half period in a way
+       that changes with temperature.
+     - High
+     - Steering by two switched output cascodes in the summer, so no
+       low-impedance path ever joins the capacitors, and a fixed order at
+       every transition (release the next reset, turn its cascode on, turn
+       the finished cascode off, close its reset).
+     - ``drift`` rows, and the relax_core transient that prints each
+       capacitor's voltage 1 ns after release.
+   * - DR3
+     - A PMOS steering switch holds its source at its VGS for the whole
+       ramp and leaves the summer under 0.6 V at ss_cold and 1.62 V.
+     - Medium
+     - The switched cascodes of DR2. The summer's mirror sits about 0.22 V
+       below VDDA at ss_cold, and each capacitor sits at a cascode drain.
+     - ``dac`` bench (ISUM1 held at 0.4 V), and the recorded
+       ``make sweep-headroom`` target (I_SUM against output voltage at
+       ss_cold and code 63).
+   * - DR4
+     - The running core has no DC solution with a resolved latch, so a
+       frequency bench that starts from an operating point waits 0.1 to
+       2 us for numerical noise.
+     - High
+     - Every frequency bench sets ``.ic`` on both latch outputs and on C1
+       and C2.
+     - ``osc`` bench, which prints the time of the first latch toggle, and
+       the measurement's truncated-record tests.
+   * - DR5
+     - With 80 fixed units and res_high_po at its low corner, the fast
+       corner needs code 0.7 to 0.9, a margin of 0.8%.
+     - Medium
+     - 76 fixed units and a 6-bit DAC, so the current spans 0.704 to 1.287
+       of its mid-code value, with code 32 near 4.16 MHz.
+     - ``trim_frequency`` row at every corner, and the ``osc`` bench at
+       codes 0 and 63.
+   * - DR6
+     - A Miller capacitor across the CTAT pass device, with several pF of
+       summer gates on VBPC, pulls the second pole below unity gain and
+       leaves 35 to 38 degrees.
+     - Medium
+     - No capacitor from drain to gate. VBPC is the dominant pole, node X
+       stays small, and any added capacitance goes from VBPC to VDDA.
+     - ``ctat_phase_margin`` row at every corner, with the real summer load.
+   * - DR7
+     - A model built from the drawn C and the bandgap's VTH misses about
+       20 fF of ramp-node capacitance and a 4 mV threshold shift, so it
+       misses the 0.5% agreement at every code.
+     - High
+     - The model's half period is K/I_SUM + t_d(I), with K and t_d fitted
+       from relax_core runs at three currents.
+     - ``model_agreement`` row (the model is not built yet and is listed as
+       pending).
+   * - DR8
+     - At about 20 CPU seconds per simulated microsecond the start-up, trim
+       and drift runs need 270 to 460 CPU minutes.
+     - High
+     - The whole circuit must simulate at 6 CPU seconds per microsecond or
+       less. Frequency benches start from ``.ic``, start-up records end at
+       25 us, and drift finds its code from codes 0 and 63 in one ngspice
+       process.
+     - The CPU time of each bench, recorded in the README, and the wall
+       time of CI.
+   * - DR9
+     - Claim: a bandgap offset tilts I_PTAT, about 0.3% of drift per mV.
+     - Not accepted at that size
+     - A calculation with the kit's resistor and pnp models gives about
+       0.05% per mV, because the trim scales the whole sum. The offset is
+       still held to 1 mV (1 sigma) and the weights are sized from the
+       mismatch models.
+     - ``drift_mismatch`` row (5 samples).
+
+3. Cases of the second reading
+==============================
+
+The cases of the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - R1 of res_high_po and R3 of res_generic_po spread independently. A
+       die with R1 13.8% high and R3 12.7% low raises I_CTAT/I_PTAT by 30%,
+       and at 0.15% of drift for each 1% of weight error the drift reaches
+       about 4.5%. The signed-off corners move both resistor types the same
+       way and cannot show it.
+     - High
+     - R1, R2 and R3 are all of res_high_po, of one width, so their ratio
+       holds over process. The curvature budget grows to about ±0.7%, which
+       the vertex placement of DR1 keeps inside the drift limit.
+     - ``drift`` rows. The crossing run recorded in the design notes.
+   * - S2
+     - After a power cycle without the tester's reference, the trim logic
+       has lost the production code and drives its reset value, so a slow
+       part runs about 20% low.
+     - High
+     - denro_trim drives TRIM from a stored-code input whenever no search
+       runs, including straight after reset with the reference stopped, and
+       presents the found code for storage.
+     - The logic bench with a power-cycle case (not built yet, listed as
+       pending), and the ``trim`` bench.
+   * - S3
+     - With EN low the bandgap is off, so VTH is near 0 V when EN rises.
+       Both comparators can then be asserted at once, both latch outputs go
+       high, both capacitors charge, and the clock never starts.
+     - High
+     - When both comparators are asserted the core forces both resets on and
+       holds the latch in its C1-first state until both clear.
+     - A relax_core run with EN high and both capacitors above VTH, and the
+       ``startup`` rows (enable and supply ramp).
