@@ -47,6 +47,18 @@ wrdata osc_code32.txt v(clk_out)
 meas tran first_toggle when v(xdut.xcore.q1)=0.9 fall=1
 let first_toggle_ns = 1e9*first_toggle
 echo "first_toggle_ns = $&first_toggle_ns"
+* Each capacitor's voltage 1 ns after its reset opens, at the third release
+* of each, shows whether the finished capacitor shares charge with the next.
+meas tran rel1 when v(xdut.xcore.sw1)=0.9 fall=3
+meas tran rel2 when v(xdut.xcore.sw2)=0.9 fall=3
+let at1 = rel1 + 1e-9
+let at2 = rel2 + 1e-9
+meas tran c1_rel find v(xdut.isum1) at=$&at1
+meas tran c2_rel find v(xdut.isum2) at=$&at2
+let c1_rel_mv = 1e3*c1_rel
+let c2_rel_mv = 1e3*c2_rel
+echo "release_c1_mv = $&c1_rel_mv"
+echo "release_c2_mv = $&c2_rel_mv"
 
 alter vcode dc = 0
 tran 0.2n 2u 0 1n

@@ -92,8 +92,47 @@ reltol to 1e-4 for every run, and the frequency benches limit the step to
 1 ns, which agrees with 0.5 ns within 0.03%.
 
 **DC sweeps of the bias blocks fail Newton at every point.** With bandgap and
-ctat_bias in one circuit each DC point needs gmin stepping, so the 64-code
-sweep of the ``dac`` bench takes about 75 s. Skipping gmin stepping
-(``gminsteps=0``) made source stepping land on a wrong solution at one code
-(a step of -2765%), so the default is kept. Each block alone converges
-directly, and the node that is weakly defined has not been found.
+ctat_bias in one circuit each DC point needs gmin stepping, although each
+block alone converges directly. Skipping gmin stepping (``gminsteps=0``) made
+source stepping land on a wrong solution at one code (a step of -2765%), so
+the default is kept. The 64-code sweep of the ``dac`` bench first took 75 s,
+because relax_core, hung on VBP as a load, also had its ramps on the held
+summer outputs. Its latch has no resolved DC state there, and at ff_hot its
+reset switch sank 354 uA from the held node, so the sweep read nonsense. The
+core's ramps are now held at 0 V apart from the summer outputs, and the sweep
+takes about 3 s.
+
+**A 128 MHz pulse source made the trim run four times slower.** Its edges put
+four breakpoints into every 7.8 ns of the whole-circuit transient, and the
+run took 24 CPU minutes at tt and once hit the sign-off tool's 30-minute
+limit. The ``trim`` bench now uses a wrapper whose 128 MHz reference is
+generated in Verilog time inside the logic model, and takes about 6 CPU
+minutes. The reference reaches only the logic, and the pin-fed wrapper,
+which is still built, gave the same code at tt and a frequency 0.005% apart.
+
+**Unnamed d_cosim library.** ngspice's vlnggen names its library after a
+``.v`` source and leaves a bare ``.so`` for SystemVerilog sources. Each
+library is built in a folder of its own and renamed.
+
+**Library path lowered.** ngspice lowers the case of an unquoted
+``simulation=`` path and then fails to load it, so the path is quoted. Loading
+was tried from a copy of the project under a path with capitals.
+
+**A missing d_cosim library runs on.** ngspice prints only that the library
+failed to load and continues with the logic outputs at 0. The ``trim`` bench
+measures the time of ``done``, which then fails and voids the run.
+
+1.5 Open points
+---------------
+
+**VBG is 0.99 V, not 1.2 V.** The VTH divider draws its current from the
+output branch, and it is kept at 1.2 MOhm so that VTH settles with a time
+constant under 1 us. VTH is 0.80 V and moves by 0.42% from -40 C to 125 C.
+
+**Start-up after a supply ramp takes 10.7 to 12.6 us** against an aim of
+10 us (limit 15 us). At ss_cold the bandgap amplifier has no headroom until
+VDDA passes about 1.6 V, near the end of the ramp.
+
+**Drift is 1.1% to 1.8% on the schematic**, inside the 2% limit but above the
+1% stretch goal. Both ends of the temperature range lie about 1% low, which
+is the curvature of VEB and of res_high_po left once the slope is nulled.

@@ -32,13 +32,13 @@ listed in the following table.
        curvature of I_SUM/VTH alone takes the frequency 1.1% low at 125 C,
        which with the other budget lines breaks the 2% drift limit.
      - High
-     - The vertex of the frequency curve is placed near 42 C, which halves
-       the excursion at each end. R3 stays of res_high_po because of case
-       S1 below, so the curvature is carried in the drift budget at about
-       ±0.7% instead of ±0.35%.
-     - ``drift`` and ``drift_mismatch`` rows, and the recorded
-       ``make sweep-isum`` target (I_SUM/VTH from -40 to 125 C at each
-       corner).
+     - R3 stays of res_high_po because of case S1 below, and the weights
+       place the vertex of I_SUM/VTH near 25 C. The curvature then leaves
+       I_SUM/VTH 0.65% to 0.83% low at -40 C and 1.13% to 1.16% low at
+       125 C at the three corners, which the drift budget carries in place
+       of ±0.35%.
+     - ``drift`` and ``drift_mismatch`` rows (1.11% to 1.79% on the
+       schematic), and the recorded ``make sweep-isum`` target.
    * - DR2
      - Make-before-break PMOS steering joins C1 and C2 through about
        10 kOhm for 0.3 ns and moves 0.7% to 2% of a half period in a way
@@ -48,8 +48,11 @@ listed in the following table.
        low-impedance path ever joins the capacitors, and a fixed order at
        every transition (release the next reset, turn its cascode on, turn
        the finished cascode off, close its reset).
-     - ``drift`` rows, and the relax_core transient that prints each
-       capacitor's voltage 1 ns after release.
+     - ``drift`` rows, and the ``osc`` bench, which prints each
+       capacitor's voltage 1 ns after its third release: 0.85 mV and
+       0.86 mV at tt (``signoff sim signoff/denro.toml osc --corner tt``,
+       schematic), where a join to the finished capacitor would lift it
+       towards 0.8 V.
    * - DR3
      - A PMOS steering switch holds its source at its VGS for the whole
        ramp and leaves the summer under 0.6 V at ss_cold and 1.62 V.
@@ -57,8 +60,8 @@ listed in the following table.
      - The switched cascodes of DR2. The summer's mirror sits about 0.22 V
        below VDDA at ss_cold, and each capacitor sits at a cascode drain.
      - ``dac`` bench (ISUM1 held at 0.4 V), and the recorded
-       ``make sweep-headroom`` target (I_SUM against output voltage at
-       ss_cold and code 63).
+       ``make sweep-headroom`` target. At ss_cold and code 63 I_SUM at
+       1.0 V lies 0.11% below its value at 0.4 V.
    * - DR4
      - The running core has no DC solution with a resolved latch, so a
        frequency bench that starts from an operating point waits 0.1 to
@@ -110,7 +113,9 @@ listed in the following table.
        0.05% per mV, because the trim scales the whole sum. The offset is
        still held to 1 mV (1 sigma) and the weights are sized from the
        mismatch models.
-     - ``drift_mismatch`` row (5 samples).
+     - ``drift_mismatch`` row (5 samples, 1.15% to 1.29%). The recorded
+       30-sample sweep of I_PTAT over temperature is not built yet and is
+       listed as pending.
 
 3. Cases of the second reading
 ==============================
@@ -136,7 +141,10 @@ The cases of the second reading are listed in the following table.
      - R1, R2 and R3 are all of res_high_po, of one width, so their ratio
        holds over process. The curvature budget grows to about ±0.7%, which
        the vertex placement of DR1 keeps inside the drift limit.
-     - ``drift`` rows. The crossing run recorded in the design notes.
+     - ``drift`` rows. The ``sweep_isum`` bench, run at tt on a copy of the
+       circuits whose CTAT weight is raised by 30% (66 to 51 pass-device
+       units, the tilt of the failing case), moved I_SUM/VTH to +1.7% at -40 C and -4.9% at 125 C,
+       against -0.7% and -1.1% as designed, which confirms the case.
    * - S2
      - After a power cycle without the tester's reference, the trim logic
        has lost the production code and drives its reset value, so a slow
@@ -146,7 +154,9 @@ The cases of the second reading are listed in the following table.
        runs, including straight after reset with the reference stopped, and
        presents the found code for storage.
      - The logic bench with a power-cycle case (not built yet, listed as
-       pending), and the ``trim`` bench.
+       pending). A Verilator run of the logic alone, outside the project's
+       benches, showed TRIM equal to the stored code after a reset with the
+       reference stopped.
    * - S3
      - With EN low the bandgap is off, so VTH is near 0 V when EN rises.
        Both comparators can then be asserted at once, both latch outputs go
@@ -154,5 +164,8 @@ The cases of the second reading are listed in the following table.
      - High
      - When both comparators are asserted the core forces both resets on and
        holds the latch in its C1-first state until both clear.
-     - A relax_core run with EN high and both capacitors above VTH, and the
-       ``startup`` rows (enable and supply ramp).
+     - The project row ``lockup_start``: the ``lockup`` bench starts the
+       whole circuit with EN high, both capacitors at 1.2 V and both latch
+       outputs high, and counts 7 to 12 whole cycles from 0.5 us to 3 us at
+       the three corners. The ``startup`` rows cover enable and the supply
+       ramp with EN tied high.

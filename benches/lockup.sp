@@ -1,0 +1,33 @@
+DENRO start with both capacitors above the threshold
+* ----------------------------------------------------------------------------
+* lockup.sp  Clock start from both ramps charged and both phases on
+* ----------------------------------------------------------------------------
+* EN is high from the start, both capacitors sit at 1.2 V and both latch
+* outputs are high, which is the state that VTH near 0 V at enable leaves.
+* The lock-up guard must reset both capacitors and start the clock.
+
+.include ../circuits/denro.spice
+
+VSUP  vsup   0     {vdd}
+RSUP  vsup   vdda  1
+VEN   en_src 0     {vdd}
+REN   en_src en    1k
+RT0   0      t0    1k
+RT1   0      t1    1k
+RT2   0      t2    1k
+RT3   0      t3    1k
+RT4   0      t4    1k
+RT5   vsup   t5    1k
+
+XDUT  vdda 0 en t0 t1 t2 t3 t4 t5 clk_out denro
+CLOAD clk_out 0 0.2p
+
+.ic v(xdut.xcore.q1)={vdd} v(xdut.xcore.q2)={vdd} v(xdut.isum1)=1.2 v(xdut.isum2)=1.2
+
+.control
+set num_threads=1
+tran 0.2n 3u 0 1n
+wrdata lockup_clk.txt v(clk_out)
+rusage totaltime
+.endc
+.end

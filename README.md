@@ -34,7 +34,53 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic (no layout is drawn yet) and from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone, on 2026-12-24. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| trim_frequency (MHz, chosen code) | 3.96 to 4.04 | 3.9958 (29) | 3.9921 (57) | 4.0044 (4) | met |
+| drift (%) | at most 2.0 | 1.11 | 1.79 | 1.21 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 1.15 to 1.29 | | | met |
+| drift_stretch (%) | at most 1.0 | 1.11 | 1.79 | 1.21 | missed, a stretch goal |
+| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.722 / 1.313 | 0.715 / 1.309 | 0.724 / 1.315 | met |
+| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.559 / 1.514 (worst) | | | met |
+| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.105 | | | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.105 | 3.219 | 5.298 | met |
+| duty (%) | 45 to 55 | 49.97 | 49.95 | 49.98 | met |
+| duty_mismatch (%) | 45 to 55 | 49.59 to 50.61 | | | met |
+| startup_enable (%) | at most 1.0 | 0.012 to 0.029 over the corners | | | met |
+| startup_ramp (%) | at most 1.0 | 0.013 to 0.026 over the corners | | | met |
+| supply_current (µA) | at most 160 | 66.2 | | | met |
+| bandgap_phase_margin (deg) | at least 45 | 60.7 | 64.6 | 56.3 | met |
+| ctat_phase_margin (deg) | at least 45 | 71.4 | 67.9 | 62.2 | met |
+| bandgap_startup (µs) | at most 15 | 10.67 | 12.61 | 11.21 | met |
+| lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
+| model_agreement, trim_yield | | | | | pending: the model is not built yet |
+| logic_bench, logic_reset | | | | | pending: not built yet |
+| flow_* | | | | | pending: the flow is not built yet |
+
+The signoff verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, the layout, the planted faults and the datasheet).
+
+The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. The bandgap's output is about 0.99 V and VTH about 0.8 V at tt.
+
+### CPU time
+
+The CPU time of each bench at tt is listed in the following table. Each was measured as the user CPU time of `signoff sim signoff/denro.toml BENCH --corner tt --samples 0`, one ngspice thread a run, five benches at a time on this 8-core machine, on 2026-12-24, on the schematic.
+
+| Bench | Simulated time | CPU time (s) | CPU s per simulated µs |
+|---|---|---|---|
+| osc | 7 µs (3 runs) | 28.6 | 4.1 |
+| supply | 2.2 µs | 10.2 | 4.6 |
+| startup | 53.5 µs (3 runs) | 150.4 | 2.8 |
+| drift | 31.4 µs (11 runs) | 105.9 | 3.4 |
+| trim | 66 µs (search and 3.5 µs after it) | 238.3 | 3.6 |
+| lockup | 3 µs | 12.8 | 4.3 |
+| dac | DC sweep over 64 codes | 58.8 | |
+| bg_loop | AC | 1.3 | |
+| ctat_loop | AC | 1.3 | |
+| bg_start | 2 runs of the bandgap alone | 2.2 | |
+
+The whole circuit takes about 4.1 CPU seconds per simulated µs at tt in the osc bench, and 4.6 in the supply bench, against the plan's budget of 6.
 
 ## 3. Use
 
