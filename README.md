@@ -38,7 +38,7 @@ Every figure below comes from the transistor schematic (no layout is drawn yet) 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| trim_frequency (MHz, chosen code) | 3.96 to 4.04 | 3.9958 (29) | 3.9921 (57) | 4.0044 (4) | met |
+| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9958 (29) | 3.9921 (57) | 4.0044 (4) | met |
 | drift (%) | at most 2.0 | 1.11 | 1.79 | 1.21 | met |
 | drift_mismatch (%), 5 samples | at most 2.0 | 1.15 to 1.29 | | | met |
 | drift_stretch (%) | at most 1.0 | 1.11 | 1.79 | 1.21 | missed, a stretch goal |
@@ -48,14 +48,14 @@ Every figure below comes from the transistor schematic (no layout is drawn yet) 
 | osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.105 | 3.219 | 5.298 | met |
 | duty (%) | 45 to 55 | 49.97 | 49.95 | 49.98 | met |
 | duty_mismatch (%) | 45 to 55 | 49.59 to 50.61 | | | met |
-| startup_enable (%) | at most 1.0 | 0.012 to 0.029 over the corners | | | met |
-| startup_ramp (%) | at most 1.0 | 0.013 to 0.026 over the corners | | | met |
+| startup_enable (%) | at most 1.0 | 0.0293 | 0.0131 | 0.0122 | met |
+| startup_ramp (%) | at most 1.0 | 0.0262 | 0.0125 | 0.0255 | met |
 | supply_current (µA) | at most 160 | 66.2 | | | met |
 | bandgap_phase_margin (deg) | at least 45 | 60.7 | 64.6 | 56.3 | met |
 | ctat_phase_margin (deg) | at least 45 | 71.4 | 67.9 | 62.2 | met |
 | bandgap_startup (µs) | at most 15 | 10.67 | 12.61 | 11.21 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| model_agreement, trim_yield | | | | | pending: the model is not built yet |
+| model_agreement, trim_yield (stretch) | | | | | pending: the model is not built yet, so neither is measured |
 | logic_bench, logic_reset | | | | | pending: not built yet |
 | flow_* | | | | | pending: the flow is not built yet |
 
@@ -80,7 +80,7 @@ The CPU time of each bench at tt is listed in the following table. Each was meas
 | ctat_loop | AC | 1.3 | |
 | bg_start | 2 runs of the bandgap alone | 2.2 | |
 
-The whole circuit takes about 4.1 CPU seconds per simulated µs at tt in the osc bench, and 4.6 in the supply bench, against the plan's budget of 6.
+The whole circuit takes about 4.1 CPU seconds per simulated µs at tt in the osc bench, and 4.6 in the supply bench, against the plan's budget of 6. The whole .ci/run of that results run, on a clean clone with an empty HOME, took 9.7 minutes of wall time and 62 CPU minutes on 8 cores.
 
 ## 3. Use
 
