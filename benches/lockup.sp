@@ -3,7 +3,8 @@ DENRO start with both capacitors above the threshold
 * lockup.sp  Clock start from both ramps charged and both phases on
 * ----------------------------------------------------------------------------
 * EN is high from the start, both capacitors sit at 1.2 V and both latch
-* outputs are high, which is the state that VTH near 0 V at enable leaves.
+* outputs are high: the state that a start with VTH still near 0 V can leave,
+* as the second reading of the plan describes it.
 * The lock-up guard must reset both capacitors and start the clock.
 
 .include ../circuits/denro.spice

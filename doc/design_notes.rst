@@ -102,13 +102,15 @@ reset switch sank 354 uA from the held node, so the sweep read nonsense. The
 core's ramps are now held at 0 V apart from the summer outputs, and the sweep
 takes about 3 s.
 
-**A 128 MHz pulse source made the trim run four times slower.** Its edges put
+**A 128 MHz pulse source made the trim run several times slower.** Its edges put
 four breakpoints into every 7.8 ns of the whole-circuit transient, and the
 run took 24 CPU minutes at tt and once hit the sign-off tool's 30-minute
 limit. The ``trim`` bench now uses a wrapper whose 128 MHz reference is
-generated in Verilog time inside the logic model, and takes about 6 CPU
-minutes. The reference reaches only the logic, and the pin-fed wrapper,
-which is still built, gave the same code at tt and a frequency 0.005% apart.
+generated in Verilog time inside the logic model, and took 238 CPU seconds at
+tt (``signoff sim signoff/denro.toml trim --corner tt``, 2026-12-24). The
+reference reaches only the logic. The pin-fed wrapper is still built; in one
+earlier run at tt, not repeated since, it gave the same code and a frequency
+0.005% apart.
 
 **Unnamed d_cosim library.** ngspice's vlnggen names its library after a
 ``.v`` source and leaves a bare ``.so`` for SystemVerilog sources. Each
@@ -127,12 +129,14 @@ measures the time of ``done``, which then fails and voids the run.
 
 **VBG is 0.99 V, not 1.2 V.** The VTH divider draws its current from the
 output branch, and it is kept at 1.2 MOhm so that VTH settles with a time
-constant under 1 us. VTH is 0.80 V and moves by 0.42% from -40 C to 125 C.
+constant under 1 us. VTH is 0.804 V at 25 C and moves by 0.42% from -40 C
+to 125 C at tt (``make sweep-isum``, schematic, 2026-12-24).
 
 **Start-up after a supply ramp takes 10.7 to 12.6 us** against an aim of
-10 us (limit 15 us). At ss_cold the bandgap amplifier has no headroom until
+10 us (limit 15 us), on the schematic in the ``signoff run`` of .ci/run of
+2026-12-24. At ss_cold the bandgap amplifier has no headroom until
 VDDA passes about 1.6 V, near the end of the ramp.
 
-**Drift is 1.1% to 1.8% on the schematic**, inside the 2% limit but above the
-1% stretch goal. Both ends of the temperature range lie about 1% low, which
+**Drift is 1.1% to 1.8% on the schematic** (the ``signoff run`` of .ci/run of
+2026-12-24), inside the 2% limit but above the 1% stretch goal. Both ends of the temperature range lie about 1% low, which
 is the curvature of VEB and of res_high_po left once the slope is nulled.

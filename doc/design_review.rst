@@ -35,10 +35,11 @@ listed in the following table.
      - R3 stays of res_high_po because of case S1 below, and the weights
        place the vertex of I_SUM/VTH near 25 C. The curvature then leaves
        I_SUM/VTH 0.65% to 0.83% low at -40 C and 1.13% to 1.16% low at
-       125 C at the three corners, which the drift budget carries in place
-       of ±0.35%.
+       125 C at the three corners (``make sweep-isum``, schematic,
+       2026-12-24), which the drift budget carries in place of ±0.35%.
      - ``drift`` and ``drift_mismatch`` rows (1.11% to 1.79% on the
-       schematic), and the recorded ``make sweep-isum`` target.
+       schematic, in the ``signoff run`` of .ci/run of 2026-12-24), and
+       the recorded ``make sweep-isum`` target.
    * - DR2
      - Make-before-break PMOS steering joins C1 and C2 through about
        10 kOhm for 0.3 ns and moves 0.7% to 2% of a half period in a way
@@ -61,7 +62,8 @@ listed in the following table.
        below VDDA at ss_cold, and each capacitor sits at a cascode drain.
      - ``dac`` bench (ISUM1 held at 0.4 V), and the recorded
        ``make sweep-headroom`` target. At ss_cold and code 63 I_SUM at
-       1.0 V lies 0.11% below its value at 0.4 V.
+       1.0 V lies 0.11% below its value at 0.4 V (that target, schematic,
+       2026-12-24).
    * - DR4
      - The running core has no DC solution with a resolved latch, so a
        frequency bench that starts from an operating point waits 0.1 to
@@ -113,7 +115,8 @@ listed in the following table.
        0.05% per mV, because the trim scales the whole sum. The offset is
        still held to 1 mV (1 sigma) and the weights are sized from the
        mismatch models.
-     - ``drift_mismatch`` row (5 samples, 1.15% to 1.29%). The recorded
+     - ``drift_mismatch`` row (5 samples, 1.15% to 1.29%, schematic, in the
+       ``signoff run`` of .ci/run of 2026-12-24). The recorded
        30-sample sweep of I_PTAT over temperature is not built yet and is
        listed as pending.
 
@@ -141,10 +144,12 @@ The cases of the second reading are listed in the following table.
      - R1, R2 and R3 are all of res_high_po, of one width, so their ratio
        holds over process. The curvature budget grows to about ±0.7%, which
        the vertex placement of DR1 keeps inside the drift limit.
-     - ``drift`` rows. The ``sweep_isum`` bench, run at tt on a copy of the
-       circuits whose CTAT weight is raised by 30% (66 to 51 pass-device
-       units, the tilt of the failing case), moved I_SUM/VTH to +1.7% at -40 C and -4.9% at 125 C,
-       against -0.7% and -1.1% as designed, which confirms the case.
+     - ``drift`` rows. The ``sweep_isum`` bench, run once at tt on a copy of
+       the circuits whose CTAT weight is raised by 30% (66 to 51 pass-device
+       units, the tilt of the failing case), moved I_SUM/VTH to +1.7% at
+       -40 C and -4.9% at 125 C, against -0.7% and -1.1% as designed, which
+       confirms the case. That copy is not kept in the repository, so the
+       run is not repeatable from it.
    * - S2
      - After a power cycle without the tester's reference, the trim logic
        has lost the production code and drives its reset value, so a slow
@@ -154,9 +159,9 @@ The cases of the second reading are listed in the following table.
        runs, including straight after reset with the reference stopped, and
        presents the found code for storage.
      - The logic bench with a power-cycle case (not built yet, listed as
-       pending). A Verilator run of the logic alone, outside the project's
-       benches, showed TRIM equal to the stored code after a reset with the
-       reference stopped.
+       pending). A single Verilator run of the logic alone, whose bench is
+       not kept in the repository, showed TRIM equal to the stored code
+       after a reset with the reference stopped.
    * - S3
      - With EN low the bandgap is off, so VTH is near 0 V when EN rises.
        Both comparators can then be asserted at once, both latch outputs go
@@ -167,5 +172,6 @@ The cases of the second reading are listed in the following table.
      - The project row ``lockup_start``: the ``lockup`` bench starts the
        whole circuit with EN high, both capacitors at 1.2 V and both latch
        outputs high, and counts 7 to 12 whole cycles from 0.5 us to 3 us at
-       the three corners. The ``startup`` rows cover enable and the supply
+       the three corners (schematic, in the ``signoff run`` of .ci/run of
+       2026-12-24). The ``startup`` rows cover enable and the supply
        ramp with EN tied high.

@@ -61,7 +61,7 @@ Every figure below comes from the transistor schematic (no layout is drawn yet) 
 
 The signoff verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, the layout, the planted faults and the datasheet).
 
-The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. The bandgap's output is about 0.99 V and VTH about 0.8 V at tt.
+The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. VTH is 0.804 V at tt and 25 C and moves by 0.42% from -40 C to 125 C (`make sweep-isum`, schematic, 2026-12-24); the divider ratio puts the bandgap's output near 0.99 V.
 
 ### CPU time
 
