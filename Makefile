@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test signoff sweep-isum sweep-headroom cases clean
+.PHONY: all build cosim test signoff sweep-isum sweep-headroom drift-mismatch crossings cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -20,7 +20,7 @@ CORNERS   := tt ss_cold ff_hot
 all: build
 	signoff sim signoff/denro.toml osc --corner tt --samples 0
 
-build: cosim
+build: cosim layout
 
 # ----------------------------------------------------------------------------
 # Trim logic for d_cosim
@@ -56,6 +56,7 @@ $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
 
 signoff: build
 	signoff run signoff/denro.toml
+	signoff run signoff/relax_core.toml
 
 # I_SUM/VTH from -40 C to 125 C, and I_SUM against the ramp voltage at
 # code 63, at each corner. Each run leaves its table in its run folder.
@@ -71,6 +72,29 @@ sweep-headroom:
 			--out $(BUILD)/sweeps/headroom_$$corner || exit 1; \
 	done
 
+# Drift with ten seeded mismatch samples at the two extreme corners, which
+# the locked mismatch rows do not reach.
+drift-mismatch: build
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/denro.toml drift --corner $$corner --samples 10 -j 4 \
+			--out $(BUILD)/sweeps/drift_mismatch_$$corner || exit 1; \
+	done
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# with drift and trim reach where the passives cross the transistors.
+CROSSINGS        := ss_cold_typ_rc ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := osc dac bg_loop ctat_loop bg_start
+
+crossings: build
+	for corner in $(CROSSINGS); do \
+		signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
+			--out $(BUILD)/crossings/$$corner || exit 1; \
+	done
+	for corner in ss_cold_low_rc ff_hot_high_rc; do \
+		signoff sim sweeps/crossings.toml drift --corner $$corner --samples 0 \
+			--out $(BUILD)/crossings/drift_$$corner || exit 1; \
+	done
+
 # ----------------------------------------------------------------------------
 # Measurement scripts
 # ----------------------------------------------------------------------------
@@ -83,3 +107,16 @@ cases:
 
 clean:
 	rm -rf $(COSIM_DIR) $(BUILD)/sweeps
+
+# ----------------------------------------------------------------------------
+# Layout of relax_core
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p $(BUILD)/layout
+	$(or $(PYTHON_EXE),/opt/eda/bin/python3) layout/relax_core.py $(BUILD)/layout/relax_core.gds
+
+layout-png: layout
+	$(or $(PYTHON_EXE),/opt/eda/bin/python3) layout/plot_layout.py $(BUILD)/layout/relax_core.gds doc/relax_core_layout.png

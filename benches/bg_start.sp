@@ -9,7 +9,7 @@ Bandgap start-up
 * Both cases start from the zero-current state and share one transient, the
 * ramp at 0 us and the enable edge at 25 us, so that neither disturbs the
 * time steps of the other while it settles. Each bandgap carries its own
-* ctat_bias and the stand-in loads of the summer (139 units on VBP and VBPC)
+* ctat_bias and the stand-in loads of the summer (129 units on VBP and VBPC)
 * and comparators (40 units on VBP). Four units on each line drive 1 Mohm,
 * so that I_PTAT and I_CTAT are read as node voltages.
 
@@ -19,8 +19,8 @@ Xbgr  vddr  0     vddr  vbpr  vthr       bandgap
 Xctr  vddr  0     vddr  vbpr  vbpcr      ctat_bias
 Esdr  sdr   0     vddr  0     0.83
 Ecdr  cdr   0     vddr  0     0.67
-Xspr  sdr   vbpr  vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=139 mult=139 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xscr  sdr   vbpcr vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=139 mult=139 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xspr  sdr   vbpr  vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xscr  sdr   vbpcr vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcpr  cdr   vbpr  vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=40  mult=40  ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xipr  ipr   vbpr  vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=4   mult=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ripr  ipr   0     1meg
@@ -38,8 +38,8 @@ Xbge  vdde  0     ene   vbpe  vthe       bandgap
 Xcte  vdde  0     ene   vbpe  vbpce      ctat_bias
 Vsde  sde   0     {vdd-0.3}
 Vcde  cde   0     {vdd-0.6}
-Xspe  sde   vbpe  vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=139 mult=139 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsce  sde   vbpce vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=139 mult=139 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xspe  sde   vbpe  vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsce  sde   vbpce vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcpe  cde   vbpe  vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=40  mult=40  ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xipe  ipe   vbpe  vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=4   mult=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ripe  ipe   0     1meg

@@ -39,11 +39,11 @@ Xrep  rd    x     rs    0     sky130_fd_pr__nfet_01v8_lvt        w=8 l=2        
 * ----------------------------------------------------------------------------
 * Load on VBP and VBPC
 * ----------------------------------------------------------------------------
-* The summer's gates stand in as 139 units on each line with drains near
+* The summer's gates stand in as 129 units on each line with drains near
 * VDDA - 0.3 V, and 40 units on VBP for the comparator bias devices.
 
-Xsump sd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=139 mult=139 ad=0.29 as=0.29 pd=2.58  ps=2.58
-Xsumc sd    vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=139 mult=139 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xsump sd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xsumc sd    vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58  ps=2.58
 Xcmp  cd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=40  mult=40  ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------

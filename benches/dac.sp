@@ -2,8 +2,12 @@ DENRO summed current over the trim codes
 * ----------------------------------------------------------------------------
 * dac.sp  Summed current over the 64 trim codes
 * ----------------------------------------------------------------------------
-* DC sweep of the code with ISUM1 held at the ramp's mid voltage. The bias
-* blocks are real, and relax_core hangs on VBP and VTH as their load.
+* DC sweep of the code with ISUM1 held at the ramp's mid voltage, on the
+* real bandgap, ctat_bias and current_summer. relax_core is left out. It
+* reaches VBP and VTH only through MOS gates, and the kit's MOS models carry
+* no gate current (igcmod = igbmod = 0), so at DC it loads neither line.
+* With it in, each of the 64 points took twice the CPU time for the same
+* figures.
 
 * ----------------------------------------------------------------------------
 * Supply and controls
@@ -34,15 +38,6 @@ VIS2  isum2 0     0.4
 XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
 XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
-XCORE vdda 0 en vbp vth core_ramp1 core_ramp2 core_ph1 core_ph2 core_clk relax_core
-* The core loads VBP and VTH with both ramps held discharged. Its ramps
-* stay off the held summer outputs, because its reset switches would sink
-* current from them.
-VCR1  core_ramp1 0 0
-VCR2  core_ramp2 0 0
-CPH1  core_ph1 0 15f
-CPH2  core_ph2 0 15f
-CCLK  core_clk 0 0.2p
 
 .control
 set num_threads=1

@@ -44,6 +44,7 @@ CLOAD clk_out 0 0.2p
 
 .control
 set num_threads=1
+save v(clk_out)
 
 * code from the two ends, at 25 C and 1.8 V
 * Results go into shell variables, since each analysis starts a new plot.

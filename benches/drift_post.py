@@ -23,6 +23,8 @@ def main():
                   for temp, supply in POINTS]
         worst_index, worst = clock_measure.worst_deviation([point.frequency for point in points],
                                                            trimmed.frequency)
+        steps = [clock_measure.period_step_file(os.path.join(folder, name), start=START, min_cycles=6)
+                 for name in ["drift_trim.txt"] + [f"drift_{temp}_{supply}.txt" for temp, supply in POINTS]]
     except clock_measure.MeasureError as error:
         print(f"drift_post: {error}", file=sys.stderr)
         return 1
@@ -32,6 +34,14 @@ def main():
         name = f"dev_{temp.replace('-', 'm')}c_{supply.replace('.', 'v')}_pct"
         print(f"{name} = {100.0 * (point.frequency / trimmed.frequency - 1.0):.4f}")
     print(f"drift_pct = {100.0 * abs(worst):.4f}")
+
+    # supply spread at each temperature, as a share of the trimmed frequency
+    by_point = {key: point.frequency for key, point in zip(POINTS, points)}
+    by_point[("25", "1.8")] = trimmed.frequency
+    spreads = [abs(by_point[(temp, "1.98")] - by_point[(temp, "1.62")]) / trimmed.frequency
+               for temp in ("-40", "25", "125")]
+    print(f"supply_spread_pct = {100.0 * max(spreads):.4f}")
+    print(f"period_step_pct = {100.0 * max(steps):.4f}")
     temp, supply = POINTS[worst_index]
     print(f"drift_worst_temp = {temp}")
     return 0

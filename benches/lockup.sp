@@ -27,6 +27,7 @@ CLOAD clk_out 0 0.2p
 
 .control
 set num_threads=1
+save v(clk_out)
 tran 0.2n 3u 0 1n
 wrdata lockup_clk.txt v(clk_out)
 rusage totaltime

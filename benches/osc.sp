@@ -41,6 +41,7 @@ CLOAD clk_out 0 0.2p
 
 .control
 set num_threads=1
+save v(clk_out) v(xdut.xcore.q1) v(xdut.xcore.sw1) v(xdut.xcore.sw2) v(xdut.isum1) v(xdut.isum2)
 
 tran 0.2n 3u 0 1n
 wrdata osc_code32.txt v(clk_out)

@@ -36,6 +36,7 @@ def main():
         mid = clock_measure.measure_file(os.path.join(folder, "osc_code32.txt"), start=START, min_cycles=6)
         low = clock_measure.measure_file(os.path.join(folder, "osc_code0.txt"), start=START, min_cycles=2)
         high = clock_measure.measure_file(os.path.join(folder, "osc_code63.txt"), start=START, min_cycles=2)
+        step = clock_measure.period_step_file(os.path.join(folder, "osc_code32.txt"), start=START, min_cycles=6)
         release = release_voltages(os.path.join(folder, "run.log"))
     except clock_measure.MeasureError as error:
         print(f"osc_post: {error}", file=sys.stderr)
@@ -46,6 +47,7 @@ def main():
     print(f"f_code0_mhz = {low.f_mhz:.6f}")
     print(f"f_code63_mhz = {high.f_mhz:.6f}")
     print(f"cycles_code32 = {mid.cycles}")
+    print(f"period_step_pct = {100.0 * step:.4f}")
     print(f"release_c1_mv = {release[0]:.3f}")
     print(f"release_c2_mv = {release[1]:.3f}")
     return 0

@@ -30,6 +30,7 @@ VHALF half   0     {vdd/2}
 
 .control
 set num_threads=1
+save v(clk_out) v(half) i(vsup)
 tran 0.2n 2.2u 0 1n
 
 * whole cycles, including the charge that CLK_OUT pulls into its load

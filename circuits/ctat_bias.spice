@@ -40,9 +40,11 @@ XCB   OUT  VDDA           sky130_fd_pr__cap_mim_m3_1         w=66   l=66        
 * slew boost
 * While node X is near ground the OTA alone would take several microseconds
 * to pull VBPC down from VDDA, so XS3 helps until X passes about 0.35 V.
-* XS2 then holds SU at ground and XS3 sits at zero gate voltage.
+* XS2 then holds SU at ground and XS3 sits at zero gate voltage. X settles
+* near 0.49 V at ss and 125 C, and XS2 must still hold SU under 20 mV there
+* against XS1 at 1.98 V, or XS3 sinks current from VBPC and I_CTAT rises.
 XS1   SU   ENB  VDDA VDDA sky130_fd_pr__pfet_01v8            w=0.42 l=20                           ad=0.122 as=0.122 pd=1.42  ps=1.42    $ weak pull-up
-XS2   SU   INP  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt        w=1    l=1                            ad=0.29  as=0.29  pd=2.58  ps=2.58    $ fires at 0.49 V, ff_hot
+XS2   SU   INP  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt        w=4    l=1                            ad=1.16  as=1.16  pd=8.58  ps=8.58    $ holds SU at 0.49 V, ss, 125 C
 XS3   OUT  SU   VSSA VSSA sky130_fd_pr__nfet_01v8            w=0.42 l=4                            ad=0.122 as=0.122 pd=1.42  ps=1.42    $ about 20 uA
 XS4   SU   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8            w=0.42 l=0.5                          ad=0.122 as=0.122 pd=1.42  ps=1.42    $ boost off
 
@@ -59,7 +61,7 @@ XMO2  NB   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8            w=1    l=0.5       
 * are tuned for zero drift, so they are kept as parameters.
 
 .subckt ctat_core VDDA VSSA VBP VBPC VEB X
-.param nc        = 66
+.param nc        = 67
 .param r3_length = 690
 
 XMQ   VEB  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8            w=1    l=8           m=19   mult=19   ad=0.29  as=0.29  pd=2.58  ps=2.58    $ 1 uA into Q4

@@ -37,15 +37,13 @@ XOF  GATE  PH   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 
 .subckt current_summer VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PH1 PH2 ISUM1 ISUM2
 
-* fixed units, 76 of each kind
-XFP0 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFP1 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFP2 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFP3 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFC0 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFC1 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFC2 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
-XFC3 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 mult=19  $ 19 unit fingers
+* fixed units, 66 of each kind
+XFP0 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFP1 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFP2 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFC0 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFC1 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFC2 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
 
 * trim DAC, binary
 * Each segment is a kit device with m and mult equal to its unit count. The
@@ -75,6 +73,12 @@ XW5  VDDA VSSA TRIM5 SEG5 SUM DUMP summer_steer
 * cascode bias
 * Each phase change dumps a cascode gate's charge onto VCAS, so VCAS is
 * held by 2 pF to VDDA and a 2 uA diode to keep the kick near 20 mV.
+* The cascodes sit in wells of their own, tied to their sources, so their
+* threshold has no body effect and tracks the diode's. The units' drain
+* headroom (VSG of XBD less VSG of XC1) then follows the overdrives and stays
+* between 0.23 V (ss, -40 C) and 0.48 V (ff, 125 C) at 1.62 V. With the
+* wells on VDDA it fell to 0.16 V at ss and -40 C, where the units left
+* saturation and I_SUM moved with the supply.
 XBP  NB   VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 mult=37  $ 2 uA, PTAT
 XBN  NB   NB   NS   VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink mirror input
 XBM  VCAS NB   NS   VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink mirror output
@@ -85,8 +89,8 @@ XBC  VCAS VDDA           sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, absorbs g
 * output cascodes, switched by the core phases
 XG1  VDDA VSSA PH1 VCAS G1 summer_gate
 XG2  VDDA VSSA PH2 VCAS G2 summer_gate
-XC1  ISUM1 G1   SUM  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low VSG at 13 uA keeps mirror headroom
-XC2  ISUM2 G2   SUM  VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XC1
-XCD  VSSA  VCAS DUMP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ replica, density of mid-code dump current
+XC1  ISUM1 G1   SUM  SUM  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ own well on SUM, low VSG at 13 uA
+XC2  ISUM2 G2   SUM  SUM  sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XC1
+XCD  VSSA  VCAS DUMP DUMP sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ replica in its own well, mid-code dump density
 
 .ends current_summer

@@ -69,9 +69,16 @@ XPD  Y   B2  PM   VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 XIEN  VDDA VSSA EN ENB core_inv
 
 * timing capacitors, top plate on the ramp
-XC1   ISUM1   VSSA             sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                         $ 1.48 pF at 2 fF/um2
-XC2   ISUM2   VSSA             sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                         $ matches XC1
-XR1   ISUM1   SW1   VSSA VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58       $ empties 1.5 pF in a few ns
+* C1 and C2 are four equal MIM units each, drawn in common centroid.
+XC1A  ISUM1   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33                                   $ 1.22 pF in four units, codes centred
+XC1B  ISUM1   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1C  ISUM1   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1D  ISUM1   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC2A  ISUM2   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33                                   $ matches C1
+XC2B  ISUM2   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC2C  ISUM2   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC2D  ISUM2   VSSA             sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XR1   ISUM1   SW1   VSSA VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58       $ empties 1.3 pF in a few ns
 XR2   ISUM2   SW2   VSSA VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58       $ matches XR1
 
 * comparator bias, PTAT from VBP

@@ -124,7 +124,46 @@ was tried from a copy of the project under a path with capitals.
 failed to load and continues with the logic outputs at 0. The ``trim`` bench
 measures the time of ``done``, which then fails and voids the run.
 
-1.5 Open points
+1.5 Corners, crossings and the drawn core
+-----------------------------------------
+
+**The CTAT slew boost oscillated at ss and 125 C.** Node X settles at 0.49 V
+there, at the threshold of the pull-down XS2, which could not hold SU against
+its pull-up at 1.98 V. XS3 then pulled VBPC down, the OTA pulled it back, and
+the pair ran as a relaxation oscillator near 600 ns, which scattered the
+periods by 0.57% (2.3% in some mismatch samples) and raised I_CTAT by 2%.
+XS2 is now four times wider and holds SU under 20 mV.
+
+**The summer's units left saturation at ss, -40 C and 1.62 V.** Their drain
+headroom is the VSG of the diode XBD less that of the output cascode, and the
+cascode's body on VDDA raised its threshold, which left 0.16 V. The units then
+followed the supply. A first fix used low-threshold PMOS for the diode and
+the cascodes, which the specification's device list does not include. The
+cascodes now sit in wells of their own, tied to their sources, and the units
+keep 0.23 V.
+
+**Met4 over the MIM units counted as ramp wiring.** Magic extracts met4 over
+the bottom plate as wiring on top of the MIM device, and a full met4 plate on
+each unit added 85 fF to each ramp. The top plate is now reached by a 3 um
+centre strap, and the ramps carry about 52 fF of wiring each.
+
+**The extracted comparator's delay scattered with the time step.** With
+ngspice's default truncation tolerance (trtol=7) the drawn core's delay jumped
+by 1.5 ns from cycle to cycle and read 0.7 ns short, which the schematic never
+showed. Every configuration sets trtol=2, which costs about 20% more time
+points and gives the same frequency as trtol=1 within 0.01%.
+
+**The drawn core is slower than its schematic.** The comparator-and-latch
+delay is 5.6 to 9.7 ns on the extracted core against 3.6 to 5.2 ns on the
+schematic, mostly from wiring on the comparators' inner nodes, and it grows
+at 1.62 V. This leaves 0.68% of supply spread at ss_cold and is listed as an
+open item.
+
+**Sample runs fill the machine.** ``signoff sim --samples N`` runs the samples
+in parallel on every core unless ``-j`` is given, so the recorded mismatch
+targets pass ``-j 4``.
+
+1.6 Open points
 ---------------
 
 **VBG is 0.99 V, not 1.2 V.** The VTH divider draws its current from the

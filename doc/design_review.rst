@@ -175,3 +175,87 @@ The cases of the second reading are listed in the following table.
        the three corners (schematic, in the ``signoff run`` of .ci/run of
        2026-12-24). The ``startup`` rows cover enable and the supply
        ramp with EN tied high.
+
+4. Cases of the review of the first landing
+===========================================
+
+The first landing was run again on a second host, with the project's own
+benches, at the three corners and at the crossings of the specification's
+ranges. The cases it raised are listed in the following table. Figures marked
+extracted come from the drawn relax_core with Magic's capacitance, and the
+rest from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the frequency at 1.62 V lay well below its value at
+       1.98 V (-1.79% against -1.15% at -40 C, -0.91% against -0.14% at
+       125 C), a supply spread of 0.77% that set the drift at 1.79%
+       (``drift`` bench at ss_cold, schematic, before the fix). Two causes
+       were found with one-block runs. At ss and 125 C node X of ctat_bias
+       sits at 0.49 V, where the slew-boost pull-down XS2 could not hold SU
+       against its pull-up at 1.98 V, so XS3 sank current from VBPC and
+       raised I_CTAT by 2%. At ss and -40 C the summer's units had only
+       0.16 V across them, because the output cascodes' threshold carried
+       body effect, and they left saturation at 1.62 V.
+     - High
+     - XS2 is four times wider and holds SU under 20 mV. The output
+       cascodes and the replica sit in wells tied to their sources, which
+       gives the units 0.23 V at ss, -40 C and 1.62 V (``sweep_supply``).
+       On the schematic core the spread at ss_cold fell to 0.10%. On the
+       extracted core it is 0.68% at ss_cold, 0.38% at tt and 0.14% at
+       ff_hot, because the drawn comparator and sequencer are slower at
+       1.62 V. That remainder is listed as open.
+     - ``drift`` rows, and the ``drift`` bench's figure
+       ``supply_spread_pct``. The ``sweep_supply`` bench gives the DC part
+       of the bias chain and summer alone.
+   * - R2
+     - At 25 C and 1.8 V the trim needed code 2 with ss transistors and low
+       R and C, and code 60 with ff transistors and high R and C, so
+       mismatch and the drawn core's extra ramp capacitance could push a
+       part out of reach.
+     - Medium
+     - 66 fixed units in place of 76 (current range 1.95, largest step
+       1.52%), and C1 and C2 re-sized to four 12.33 um units each, so the
+       codes sit in the middle of the range on the extracted core.
+     - ``make crossings`` (drift bench at ss_cold_low_rc and
+       ff_hot_high_rc prints the code), ``dac`` rows at every corner and
+       under 20 samples.
+   * - R3
+     - Ten seeded samples of the drift bench at ss_cold gave 1.40% to
+       2.04%, three over the limit. The locked mismatch rows run at tt only
+       and cannot show it.
+     - High
+     - The fixes of R1 and R4.
+     - ``make drift-mismatch``, ten samples at ss_cold and at ff_hot on the
+       extracted core.
+   * - R4
+     - At ss, 125 C and 1.98 V successive periods scattered by 0.57%, and by
+       up to 2.3% in three mismatch samples. The core's waveforms were
+       regular (comparator delay 3.92 ns within 0.01 ns, the switch order
+       held), but the ramp slope followed VBPC. The slew-boost loop of R1
+       ran there as a slow relaxation oscillator, SU swinging from 0.09 V
+       to 0.83 V with a period near 600 ns.
+     - High
+     - The wider XS2 of R1. A second scatter showed only on the extracted
+       core: with ngspice's default truncation tolerance the comparator
+       delay jumped by 1.5 ns from cycle to cycle and read 0.7 ns short.
+       Every configuration now sets trtol=2.
+     - ``osc`` and ``drift`` benches, figure ``period_step_pct`` (the
+       largest cycle-to-cycle change of the period), and the core bench of
+       the drawn core.
+   * - R5
+     - The whole .ci/run took 27 minutes and 186 CPU minutes on the review
+       host, and the drawn core adds extraction, its own bench and faults.
+     - Medium
+     - The ``dac`` bench no longer carries relax_core, whose DC load on VBP
+       and VTH is gate leakage only (93 to 41 CPU s at tt), and the
+       whole-circuit benches save only the nodes that they read.
+     - CPU minutes of the clean-clone .ci/run, recorded in the README.

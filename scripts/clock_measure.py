@@ -175,6 +175,22 @@ def cycle_frequencies(times, values, threshold=None, start=0.0, min_cycles=1):
     return [1.0 / period for period in periods]
 
 
+def largest_period_step(periods):
+    """Largest change between successive periods, as a share of their mean."""
+    if len(periods) < 2:
+        raise MeasureError(f"{len(periods)} periods, at least 2 needed for a cycle-to-cycle change")
+    mean = sum(periods) / len(periods)
+    if mean <= 0.0:
+        raise MeasureError("periods must be positive")
+    return max(abs(later - earlier) for earlier, later in zip(periods, periods[1:])) / mean
+
+
+def period_step(times, values, threshold=None, start=0.0, min_cycles=2):
+    """Largest cycle-to-cycle change of the period, rise to rise, after start."""
+    frequencies = cycle_frequencies(times, values, threshold, start, max(min_cycles, 2))
+    return largest_period_step([1.0 / frequency for frequency in frequencies])
+
+
 def measure_file(path, column=0, threshold=None, start=0.0, min_cycles=4):
     times, values = read_wrdata(path, column)
     return measure(times, values, threshold, start, min_cycles)
@@ -183,6 +199,11 @@ def measure_file(path, column=0, threshold=None, start=0.0, min_cycles=4):
 def cycle_frequencies_file(path, column=0, threshold=None, start=0.0, min_cycles=1):
     times, values = read_wrdata(path, column)
     return cycle_frequencies(times, values, threshold, start, min_cycles)
+
+
+def period_step_file(path, column=0, threshold=None, start=0.0, min_cycles=2):
+    times, values = read_wrdata(path, column)
+    return period_step(times, values, threshold, start, min_cycles)
 
 
 # ----------------------------------------------------------------------------

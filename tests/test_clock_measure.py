@@ -191,3 +191,48 @@ def test_cycle_frequencies_bad_record_fails(name):
 def test_cycle_frequencies_too_few_after_start_fails():
     with pytest.raises(clock_measure.MeasureError, match="truncated"):
         clock_measure.cycle_frequencies_file(CASES / "clk_step.txt", start=3.5e-6, min_cycles=3)
+
+
+# ----------------------------------------------------------------------------
+# Cycle-to-cycle change of the period
+# ----------------------------------------------------------------------------
+
+WANDER_MEAN = sum([250, 250, 252, 250, 247, 250, 250, 250]) / 8
+
+
+def test_period_step_of_a_wandering_clock():
+    step = clock_measure.period_step_file(CASES / "clk_wander.txt")
+    assert step == pytest.approx(3.0 / WANDER_MEAN, rel=1e-4)
+
+
+def test_period_step_of_a_steady_clock_is_zero():
+    assert clock_measure.period_step_file(CASES / "clk_4m0_d50.txt") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_period_step_across_a_frequency_step():
+    # 333.3 ns to 250 ns, over a mean of five slow and eight fast cycles
+    mean = (5 / 3.0e6 + 8 / 4.0e6) / 13
+    step = clock_measure.period_step_file(CASES / "clk_step.txt")
+    assert step == pytest.approx((1 / 3.0e6 - 1 / 4.0e6) / mean, rel=1e-4)
+
+
+@pytest.mark.parametrize("periods, expected", [
+    ([250.0, 252.0, 250.0, 247.0, 250.0], 3.0),
+    ([250.0, 247.0, 250.0, 252.0, 250.0], 3.0),
+    ([100.0, 100.0, 130.0], 30.0),
+    ([130.0, 100.0, 100.0], 30.0),
+])
+def test_largest_period_step_in_both_orders(periods, expected):
+    mean = sum(periods) / len(periods)
+    assert clock_measure.largest_period_step(periods) == pytest.approx(expected / mean)
+
+
+def test_largest_period_step_needs_two_periods():
+    with pytest.raises(clock_measure.MeasureError, match="at least 2"):
+        clock_measure.largest_period_step([250.0])
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "no_crossing.txt", "garbled.txt", "backwards.txt"])
+def test_period_step_bad_record_fails(name):
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.period_step_file(CASES / name, min_cycles=3)

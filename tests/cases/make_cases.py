@@ -42,6 +42,31 @@ def clock(frequency, duty, rise, fall, stop, delay=0.0, step=5e-9, low=0.0, high
     return times, values
 
 
+def clock_periods(periods, duty, rise, fall, delay, step=5e-9, low=0.0, high=VDD):
+    """Trapezoidal clock whose cycles take the given periods in turn, from a rise at delay."""
+    starts = [delay]
+    for period in periods:
+        starts.append(starts[-1] + period)
+    stop = starts[-1] + 0.5 * periods[-1]
+
+    corners = [(0.0, low)]
+    for start, period in zip(starts, periods + [periods[-1]]):
+        fall_at = start + duty * period
+        corners += [(start - rise / 2, low), (start + rise / 2, high),
+                    (fall_at - fall / 2, high), (fall_at + fall / 2, low)]
+    corners.append((stop + periods[-1], low))
+
+    grid = [index * step for index in range(int(stop / step) + 1)]
+    times = sorted(set(grid) | {time for time, _ in corners if 0.0 <= time <= stop})
+    values, position = [], 0
+    for time in times:
+        while position + 1 < len(corners) and corners[position + 1][0] <= time:
+            position += 1
+        (t0, v0), (t1, v1) = corners[position], corners[position + 1]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+    return times, values
+
+
 def write(folder, name, columns, header=None):
     lines = [header] if header else []
     for row in zip(*columns):
@@ -73,6 +98,11 @@ def main(folder=HERE):
     times = slow_times + [2e-6 + time for time in fast_times if time > 0.0]
     values = slow_values + [value for time, value in zip(fast_times, fast_values) if time > 0.0]
     write(folder, "clk_step.txt", [times, values])
+
+    # Periods that wander by 2 ns and then by 3 ns from one cycle to the next
+    periods = [250e-9, 250e-9, 252e-9, 250e-9, 247e-9, 250e-9, 250e-9, 250e-9]
+    times, values = clock_periods(periods, 0.50, 2e-9, 2e-9, delay=40e-9)
+    write(folder, "clk_wander.txt", [times, values])
 
     # Only two whole cycles
     times, values = clock(4.0e6, 0.50, 2e-9, 2e-9, 0.6e-6, delay=20e-9)

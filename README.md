@@ -12,14 +12,14 @@ The signal flow is shown below.
              └─ VTH (0.8 V) ─────────────────────────────────────────────────► relax_core
     denro_trim (SAR) ── TRIM0..5 ──► current_summer ◄── PH1, PH2 ── relax_core
 
-Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.spice, connects them and carries the estimated wire loads.
+Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.spice, connects them and carries the estimated wire loads between blocks. relax_core is drawn by a klayout.db script and is simulated from its extracted layout in every whole-circuit bench.
 
 | Block | Function |
 |---|---|
 | bandgap | pnp_05v5 core with a two-stage Miller op-amp, start-up, PTAT gate line VBP and VTH from a divider |
 | ctat_bias | OTA and PMOS pass device forcing VEB4 across R3, CTAT gate line VBPC |
-| current_summer | 76 fixed units and a binary DAC of 63 units, each unit a PTAT and a CTAT PMOS, steered into two switched output cascodes |
-| relax_core | two 1.48 pF MIM capacitors, two comparators, NAND latch, switch sequencer, lock-up guard and output buffer |
+| current_summer | 66 fixed units and a binary DAC of 63 units, each unit a PTAT and a CTAT PMOS, steered into two switched output cascodes |
+| relax_core | two MIM capacitors of four units each (1.22 pF), two comparators, NAND latch, switch sequencer, lock-up guard and output buffer; drawn (layout/relax_core.py) |
 | denro_trim | two-flip-flop synchroniser, 32-cycle reference count, 6-bit search and rounding, stored-code path (rtl/) |
 
 The pins of the macro are listed in the following table.
@@ -84,27 +84,34 @@ The whole circuit takes about 4.1 CPU seconds per simulated µs at tt in the osc
 
 ## 3. Use
 
-The project needs the sign-off tool `signoff`, with ngspice, Verilator and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which .ci/run prints after the verdict.
+The project needs the sign-off tool `signoff`, with ngspice, Verilator, Magic, Netgen, KLayout (its Python module under $PYTHON_EXE) and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which .ci/run prints after the verdicts.
+
+The make targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic for d_cosim and runs the oscillator bench at tt |
+| `make` | builds the trim logic for d_cosim and the core's layout, and runs the oscillator bench at tt |
+| `make layout` | draws relax_core into build/layout/relax_core.gds |
+| `make layout-png` | redraws doc/relax_core_layout.png from that GDS |
 | `make test` | runs the tests of the clock measurement |
-| `make signoff` | runs `signoff run signoff/denro.toml`, every bench at every corner |
+| `make signoff` | runs `signoff run` on signoff/denro.toml and signoff/relax_core.toml |
 | `make sweep-isum` | records I_SUM/VTH from -40 C to 125 C at each corner |
 | `make sweep-headroom` | records I_SUM against the ramp voltage at code 63 at each corner |
+| `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
+| `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
 
-CI (.ci/run) installs what it uses, builds the logic, runs `make test` and then `signoff run` on the configuration, and prints signoff/pending.
+CI (.ci/run) installs what it uses, builds the logic and the layout, runs `make test` and then `signoff run` on each configuration in signoff/, and prints signoff/pending and its own CPU time.
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | the blocks as hand-written SPICE subcircuits |
+| layout/ | relax_core.py, the klayout.db script that draws the core, and plot_layout.py |
 | rtl/ | denro_trim and its d_cosim wrappers |
 | benches/ | ngspice benches and the scripts that read their records |
 | scripts/ | clock_measure.py, the frequency and duty measurement |
-| tests/ | tests of the measurement, and the generated records they read in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | tests of the measurement, the generated records they read in tests/cases/, and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (whole macro and drawn core), the locked limits and the open items |
 | sweeps/ | recorded design sweeps outside sign-off |
-| doc/ | design review record and design notes |
+| doc/ | design review record, design notes and the picture of the core's layout |

@@ -10,6 +10,7 @@ The records are listed in the following table.
 | clk_3m7_d40.txt | 3.7 MHz, 40 % duty, 6 ns rise, 3 ns fall, a line of names | 3.7 MHz, 40 % |
 | two_signals.txt | a 4.0 MHz clock at 25 % and its complement | 25 % and 75 % |
 | clk_step.txt | 3.0 MHz to 2 us, then 4.0 MHz | five whole cycles at 3.0 MHz, then 4.0 MHz |
+| clk_wander.txt | eight cycles of 250, 250, 252, 250, 247, 250, 250 and 250 ns | largest cycle-to-cycle change 3 ns |
 | truncated.txt | two whole cycles | fails |
 | no_crossing.txt | stuck high | fails |
 | garbled.txt | one line cut short | fails |
