@@ -176,6 +176,7 @@ to 125 C at tt (``make sweep-isum``, schematic, 2026-12-24).
 2026-12-24. At ss_cold the bandgap amplifier has no headroom until
 VDDA passes about 1.6 V, near the end of the ramp.
 
-**Drift is 1.1% to 1.8% on the schematic** (the ``signoff run`` of .ci/run of
-2026-12-24), inside the 2% limit but above the 1% stretch goal. Both ends of the temperature range lie about 1% low, which
+**Drift is 1.06% to 1.39% with the extracted core** (the ``signoff run`` of
+.ci/run on the commit that drew the core, 2026-12-24), inside the 2% limit but
+above the 1% stretch goal. Both ends of the temperature range lie about 1% low, which
 is the curvature of VEB and of res_high_po left once the slope is nulled.

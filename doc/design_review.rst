@@ -225,17 +225,17 @@ rest from the schematic.
      - 66 fixed units in place of 76 (current range 1.95, largest step
        1.52%), and C1 and C2 re-sized to four 12.33 um units each, so the
        codes sit in the middle of the range on the extracted core.
-     - ``make crossings`` (drift bench at ss_cold_low_rc and
-       ff_hot_high_rc prints the code), ``dac`` rows at every corner and
-       under 20 samples.
+     - ``make crossings``: code 6 at ss_cold_low_rc and code 59 at
+       ff_hot_high_rc, extracted, so at least 4 codes spare at each end.
+       ``dac`` rows at every corner and under 20 samples (0.56% to 1.73%).
    * - R3
      - Ten seeded samples of the drift bench at ss_cold gave 1.40% to
        2.04%, three over the limit. The locked mismatch rows run at tt only
        and cannot show it.
      - High
      - The fixes of R1 and R4.
-     - ``make drift-mismatch``, ten samples at ss_cold and at ff_hot on the
-       extracted core.
+     - ``make drift-mismatch``, ten samples at ss_cold (1.21% to 1.61%)
+       and at ff_hot (0.88% to 1.27%) on the extracted core.
    * - R4
      - At ss, 125 C and 1.98 V successive periods scattered by 0.57%, and by
        up to 2.3% in three mismatch samples. The core's waveforms were
@@ -258,4 +258,7 @@ rest from the schematic.
      - The ``dac`` bench no longer carries relax_core, whose DC load on VBP
        and VTH is gate leakage only (93 to 41 CPU s at tt), and the
        whole-circuit benches save only the nodes that they read.
-     - CPU minutes of the clean-clone .ci/run, recorded in the README.
+     - CPU minutes of the clean-clone .ci/run, recorded in the README: 98
+       against an aim of 62, because the extracted core and its finer
+       truncation tolerance add about 40% to each whole-circuit run. This
+       stays open.

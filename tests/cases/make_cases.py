@@ -16,6 +16,19 @@ VDD = 1.8
 # Waveform
 # ----------------------------------------------------------------------------
 
+def sample(corners, stop, count, step):
+    """Piecewise-linear waveform through corners, on a regular grid plus every corner."""
+    grid = [index * step for index in range(count)]
+    times = sorted(set(grid) | {time for time, _ in corners if 0.0 <= time <= stop})
+    values, position = [], 0
+    for time in times:
+        while position + 1 < len(corners) and corners[position + 1][0] <= time:
+            position += 1
+        (t0, v0), (t1, v1) = corners[position], corners[position + 1]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+    return times, values
+
+
 def clock(frequency, duty, rise, fall, stop, delay=0.0, step=5e-9, low=0.0, high=VDD):
     """Trapezoidal clock whose mid-swing crossings give exactly frequency and duty.
 
@@ -31,15 +44,7 @@ def clock(frequency, duty, rise, fall, stop, delay=0.0, step=5e-9, low=0.0, high
                     (fall_at - fall / 2, high), (fall_at + fall / 2, low)]
         start += period
 
-    grid = [index * step for index in range(int(round(stop / step)) + 1)]
-    times = sorted(set(grid) | {time for time, _ in corners if 0.0 <= time <= stop})
-    values, position = [], 0
-    for time in times:
-        while position + 1 < len(corners) and corners[position + 1][0] <= time:
-            position += 1
-        (t0, v0), (t1, v1) = corners[position], corners[position + 1]
-        values.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
-    return times, values
+    return sample(corners, stop, int(round(stop / step)) + 1, step)
 
 
 def clock_periods(periods, duty, rise, fall, delay, step=5e-9, low=0.0, high=VDD):
@@ -56,15 +61,7 @@ def clock_periods(periods, duty, rise, fall, delay, step=5e-9, low=0.0, high=VDD
                     (fall_at - fall / 2, high), (fall_at + fall / 2, low)]
     corners.append((stop + periods[-1], low))
 
-    grid = [index * step for index in range(int(stop / step) + 1)]
-    times = sorted(set(grid) | {time for time, _ in corners if 0.0 <= time <= stop})
-    values, position = [], 0
-    for time in times:
-        while position + 1 < len(corners) and corners[position + 1][0] <= time:
-            position += 1
-        (t0, v0), (t1, v1) = corners[position], corners[position + 1]
-        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
-    return times, values
+    return sample(corners, stop, int(stop / step) + 1, step)
 
 
 def write(folder, name, columns, header=None):

@@ -34,53 +34,66 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from the transistor schematic (no layout is drawn yet) and from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone, on 2026-12-24. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of the commit that drew the core, on 2026-12-24. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9958 (29) | 3.9921 (57) | 4.0044 (4) | met |
-| drift (%) | at most 2.0 | 1.11 | 1.79 | 1.21 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 1.15 to 1.29 | | | met |
-| drift_stretch (%) | at most 1.0 | 1.11 | 1.79 | 1.21 | missed, a stretch goal |
-| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.722 / 1.313 | 0.715 / 1.309 | 0.724 / 1.315 | met |
-| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.559 / 1.514 (worst) | | | met |
-| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.105 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.105 | 3.219 | 5.298 | met |
-| duty (%) | 45 to 55 | 49.97 | 49.95 | 49.98 | met |
-| duty_mismatch (%) | 45 to 55 | 49.59 to 50.61 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0293 | 0.0131 | 0.0122 | met |
-| startup_ramp (%) | at most 1.0 | 0.0262 | 0.0125 | 0.0255 | met |
-| supply_current (µA) | at most 160 | 66.2 | | | met |
-| bandgap_phase_margin (deg) | at least 45 | 60.7 | 64.6 | 56.3 | met |
-| ctat_phase_margin (deg) | at least 45 | 71.4 | 67.9 | 62.2 | met |
-| bandgap_startup (µs) | at most 15 | 10.67 | 12.61 | 11.21 | met |
+| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 4.0009 (30) | 4.0091 (57) | 4.0244 (7) | met |
+| drift (%) | at most 2.0 | 1.06 | 1.39 | 1.10 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.98 to 1.14 | | | met |
+| drift_stretch (%) | at most 1.0 | 1.06 | 1.39 | 1.10 | missed, a stretch goal |
+| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.513 | 0.777 / 1.511 | 0.781 / 1.514 | met |
+| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.562 / 1.729 (worst) | | | met |
+| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.080 | | | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.080 | 3.199 | 5.275 | met |
+| duty (%) | 45 to 55 | 49.97 | 49.93 | 49.98 | met |
+| duty_mismatch (%) | 45 to 55 | 49.54 to 50.67 | | | met |
+| startup_enable (%) | at most 1.0 | 0.0096 | 0.0120 | 0.0041 | met |
+| startup_ramp (%) | at most 1.0 | 0.0093 | 0.0124 | 0.0041 | met |
+| supply_current (µA) | at most 160 | 84.4 | | | met |
+| bandgap_phase_margin (deg) | at least 45 | 61.4 | 65.3 | 56.9 | met |
+| ctat_phase_margin (deg) | at least 45 | 70.8 | 67.4 | 61.5 | met |
+| bandgap_startup (µs) | at most 15 | 10.65 | 12.42 | 11.21 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
 | model_agreement, trim_yield (stretch) | | | | | pending: the model is not built yet, so neither is measured |
 | logic_bench, logic_reset | | | | | pending: not built yet |
 | flow_* | | | | | pending: the flow is not built yet |
 
-The signoff verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, the layout, the planted faults and the datasheet).
+The signoff verdict of signoff/denro.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, two planted faults and the datasheet) and the figures short of their aim. The planted DAC fault (the MSB segment one unit short) fails dac_step_min at every corner, as it must.
 
-The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. VTH is 0.804 V at tt and 25 C and moves by 0.42% from -40 C to 125 C (`make sweep-isum`, schematic, 2026-12-24); the divider ratio puts the bandgap's output near 0.99 V.
+### 2.1 The drawn core
 
-### CPU time
+relax_core is drawn by layout/relax_core.py in 146.3 µm by 58.6 µm (8573 µm²), shown in doc/relax_core_layout.png. C1 and C2 are four MIM units each in one common-centroid row with a dummy at each end, the comparators are mirror images with interdigitated input pairs, and every port is labelled on metal. Its own configuration, signoff/relax_core.toml, gave SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck and Magic, an LVS match, and its project row on the extracted core alone, given in the following table. The planted layout fault (the second comparator's inputs swapped) fails LVS.
 
-The CPU time of each bench at tt is listed in the following table. Each was measured as the user CPU time of `signoff sim signoff/denro.toml BENCH --corner tt --samples 0`, one ngspice thread a run, five benches at a time on this 8-core machine, on 2026-12-24, on the schematic.
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| core_delay (ns), ramp crossing VTH to the CLK_OUT edge at 10 µA, extracted | at most 12 | 7.14 | 8.83 | 6.06 | met |
 
-| Bench | Simulated time | CPU time (s) | CPU s per simulated µs |
-|---|---|---|---|
-| osc | 7 µs (3 runs) | 28.6 | 4.1 |
-| supply | 2.2 µs | 10.2 | 4.6 |
-| startup | 53.5 µs (3 runs) | 150.4 | 2.8 |
-| drift | 31.4 µs (11 runs) | 105.9 | 3.4 |
-| trim | 66 µs (search and 3.5 µs after it) | 238.3 | 3.6 |
-| lockup | 3 µs | 12.8 | 4.3 |
-| dac | DC sweep over 64 codes | 58.8 | |
-| bg_loop | AC | 1.3 | |
-| ctat_loop | AC | 1.3 | |
-| bg_start | 2 runs of the bandgap alone | 2.2 | |
+Magic finds about 52 fF of wiring on each ramp. The drawn delay is about twice the schematic's, mostly from wiring on the comparators' inner nodes.
 
-The whole circuit takes about 4.1 CPU seconds per simulated µs at tt in the osc bench, and 4.6 in the supply bench, against the plan's budget of 6. The whole .ci/run of that results run, on a clean clone with an empty HOME, took 9.7 minutes of wall time and 62 CPU minutes on 8 cores.
+### 2.2 Recorded runs outside sign-off
+
+The figures of the recorded make targets, run on the same commit (extracted core, 2026-12-24), are given in the following table.
+
+| Run | Figure | Result |
+|---|---|---|
+| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 1.21 to 1.61, every sample within 2 |
+| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.88 to 1.27, every sample within 2 |
+| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.15 |
+| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%) | code 6, 1.20 |
+| `make crossings`, ff_hot_high_rc (ff, high R and C) | trim code at 25 C and 1.8 V, drift (%) | code 59, 1.06 |
+| `make crossings`, all four crossings | bandgap and CTAT phase margin (deg) | 53.8 to 69.7 |
+| `make crossings`, all four crossings | bandgap start-up (µs) | 11.4 to 12.3 |
+| `make crossings`, all four crossings | DAC steps (%) | 0.777 to 1.515 |
+| `make crossings`, all four crossings | duty (%), largest period change (%) | 49.87 to 50.00, at most 0.095 |
+
+The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.38% at tt, 0.68% at ss_cold and 0.14% at ff_hot, against an aim of 0.2%, and stands in signoff/pending. On the schematic core the fixes described in the design review record (section 4) brought it to 0.10% at ss_cold.
+
+The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending.
+
+### 2.3 CPU time
+
+The clean-clone .ci/run of that commit, with an empty HOME, took 16.6 minutes of wall time and 98 CPU minutes (user and system) on this 8-core machine, against an aim of 62 CPU minutes, which stands in signoff/pending. The extracted core and the finer truncation tolerance that it needs add about 40% to each whole-circuit run. The osc bench at tt took 37.8 CPU seconds for 7 simulated µs, or 5.4 CPU seconds per µs, against the plan's budget of 6 (`signoff sim` of that bench with its node list, one run, 2026-12-24). The dac bench, which no longer carries relax_core, took 41 CPU seconds at tt against 93 before.
 
 ## 3. Use
 
