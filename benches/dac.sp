@@ -39,6 +39,16 @@ XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
 XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
 
+* In the HSPICE compatibility mode that sign-off sets, ngspice finds every
+* point of a DC sweep from scratch, and each fell back to gmin stepping
+* (38 CPU s at tt). Starting the loop nodes near their tt values and taking
+* two gmin steps instead of the dynamic stepping cut that to 4 s at tt and
+* 26 s at ss_cold, to the same figures.
+.options gminsteps=2
+.nodeset v(vbp)=0.750 v(vbpc)=0.757 v(xbg.va)=0.701 v(xbg.vb)=0.701
++        v(xbg.xamp.v1)=0.722 v(xbg.xamp.d1)=0.725
++        v(xct.x)=0.684 v(xct.veb)=0.682 v(xct.xota.d1)=0.681
+
 .control
 set num_threads=1
 dc vcode 0 63 1

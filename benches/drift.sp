@@ -48,18 +48,20 @@ save v(clk_out)
 
 * code from the two ends, at 25 C and 1.8 V
 * Results go into shell variables, since each analysis starts a new plot.
+* Two periods from the second rising edge fit the 2.2 us record down to
+* about 1.8 MHz at code 0.
 alterparam vdd = 1.8
 reset
 option temp = 25
 alter vcode dc = 0
 tran 0.2n 2.2u 0 1n
-meas tran period0 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=5
+meas tran period0 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=4
 set period_code0 = "$&period0"
 alter vcode dc = 63
-tran 0.2n 2.2u 0 1n
-meas tran period63 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=5
-let f0  = 3/$period_code0
-let f63 = 3/period63
+tran 0.2n 1.6u 0 1n
+meas tran period63 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=4
+let f0  = 2/$period_code0
+let f63 = 2/period63
 let code = floor(63*(4e6 - f0)/(f63 - f0) + 0.5)
 if code < 0
   let code = 0
@@ -72,7 +74,7 @@ set trim_code = "$&code"
 
 * check run at the trim point
 alter vcode dc = $trim_code
-tran 0.2n 3u 0 1n
+tran 0.2n 2.4u 0 1n
 wrdata drift_trim.txt v(clk_out)
 
 * corners of temperature and supply
@@ -82,7 +84,7 @@ foreach temperature -40 125
     reset
     option temp = $temperature
     alter vcode dc = $trim_code
-    tran 0.2n 3u 0 1n
+    tran 0.2n 2.4u 0 1n
     wrdata drift_{$temperature}_{$supply}.txt v(clk_out)
   end
 end
@@ -91,7 +93,7 @@ foreach supply 1.62 1.98
   reset
   option temp = 25
   alter vcode dc = $trim_code
-  tran 0.2n 3u 0 1n
+  tran 0.2n 2.4u 0 1n
   wrdata drift_25_{$supply}.txt v(clk_out)
 end
 .endc

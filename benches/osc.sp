@@ -42,8 +42,9 @@ CLOAD clk_out 0 0.2p
 .control
 set num_threads=1
 save v(clk_out) v(xdut.xcore.q1) v(xdut.xcore.sw1) v(xdut.xcore.sw2) v(xdut.isum1) v(xdut.isum2)
+save v(xdut.xbg.xcore.su) v(xdut.xct.xota.su)
 
-tran 0.2n 3u 0 1n
+tran 0.2n 2.5u 0 1n
 wrdata osc_code32.txt v(clk_out)
 meas tran first_toggle when v(xdut.xcore.q1)=0.9 fall=1
 let first_toggle_ns = 1e9*first_toggle
@@ -60,6 +61,15 @@ let c1_rel_mv = 1e3*c1_rel
 let c2_rel_mv = 1e3*c2_rel
 echo "release_c1_mv = $&c1_rel_mv"
 echo "release_c2_mv = $&c2_rel_mv"
+
+* Start-up nodes of the bandgap and ctat_bias, which must stay low once
+* the bias has settled, or the start-up devices keep pulling on VBP.
+meas tran bg_su_max max v(xdut.xbg.xcore.su) from=1u to=2.5u
+meas tran ct_su_max max v(xdut.xct.xota.su) from=1u to=2.5u
+let bg_su_max_mv = 1e3*bg_su_max
+let ct_su_max_mv = 1e3*ct_su_max
+echo "bg_su_max_mv = $&bg_su_max_mv"
+echo "ct_su_max_mv = $&ct_su_max_mv"
 
 alter vcode dc = 0
 tran 0.2n 2u 0 1n

@@ -4,7 +4,7 @@ DENRO frequency error after enable and after a supply ramp
 * ----------------------------------------------------------------------------
 * Three records in one process: a settled reference from .ic, a start from
 * EN low with EN rising at 0.5 us, and a 10 us supply ramp from 0 V with EN
-* tied to the supply. Each record stops near 25 us after its event.
+* tied to the supply. Each record stops about 23 us after its event.
 
 .include ../circuits/denro.spice
 
@@ -40,13 +40,13 @@ wrdata startup_reference.txt v(clk_out)
 
 alterparam enable_start = 0
 reset
-tran 0.2n 25.5u 0 1n
+tran 0.2n 23.5u 0 1n
 wrdata startup_enable.txt v(clk_out)
 
 alterparam enable_start = 1
 alterparam supply_start = 0
 reset
-tran 0.2n 25u 0 1n
+tran 0.2n 23u 0 1n
 wrdata startup_ramp.txt v(clk_out)
 .endc
 .end

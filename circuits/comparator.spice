@@ -29,7 +29,7 @@ XM7   E     E     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.
 XM8   B     E     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Low threshold, so B trips it early in its rise.
-XM9   OUTN  B     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM9   OUTN  B     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XM10  OUTN  B     VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Parks B low while the bias is off, so the output reads INP below INM.

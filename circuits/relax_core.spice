@@ -14,6 +14,11 @@ XN   Y   A   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XP   Y   A   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends core_inv
 
+.subckt core_inv2 VDDA VSSA A Y
+XN   Y   A   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP   Y   A   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+.ends core_inv2
+
 .subckt core_nand2 VDDA VSSA A B Y
 XNA  Y   A   NM   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNB  NM  B   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -21,12 +26,23 @@ XPA  Y   A   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 XPB  Y   B   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends core_nand2
 
-.subckt core_nor2 VDDA VSSA A B Y
-XNA  Y   A   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB  Y   B   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPA  PM  A   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XPB  Y   B   PM   VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-.ends core_nor2
+* NAND2 with a strong pull-up from A, for the edge that sets Q2
+.subckt core_nand2_set VDDA VSSA A B Y
+XNA  Y   A   NM   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNB  NM  B   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPA  Y   A   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XPB  Y   B   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends core_nand2_set
+
+* NAND3 with a strong pull-up from B, for the edge that sets Q1
+.subckt core_nand3_set VDDA VSSA A B C Y
+XNA  Y   A   NA   VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XNB  NA  B   NB   VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XNC  NB  C   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XPA  Y   A   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB  Y   B   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XPC  Y   C   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends core_nand3_set
 
 * Y = NOT(A1*A2 + B)
 .subckt core_aoi21 VDDA VSSA A1 A2 B Y
@@ -38,26 +54,28 @@ XPC  PM  A2  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 XPB  Y   B   PM   VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends core_aoi21
 
-* Y = NOT((A1 + A2)*B)
+* Y = NOT((A1 + A2)*B), with a small pull-up, since the reset it closes has
+* most of a half period to discharge its capacitor
 .subckt core_oai21 VDDA VSSA A1 A2 B Y
-XNA  Y   A1  NM   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNC  Y   A2  NM   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNB  NM  B   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPA  PM  A1  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XPC  Y   A2  PM   VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XNA  Y   A1  NM   VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XNC  Y   A2  NM   VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XNB  NM  B   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XPA  PM  A1  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPC  Y   A2  PM   VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPB  Y   B   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends core_oai21
 
-* Y = NOT(A1*A2 + B1*B2), sized to drive a phase line
+* Y = NOT(A1*A2 + B1*B2), sized to drive a phase line. The pull-ups from A1
+* and B1 raise it, and those from A2 and B2 act only in the hold.
 .subckt core_aoi22 VDDA VSSA A1 A2 B1 B2 Y
-XNA  Y   A1  NA   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNC  NA  A2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNB  Y   B1  NB   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XND  NB  B2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPA  PM  A1  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XPC  PM  A2  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XPB  Y   B1  PM   VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XPD  Y   B2  PM   VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XNA  Y   A1  NA   VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XNC  NA  A2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XNB  Y   B1  NB   VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XND  NB  B2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XPA  PM  A1  VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3  ps=7.3
+XPC  PM  A2  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB  Y   B1  PM   VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3  ps=7.3
+XPD  Y   B2  PM   VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends core_aoi22
 
 * ----------------------------------------------------------------------------
@@ -97,7 +115,8 @@ XIC2  VDDA VSSA C2N C2 core_inv
 * ----------------------------------------------------------------------------
 * H is set while EN is low or both comparators are asserted, and is cleared
 * only once EN is high and both comparators have cleared. While H is high
-* both capacitors are held at ground and the latch sits in its C1 state.
+* both capacitors are held at ground and the latch is released in its C1
+* state.
 
 XGS   VDDA VSSA C1 C2 ENB GSN core_aoi21
 XGR   VDDA VSSA C1N C2N GRN core_nand2
@@ -111,12 +130,17 @@ XIHD2 VDDA VSSA HX HD core_inv
 * ----------------------------------------------------------------------------
 * Q1 high charges C1. A testbench puts its .ic on Q1, Q2, ISUM1 and ISUM2,
 * because no operating point of the running core has a resolved latch.
+* The comparator outputs set the latch directly, with no inverter or gating
+* NAND between, because every gate on this edge adds a delay that shrinks
+* with VDDA and so moves the frequency with the supply.
+* HN alone forces the hold state. It sets Q1, and Q2 follows C1N, which is
+* high once C1 is discharged or its comparator parked, so H never falls
+* with Q2 high.
 
-XS2   VDDA VSSA C1 HN S2N core_nand2
-XS1   VDDA VSSA C2 H S1N core_nor2
-XML   VDDA VSSA S2N S1N Q2 Q1 sr_latch
-XIQ1  VDDA VSSA Q1 Q1N core_inv
-XIQ2  VDDA VSSA Q2 Q2N core_inv
+XL2   VDDA VSSA C1N Q1 Q2 core_nand2_set
+XL1   VDDA VSSA Q2 C2N HN Q1 core_nand3_set
+XIQ1  VDDA VSSA Q1 Q1N core_inv2
+XIQ2  VDDA VSSA Q2 Q2N core_inv2
 
 * ----------------------------------------------------------------------------
 * Switch sequencer

@@ -95,12 +95,28 @@ reltol to 1e-4 for every run, and the frequency benches limit the step to
 ctat_bias in one circuit each DC point needs gmin stepping, although each
 block alone converges directly. Skipping gmin stepping (``gminsteps=0``) made
 source stepping land on a wrong solution at one code (a step of -2765%), so
-the default is kept. The 64-code sweep of the ``dac`` bench first took 75 s,
+that is never used. The 64-code sweep of the ``dac`` bench first took 75 s,
 because relax_core, hung on VBP as a load, also had its ramps on the held
 summer outputs. Its latch has no resolved DC state there, and at ff_hot its
 reset switch sank 354 uA from the held node, so the sweep read nonsense. The
-core's ramps are now held at 0 V apart from the summer outputs, and the sweep
-takes about 3 s.
+core's ramps are now held at 0 V apart from the summer outputs.
+
+**Every DC point solved from scratch under sign-off.** Sign-off runs ngspice
+with ``ngbehavior=hsa``, and in that mode a DC sweep finds each point through
+the full operating-point sequence instead of from the point before. The
+``dac`` bench took 38 CPU s at tt inside ``signoff sim`` and 1.2 s outside it
+with the same deck, and a ``signoff run`` runs it 23 times.
+A transient staircase of the code was tried and read the currents 1e-4 off
+the DC solution even with reltol 1e-6, because the bias loops recover slowly
+from each code change. The sweep stays a DC sweep, with a nodeset on the
+bias loop nodes and two plain gmin steps (``gminsteps=2``). It takes 4 s at
+tt and in the tt mismatch samples, 26 s at ss_cold and 1.5 s at ff_hot. Its
+steps match the earlier sweep's exactly at tt and ff_hot and within 0.002
+points at ss_cold.
+
+**The sparse solver.** ngspice's KLU solver gave the osc bench's figures to
+the sixth digit in 19% less CPU time than the default sparse solver, and
+every configuration now selects it.
 
 **A 128 MHz pulse source made the trim run several times slower.** Its edges put
 four breakpoints into every 7.8 ns of the whole-circuit transient, and the
@@ -180,3 +196,57 @@ VDDA passes about 1.6 V, near the end of the ramp.
 .ci/run on the commit that drew the core, 2026-12-24), inside the 2% limit but
 above the 1% stretch goal. Both ends of the temperature range lie about 1% low, which
 is the curvature of VEB and of res_high_po left once the slope is nulled.
+
+1.7 Supply sensitivity of the drawn core
+----------------------------------------
+
+**The drawn core's frequency moved by 0.68% between 1.62 V and 1.98 V.** The
+``drift`` bench at ss_cold gave a supply spread of 0.68% with the extracted
+core against 0.10% with its schematic. The ``core`` bench at 10 uA (extracted,
+ss, -40 C) placed the loss in the logic, not in the comparator. From a ramp
+crossing VTH to C1N took 6.24 ns at 1.62 V and 6.12 ns at 1.98 V, while C1N
+to the phase change took 2.3 ns to 2.8 ns at 1.62 V and 1.5 ns to 1.8 ns at
+1.98 V. Every logic net carries 11 fF to 22 fF of wiring, several times its
+gate load, and each gate is about 1.5 times slower at 1.62 V there. The
+inverter and gating NAND between each comparator and the phase latch were
+removed, so the latch halves (a NAND2 and a NAND3) now take C1N and C2N
+directly, and HN alone forces the hold state. The pull-ups that set Q1 and Q2
+and raise PH1 and PH2 were widened, as were the pull-downs of the switch and
+phase gates, the latch inverters and XM9, and XGR was placed beside the
+latch. The pull-ups that only close a reset or act in the hold went down to
+0.84 um, which takes load off Q1, Q2, PH1 and PH2. The core has six fewer
+devices. The delay from the C1 crossing to the mean of the PH2 rise and
+the PH1 fall, where the current moves over, now differs by 0.49 ns between
+the two supplies at ss and -40 C (extracted), against 0.97 ns before. The
+``drift`` bench with the extracted core now gives a supply spread of 0.25% at
+ss_cold, 0.09% at tt and 0.14% at ff_hot, so ss_cold is still above the
+0.2% aim. The drift stays within 1.13%, and the trim codes moved by at most
+one (56, 30 and 6, and 5 and 58 at the crossings ss_cold_low_rc and
+ff_hot_high_rc).
+
+**Faster logic moves ff_hot the other way.** At ff_hot the spread is worst at
+125 C, where the whole circuit runs 0.1% to 0.2% faster at 1.62 V than at
+1.98 V although the core alone runs slower there (period times ramp slope
+0.13% longer at 1.62 V, ``core`` bench, extracted). Any gain in the core's
+own delay therefore raises the ff_hot figure. Widening PMOS pull-ups acts
+mostly at ss and -40 C, where the PMOS overdrive is smallest, and cut the
+core's term by 0.036% there against 0.011% at ff_hot. Two other fixes were
+measured on the extracted netlist and not kept. Low-threshold NMOS throughout
+the logic cut the term by 0.036% at ss_cold but by 0.047% at ff_hot, and a
+stronger output PMOS (XM10, 1.68 um) cut it by 0.074% and 0.15%.
+
+**The bias chain leans the other way.** With the core left out, I_SUM/VTH at
+code 32 is 0.19% to 0.28% higher at 1.62 V than at 1.98 V at every corner
+and temperature (``sweep_supply``, schematic, tt, ss_cold and ff_hot). The
+drawn core's delay pulls the frequency down at 1.62 V by about 0.53% at ss
+and -40 C and by about 0.05% at ff and 125 C, so the two terms cancel in
+part and leave 0.25% and 0.14% (``drift`` bench, extracted). A faster core
+alone therefore moves ff_hot towards the bias term, and a flatter bias
+chain alone moves ss_cold towards the core's term.
+
+**Wider switches on the summer's cascode gates changed nothing.** The pass
+gate and the pull-up that move each output cascode's gate were made three
+to four times wider, to take their overdrive out of the delay at ss and
+-40 C. The supply spread went from 0.251% to 0.248% at ss_cold and from
+0.143% to 0.147% at ff_hot, and the drift at ss_cold rose from 1.13% to
+1.22% (``drift`` bench, extracted). The change was not kept.

@@ -209,10 +209,17 @@ rest from the schematic.
      - XS2 is four times wider and holds SU under 20 mV. The output
        cascodes and the replica sit in wells tied to their sources, which
        gives the units 0.23 V at ss, -40 C and 1.62 V (``sweep_supply``).
-       On the schematic core the spread at ss_cold fell to 0.10%. On the
-       extracted core it is 0.68% at ss_cold, 0.38% at tt and 0.14% at
-       ff_hot, because the drawn comparator and sequencer are slower at
-       1.62 V. That remainder is listed as open.
+       On the schematic core the spread at ss_cold fell to 0.10%. The
+       drawn core first gave 0.68% at ss_cold, because its logic nets
+       carry several times their gate load in wiring and each gate is
+       about 1.5 times slower at 1.62 V. The comparator outputs now set
+       the phase latch directly, the latch halves and phase drivers have
+       wider pull-ups, and the core has six fewer devices. The spread is
+       now 0.25% at ss_cold, 0.09% at tt and 0.14% at ff_hot (extracted).
+       The bias chain alone runs 0.19% to 0.28% fast at 1.62 V and the
+       core's delay pulls the other way, by 0.53% at ss and -40 C but
+       0.05% at ff and 125 C, so the ss_cold figure stays listed against
+       the aim of 0.2% after three recorded attempts.
      - ``drift`` rows, and the ``drift`` bench's figure
        ``supply_spread_pct``. The ``sweep_supply`` bench gives the DC part
        of the bias chain and summer alone.
@@ -225,7 +232,7 @@ rest from the schematic.
      - 66 fixed units in place of 76 (current range 1.95, largest step
        1.52%), and C1 and C2 re-sized to four 12.33 um units each, so the
        codes sit in the middle of the range on the extracted core.
-     - ``make crossings``: code 6 at ss_cold_low_rc and code 59 at
+     - ``make crossings``: code 5 at ss_cold_low_rc and code 58 at
        ff_hot_high_rc, extracted, so at least 4 codes spare at each end.
        ``dac`` rows at every corner and under 20 samples (0.56% to 1.73%).
    * - R3
@@ -234,8 +241,8 @@ rest from the schematic.
        and cannot show it.
      - High
      - The fixes of R1 and R4.
-     - ``make drift-mismatch``, ten samples at ss_cold (1.21% to 1.61%)
-       and at ff_hot (0.88% to 1.27%) on the extracted core.
+     - ``make drift-mismatch``, ten samples at ss_cold (1.00% to 1.44%)
+       and at ff_hot (0.92% to 1.19%) on the extracted core.
    * - R4
      - At ss, 125 C and 1.98 V successive periods scattered by 0.57%, and by
        up to 2.3% in three mismatch samples. The core's waveforms were

@@ -41,7 +41,7 @@ PAD        = 0.26     # met1 pad on a contact or via
 TRACK      = 0.42     # met2 track pitch
 TIER_GAP   = 1.0      # between the analog PMOS row and the logic NMOS row
 WMAX       = 3.0      # widest analog finger, sets the gate contact line
-WMAX_LOGIC = 1.68     # widest logic finger
+WMAX_LOGIC = 3.36     # widest logic finger
 Y_DIFF     = 1.35     # diffusion edge, from the channel side of a group
 Y_RING_LOW = 0.50     # tap ring on the channel side
 
@@ -90,17 +90,29 @@ INV = [
     ("XN", "n", "Y", "A", "VSSA", 0.42, 0.15, 1),
     ("XP", "p", "Y", "A", "VDDA", 0.84, 0.15, 1),
 ]
+INV2 = [
+    ("XN", "n", "Y", "A", "VSSA", 0.84, 0.15, 1),
+    ("XP", "p", "Y", "A", "VDDA", 2.52, 0.15, 1),
+]
 NAND2 = [
     ("XNA", "n", "Y",  "A", "NM",   0.84, 0.15, 1),
     ("XNB", "n", "NM", "B", "VSSA", 0.84, 0.15, 1),
     ("XPA", "p", "Y",  "A", "VDDA", 0.84, 0.15, 1),
     ("XPB", "p", "Y",  "B", "VDDA", 0.84, 0.15, 1),
 ]
-NOR2 = [
-    ("XNA", "n", "Y",  "A", "VSSA", 0.42, 0.15, 1),
-    ("XNB", "n", "Y",  "B", "VSSA", 0.42, 0.15, 1),
-    ("XPA", "p", "PM", "A", "VDDA", 1.68, 0.15, 1),
-    ("XPB", "p", "Y",  "B", "PM",   1.68, 0.15, 1),
+NAND2_SET = [
+    ("XNA", "n", "Y",  "A", "NM",   0.84, 0.15, 1),
+    ("XNB", "n", "NM", "B", "VSSA", 0.84, 0.15, 1),
+    ("XPA", "p", "Y",  "A", "VDDA", 2.52, 0.15, 1),
+    ("XPB", "p", "Y",  "B", "VDDA", 0.84, 0.15, 1),
+]
+NAND3_SET = [
+    ("XNA", "n", "Y",  "A", "NA",   1.26, 0.15, 1),
+    ("XNB", "n", "NA", "B", "NB",   1.26, 0.15, 1),
+    ("XNC", "n", "NB", "C", "VSSA", 1.26, 0.15, 1),
+    ("XPA", "p", "Y",  "A", "VDDA", 0.84, 0.15, 1),
+    ("XPB", "p", "Y",  "B", "VDDA", 2.52, 0.15, 1),
+    ("XPC", "p", "Y",  "C", "VDDA", 0.84, 0.15, 1),
 ]
 AOI21 = [
     ("XNA", "n", "Y",  "A1", "NM",   0.84, 0.15, 1),
@@ -111,22 +123,22 @@ AOI21 = [
     ("XPB", "p", "Y",  "B",  "PM",   1.68, 0.15, 1),
 ]
 OAI21 = [
-    ("XNA", "n", "Y",  "A1", "NM",   0.84, 0.15, 1),
-    ("XNC", "n", "Y",  "A2", "NM",   0.84, 0.15, 1),
-    ("XNB", "n", "NM", "B",  "VSSA", 0.84, 0.15, 1),
-    ("XPA", "p", "PM", "A1", "VDDA", 1.68, 0.15, 1),
-    ("XPC", "p", "Y",  "A2", "PM",   1.68, 0.15, 1),
+    ("XNA", "n", "Y",  "A1", "NM",   1.26, 0.15, 1),
+    ("XNC", "n", "Y",  "A2", "NM",   1.26, 0.15, 1),
+    ("XNB", "n", "NM", "B",  "VSSA", 1.26, 0.15, 1),
+    ("XPA", "p", "PM", "A1", "VDDA", 0.84, 0.15, 1),
+    ("XPC", "p", "Y",  "A2", "PM",   0.84, 0.15, 1),
     ("XPB", "p", "Y",  "B",  "VDDA", 0.84, 0.15, 1),
 ]
 AOI22 = [
-    ("XNA", "n", "Y",  "A1", "NA",   0.84, 0.15, 1),
-    ("XNC", "n", "NA", "A2", "VSSA", 0.84, 0.15, 1),
-    ("XNB", "n", "Y",  "B1", "NB",   0.84, 0.15, 1),
-    ("XND", "n", "NB", "B2", "VSSA", 0.84, 0.15, 1),
-    ("XPA", "p", "PM", "A1", "VDDA", 1.68, 0.15, 1),
-    ("XPC", "p", "PM", "A2", "VDDA", 1.68, 0.15, 1),
-    ("XPB", "p", "Y",  "B1", "PM",   1.68, 0.15, 1),
-    ("XPD", "p", "Y",  "B2", "PM",   1.68, 0.15, 1),
+    ("XNA", "n", "Y",  "A1", "NA",   1.26, 0.15, 1),
+    ("XNC", "n", "NA", "A2", "VSSA", 1.26, 0.15, 1),
+    ("XNB", "n", "Y",  "B1", "NB",   1.26, 0.15, 1),
+    ("XND", "n", "NB", "B2", "VSSA", 1.26, 0.15, 1),
+    ("XPA", "p", "PM", "A1", "VDDA", 3.36, 0.15, 1),
+    ("XPC", "p", "PM", "A2", "VDDA", 0.84, 0.15, 1),
+    ("XPB", "p", "Y",  "B1", "PM",   3.36, 0.15, 1),
+    ("XPD", "p", "Y",  "B2", "PM",   0.84, 0.15, 1),
 ]
 SR_LATCH = [
     ("XPQA", "p", "Q",  "SN", "VDDA", 0.84, 0.15, 1),
@@ -142,30 +154,32 @@ SR_LATCH = [
 # Gates of relax_core: (instance, gate, pins in the subcircuit's order)
 GATE_PINS = {
     "INV": (INV, ["A", "Y"]),
+    "INV2": (INV2, ["A", "Y"]),
     "NAND2": (NAND2, ["A", "B", "Y"]),
-    "NOR2": (NOR2, ["A", "B", "Y"]),
+    "NAND2_SET": (NAND2_SET, ["A", "B", "Y"]),
+    "NAND3_SET": (NAND3_SET, ["A", "B", "C", "Y"]),
     "AOI21": (AOI21, ["A1", "A2", "B", "Y"]),
     "OAI21": (OAI21, ["A1", "A2", "B", "Y"]),
     "AOI22": (AOI22, ["A1", "A2", "B1", "B2", "Y"]),
     "SR_LATCH": (SR_LATCH, ["SN", "RN", "Q", "QB"]),
 }
+# In placement order. XGR sits beside the latch to keep C1N and C2N short.
 LOGIC = [
-    ("XIEN",  "INV",      ["EN", "ENB"]),
-    ("XGS",   "AOI21",    ["C1", "C2", "ENB", "GSN"]),
-    ("XGR",   "NAND2",    ["C1N", "C2N", "GRN"]),
-    ("XGL",   "SR_LATCH", ["GSN", "GRN", "H", "HB"]),
-    ("XIH",   "INV",      ["H", "HN"]),
-    ("XIHD1", "INV",      ["HN", "HX"]),
-    ("XIHD2", "INV",      ["HX", "HD"]),
-    ("XS2",   "NAND2",    ["C1", "HN", "S2N"]),
-    ("XS1",   "NOR2",     ["C2", "H", "S1N"]),
-    ("XML",   "SR_LATCH", ["S2N", "S1N", "Q2", "Q1"]),
-    ("XIQ1",  "INV",      ["Q1", "Q1N"]),
-    ("XIQ2",  "INV",      ["Q2", "Q2N"]),
-    ("XSW1",  "OAI21",    ["Q1", "PH1", "HN", "SW1"]),
-    ("XSW2",  "OAI21",    ["Q2", "PH2", "HN", "SW2"]),
-    ("XPH1",  "AOI22",    ["SW1", "HD", "Q1N", "PH2", "PH1"]),
-    ("XPH2",  "AOI22",    ["SW2", "HD", "Q2N", "PH1", "PH2"]),
+    ("XIEN",   "INV",        ["EN", "ENB"]),
+    ("XGS",    "AOI21",      ["C1", "C2", "ENB", "GSN"]),
+    ("XGL",    "SR_LATCH",   ["GSN", "GRN", "H", "HB"]),
+    ("XIH",    "INV",        ["H", "HN"]),
+    ("XIHD1",  "INV",        ["HN", "HX"]),
+    ("XIHD2",  "INV",        ["HX", "HD"]),
+    ("XGR",    "NAND2",      ["C1N", "C2N", "GRN"]),
+    ("XL2",    "NAND2_SET",  ["C1N", "Q1", "Q2"]),
+    ("XL1",    "NAND3_SET",  ["Q2", "C2N", "HN", "Q1"]),
+    ("XIQ1",   "INV2",       ["Q1", "Q1N"]),
+    ("XIQ2",   "INV2",       ["Q2", "Q2N"]),
+    ("XSW1",   "OAI21",      ["Q1", "PH1", "HN", "SW1"]),
+    ("XSW2",   "OAI21",      ["Q2", "PH2", "HN", "SW2"]),
+    ("XPH1",   "AOI22",      ["SW1", "HD", "Q1N", "PH2", "PH1"]),
+    ("XPH2",   "AOI22",      ["SW2", "HD", "Q2N", "PH1", "PH2"]),
 ]
 
 # Output buffer, one (n, p) pair for each stage
@@ -187,7 +201,7 @@ COMPARATOR_N = [
     ("XMT",  "n", "TAIL", "VBN",  "VSSA", 6.0,  1.0,  3),
     ("XM7",  "n", "E",    "E",    "VSSA", 1.0,  0.5,  1),
     ("XM8",  "n", "B",    "E",    "VSSA", 1.0,  0.5,  1),
-    ("XM9",  "n", "OUTN", "B",    "VSSA", 0.84, 0.15, 1),
+    ("XM9",  "n", "OUTN", "B",    "VSSA", 1.68, 0.15, 1),
     ("XOFF", "n", "B",    "ENB",  "VSSA", 0.42, 0.15, 1),
 ]
 COMPARATOR_P = [
