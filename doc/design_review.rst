@@ -264,8 +264,10 @@ rest from the schematic.
      - Medium
      - The ``dac`` bench no longer carries relax_core, whose DC load on VBP
        and VTH is gate leakage only (93 to 41 CPU s at tt), and the
-       whole-circuit benches save only the nodes that they read.
-     - CPU minutes of the clean-clone .ci/run, recorded in the README: 98
-       against an aim of 62, because the extracted core and its finer
-       truncation tolerance add about 40% to each whole-circuit run. This
-       stays open.
+       whole-circuit benches save only the nodes that they read. Every
+       configuration selects the KLU solver, the ``dac`` bench starts its
+       DC points near the bias loops' solution with two gmin steps (41 to
+       4 CPU s at tt), and the drift, osc and startup records stop where
+       their measurements end.
+     - CPU minutes of the clean-clone .ci/run, recorded in the README:
+       56.9 against the aim of 62, in 10.5 minutes of wall time.

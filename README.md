@@ -34,23 +34,23 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of the commit that drew the core, on 2026-12-24. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit b28f0f0 (the faster latch path of the core), on 2026-12-24. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 4.0009 (30) | 4.0091 (57) | 4.0244 (7) | met |
-| drift (%) | at most 2.0 | 1.06 | 1.39 | 1.10 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 0.98 to 1.14 | | | met |
-| drift_stretch (%) | at most 1.0 | 1.06 | 1.39 | 1.10 | missed, a stretch goal |
+| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9922 (29) | 3.9863 (55) | 3.9972 (6) | met |
+| drift (%) | at most 2.0 | 1.00 | 1.13 | 1.09 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.83 to 1.09 | | | met |
+| drift_stretch (%) | at most 1.0 | 1.00 | 1.13 | 1.09 | missed, a stretch goal |
 | dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.513 | 0.777 / 1.511 | 0.781 / 1.514 | met |
 | dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.562 / 1.729 (worst) | | | met |
-| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.080 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.080 | 3.199 | 5.275 | met |
-| duty (%) | 45 to 55 | 49.97 | 49.93 | 49.98 | met |
-| duty_mismatch (%) | 45 to 55 | 49.54 to 50.67 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0096 | 0.0120 | 0.0041 | met |
-| startup_ramp (%) | at most 1.0 | 0.0093 | 0.0124 | 0.0041 | met |
-| supply_current (µA) | at most 160 | 84.4 | | | met |
+| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.112 | | | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.112 | 3.231 | 5.319 | met |
+| duty (%) | 45 to 55 | 49.99 | 49.95 | 50.01 | met |
+| duty_mismatch (%) | 45 to 55 | 49.73 to 50.71 | | | met |
+| startup_enable (%) | at most 1.0 | 0.0098 | 0.0111 | 0.0039 | met |
+| startup_ramp (%) | at most 1.0 | 0.0097 | 0.0115 | 0.0039 | met |
+| supply_current (µA) | at most 160 | 84.6 | | | met |
 | bandgap_phase_margin (deg) | at least 45 | 61.4 | 65.3 | 56.9 | met |
 | ctat_phase_margin (deg) | at least 45 | 70.8 | 67.4 | 61.5 | met |
 | bandgap_startup (µs) | at most 15 | 10.65 | 12.42 | 11.21 | met |
@@ -63,37 +63,48 @@ The signoff verdict of signoff/denro.toml is SIGNOFF OPEN: every item that fails
 
 ### 2.1 The drawn core
 
-relax_core is drawn by layout/relax_core.py in 146.3 µm by 58.6 µm (8573 µm²), shown in doc/relax_core_layout.png. C1 and C2 are four MIM units each in one common-centroid row with a dummy at each end, the comparators are mirror images with interdigitated input pairs, and every port is labelled on metal. Its own configuration, signoff/relax_core.toml, gave SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck and Magic, an LVS match, and its project row on the extracted core alone, given in the following table. The planted layout fault (the second comparator's inputs swapped) fails LVS.
+relax_core is drawn by layout/relax_core.py in 146.3 µm by 61.5 µm (9003 µm²), shown in doc/relax_core_layout.png. C1 and C2 are four MIM units each in one common-centroid row with a dummy at each end, the comparators are mirror images with interdigitated input pairs, and every port is labelled on metal. Its own configuration, signoff/relax_core.toml, gave SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck and Magic, an LVS match, and its project row on the extracted core alone, given in the following table. The planted layout fault (the second comparator's inputs swapped) fails LVS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| core_delay (ns), ramp crossing VTH to the CLK_OUT edge at 10 µA, extracted | at most 12 | 7.14 | 8.83 | 6.06 | met |
+| core_delay (ns), ramp crossing VTH to the CLK_OUT edge at 10 µA, extracted | at most 12 | 6.35 | 7.61 | 5.38 | met |
 
-Magic finds about 52 fF of wiring on each ramp. The drawn delay is about twice the schematic's, mostly from wiring on the comparators' inner nodes.
+Magic finds 49 fF and 52 fF of wiring on the two ramps. The drawn delay is still well above the schematic's, mostly from wiring on the comparators' inner nodes. The comparator outputs set the phase latch directly, with no inverter or gating gate between, because each gate on that edge is slower at 1.62 V and moved the frequency with the supply (design notes, section 1.7).
 
 ### 2.2 Recorded runs outside sign-off
 
-The figures of the recorded make targets, run on the same commit (extracted core, 2026-12-24), are given in the following table.
+The figures of the recorded make targets, run on the circuits, layout and benches of the same commit (extracted core, 2026-12-24), are given in the following table.
 
 | Run | Figure | Result |
 |---|---|---|
-| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 1.21 to 1.61, every sample within 2 |
-| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.88 to 1.27, every sample within 2 |
-| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.15 |
-| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%) | code 6, 1.20 |
-| `make crossings`, ff_hot_high_rc (ff, high R and C) | trim code at 25 C and 1.8 V, drift (%) | code 59, 1.06 |
+| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 1.00 to 1.44, every sample within 2 |
+| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.92 to 1.19, every sample within 2 |
+| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.151 |
+| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 5, 1.01, 0.10 |
+| `make crossings`, ff_hot_high_rc (ff, high R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 58, 0.98, 0.15 |
 | `make crossings`, all four crossings | bandgap and CTAT phase margin (deg) | 53.8 to 69.7 |
 | `make crossings`, all four crossings | bandgap start-up (µs) | 11.4 to 12.3 |
 | `make crossings`, all four crossings | DAC steps (%) | 0.777 to 1.515 |
-| `make crossings`, all four crossings | duty (%), largest period change (%) | 49.87 to 50.00, at most 0.095 |
+| `make crossings`, all four crossings | duty (%), largest period change (%) | 49.90 to 50.02, at most 0.10 |
+| `make crossings`, all four crossings | start-up node of the bandgap, of ctat_bias (mV, highest after 1 µs) | at most 24.3, at most 13.3 |
 
-The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.38% at tt, 0.68% at ss_cold and 0.14% at ff_hot, against an aim of 0.2%, and stands in signoff/pending. On the schematic core the fixes described in the design review record (section 4) brought it to 0.10% at ss_cold.
+The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
+
+The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
 The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending.
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of that commit, with an empty HOME, took 16.6 minutes of wall time and 98 CPU minutes (user and system) on this 8-core machine, against an aim of 62 CPU minutes, which stands in signoff/pending. The extracted core and the finer truncation tolerance that it needs add about 40% to each whole-circuit run. The osc bench at tt took 37.8 CPU seconds for 7 simulated µs, or 5.4 CPU seconds per µs, against the plan's budget of 6 (`signoff sim` of that bench with its node list, one run, 2026-12-24). The dac bench, which no longer carries relax_core, took 41 CPU seconds at tt against 93 before.
+The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10.5 minutes of wall time and 56.9 CPU minutes (user and system of the run and its children) on this 8-core machine, against an aim of 62 CPU minutes. The run before these changes took 98 CPU minutes. The savings are given in the following table.
+
+| Change | Saving |
+|---|---|
+| KLU solver in every configuration (same figures to the sixth digit) | 19% of the osc bench at tt |
+| nodeset and two gmin steps in the dac bench, whose DC points sign-off's ngspice finds from scratch | 38 to 4 CPU s at tt, over 23 runs |
+| records cut to what the measurements read: drift 3 to 2.4 µs a point, osc 3 to 2.5 µs at code 32, startup 25.5 and 25 to 23.5 and 23 µs | 23% of the drift bench's simulated time, 7% of the osc and startup benches' |
+
+The osc bench at tt took 30.3 CPU seconds for 6.5 simulated µs, or 4.7 CPU seconds per µs, against the plan's budget of 6 (ngspice alone on that run's deck, one run, 2026-12-24). The trim bench, whose search sets its length, is the largest single run, at 321 CPU seconds at tt (`signoff sim` of that bench, one run).
 
 ## 3. Use
 
