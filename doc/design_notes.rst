@@ -172,8 +172,8 @@ points and gives the same frequency as trtol=1 within 0.01%.
 **The drawn core is slower than its schematic.** The comparator-and-latch
 delay is 5.6 to 9.7 ns on the extracted core against 3.6 to 5.2 ns on the
 schematic, mostly from wiring on the comparators' inner nodes, and it grows
-at 1.62 V. This leaves 0.68% of supply spread at ss_cold and is listed as an
-open item.
+at 1.62 V. This left 0.68% of supply spread at ss_cold, which section 1.7
+takes down to 0.25%.
 
 **Sample runs fill the machine.** ``signoff sim --samples N`` runs the samples
 in parallel on every core unless ``-j`` is given, so the recorded mismatch
@@ -192,9 +192,9 @@ to 125 C at tt (``make sweep-isum``, schematic, 2026-12-24).
 2026-12-24. At ss_cold the bandgap amplifier has no headroom until
 VDDA passes about 1.6 V, near the end of the ramp.
 
-**Drift is 1.06% to 1.39% with the extracted core** (the ``signoff run`` of
-.ci/run on the commit that drew the core, 2026-12-24), inside the 2% limit but
-above the 1% stretch goal. Both ends of the temperature range lie about 1% low, which
+**Drift is 0.995% to 1.13% with the extracted core** (the ``signoff run`` of
+.ci/run on the commit with the faster latch path, 2026-12-24), inside the 2%
+limit but above the 1% stretch goal at ss_cold and ff_hot. Both ends of the temperature range lie about 1% low, which
 is the curvature of VEB and of res_high_po left once the slope is nulled.
 
 1.7 Supply sensitivity of the drawn core

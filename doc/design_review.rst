@@ -262,8 +262,9 @@ rest from the schematic.
      - The whole .ci/run took 27 minutes and 186 CPU minutes on the review
        host, and the drawn core adds extraction, its own bench and faults.
      - Medium
-     - The ``dac`` bench no longer carries relax_core, whose DC load on VBP
-       and VTH is gate leakage only (93 to 41 CPU s at tt), and the
+     - The ``dac`` bench no longer carries relax_core, which loads VBP and
+       VTH only through MOS gates without gate current in the kit's models
+       (93 to 41 CPU s at tt), and the
        whole-circuit benches save only the nodes that they read. Every
        configuration selects the KLU solver, the ``dac`` bench starts its
        DC points near the bias loops' solution with two gmin steps (41 to

@@ -39,9 +39,9 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9922 (29) | 3.9863 (55) | 3.9972 (6) | met |
-| drift (%) | at most 2.0 | 1.00 | 1.13 | 1.09 | met |
+| drift (%) | at most 2.0 | 0.995 | 1.13 | 1.09 | met |
 | drift_mismatch (%), 5 samples | at most 2.0 | 0.83 to 1.09 | | | met |
-| drift_stretch (%) | at most 1.0 | 1.00 | 1.13 | 1.09 | missed, a stretch goal |
+| drift_stretch (%) | at most 1.0 | 0.995 | 1.13 | 1.09 | missed at ss_cold and ff_hot, a stretch goal |
 | dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.513 | 0.777 / 1.511 | 0.781 / 1.514 | met |
 | dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.562 / 1.729 (worst) | | | met |
 | osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.112 | | | met |
@@ -59,7 +59,7 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | logic_bench, logic_reset | | | | | pending: not built yet |
 | flow_* | | | | | pending: the flow is not built yet |
 
-The signoff verdict of signoff/denro.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, two planted faults and the datasheet) and the figures short of their aim. The planted DAC fault (the MSB segment one unit short) fails dac_step_min at every corner, as it must.
+The signoff verdict of signoff/denro.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, two planted faults and the datasheet) and the figures short of their aim. The planted DAC fault (the MSB segment one unit short) fails dac_step_min at every corner, as it must (-0.05% at ss_cold, the faults check of the same run).
 
 ### 2.1 The drawn core
 
@@ -96,7 +96,7 @@ The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim 
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10.5 minutes of wall time and 56.9 CPU minutes (user and system of the run and its children) on this 8-core machine, against an aim of 62 CPU minutes. The run before these changes took 98 CPU minutes. The savings are given in the following table.
+The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10.5 minutes of wall time and 56.9 CPU minutes (user and system of the run and its children) on this 8-core machine, against an aim of 62 CPU minutes. The clean-clone run of ed56f0c, before these changes, took 88.8 CPU minutes. The savings are given in the following table.
 
 | Change | Saving |
 |---|---|
