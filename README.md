@@ -96,7 +96,7 @@ The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim 
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10.5 minutes of wall time and 56.9 CPU minutes (user and system of the run and its children) on this 8-core machine, against an aim of 62 CPU minutes. The clean-clone run of ed56f0c, before these changes, took 88.8 CPU minutes. The savings are given in the following table.
+The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10.5 minutes of wall time and 56.9 CPU minutes (user and system of the run and its children) on this 8-core machine, against an aim of 62 CPU minutes. The clean-clone run of ed56f0c, before these changes, took 88.8 CPU minutes. A second clean-clone run, on commit 03781a0 (documents, pending list and the comments of the planted patches), exited 0 with identical sign-off tables in 8.8 minutes of wall time and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The savings are given in the following table.
 
 | Change | Saving |
 |---|---|
