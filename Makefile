@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test signoff sweep-isum sweep-headroom drift-mismatch crossings cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter drift-mismatch crossings cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -51,6 +51,18 @@ $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
 	mv $(COSIM_DIR)/ref/.so $@
 
 # ----------------------------------------------------------------------------
+# Trim logic
+# ----------------------------------------------------------------------------
+
+# Self-checking testbench around the model, and the reset test, in Icarus
+logic:
+	signoff sim signoff/denro.toml logic reset --corner tt --out $(BUILD)/logic
+
+# denro_trim through OpenROAD-flow-scripts into build/flow/work
+flow:
+	bash flow/run_flow.sh
+
+# ----------------------------------------------------------------------------
 # Sign-off and recorded sweeps
 # ----------------------------------------------------------------------------
 
@@ -70,6 +82,22 @@ sweep-headroom:
 	for corner in $(CORNERS); do \
 		signoff sim sweeps/sweeps.toml sweep_headroom --corner $$corner --samples 0 \
 			--out $(BUILD)/sweeps/headroom_$$corner || exit 1; \
+	done
+
+# Period jitter estimated from .noise of I_SUM, VTH and the comparator
+jitter:
+	for corner in $(CORNERS); do \
+		signoff sim sweeps/sweeps.toml jitter --corner $$corner --samples 0 \
+			--out $(BUILD)/sweeps/jitter_$$corner || exit 1; \
+	done
+
+# The bandgap's I_PTAT from -40 C to 125 C in 30 seeded mismatch samples at
+# each corner. The spread of its hot-to-cold ratio is the slope error that
+# the amplifier's offset leaves.
+ptat-mismatch:
+	for corner in $(CORNERS); do \
+		signoff sim sweeps/sweeps.toml sweep_ptat --corner $$corner --samples 30 -j 2 \
+			--out $(BUILD)/sweeps/ptat_mismatch_$$corner || exit 1; \
 	done
 
 # Drift with ten seeded mismatch samples at the two extreme corners, which
@@ -117,6 +145,10 @@ clean:
 layout:
 	mkdir -p $(BUILD)/layout
 	$(or $(PYTHON_EXE),/opt/eda/bin/python3) layout/relax_core.py $(BUILD)/layout/relax_core.gds
+
+# Datasheet curves from the last sign-off run of signoff/denro.toml
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(BUILD)/signoff/denro doc
 
 layout-png: layout
 	$(or $(PYTHON_EXE),/opt/eda/bin/python3) layout/plot_layout.py $(BUILD)/layout/relax_core.gds doc/relax_core_layout.png

@@ -48,20 +48,27 @@ save v(clk_out)
 
 * code from the two ends, at 25 C and 1.8 V
 * Results go into shell variables, since each analysis starts a new plot.
-* Two periods from the second rising edge fit the 2.2 us record down to
-* about 1.8 MHz at code 0.
+* Code 63 runs first, and sets the length of the code-0 record. Code 0 runs
+* about 1.95 times slower (66 against 129 units), and its fourth rising edge
+* comes within 4.5 periods of the start, so the record is 9.5 periods of
+* code 63, and never shorter than 2.2 us.
 alterparam vdd = 1.8
 reset
 option temp = 25
-alter vcode dc = 0
-tran 0.2n 2.2u 0 1n
-meas tran period0 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=4
-set period_code0 = "$&period0"
 alter vcode dc = 63
 tran 0.2n 1.6u 0 1n
 meas tran period63 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=4
-let f0  = 2/$period_code0
-let f63 = 2/period63
+set period_code63 = "$&period63"
+let record0 = 9.5*period63/2
+if record0 < 2.2e-6
+  let record0 = 2.2e-6
+end
+set record_code0 = "$&record0"
+alter vcode dc = 0
+tran 0.2n $record_code0 0 1n
+meas tran period0 trig v(clk_out) val=0.9 rise=2 targ v(clk_out) val=0.9 rise=4
+let f0  = 2/period0
+let f63 = 2/$period_code63
 let code = floor(63*(4e6 - f0)/(f63 - f0) + 0.5)
 if code < 0
   let code = 0

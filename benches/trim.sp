@@ -46,7 +46,7 @@ AC0    cs0 stored_low
 .model stored_low d_pulldown
 
 ATRIM  [cs5 cs4 cs3 cs2 cs1 cs0 start_d osc_d rstn_d]
-+      [done_d busy_d found5 found4 found3 found2 found1 found0 t5_d t4_d t3_d t2_d t1_d t0_d] trim_logic
++      [range_d timeout_d done_d busy_d found5 found4 found3 found2 found1 found0 t5_d t4_d t3_d t2_d t1_d t0_d] trim_logic
 .model trim_logic d_cosim simulation="$ROOT/build/cosim/denro_trim_cosim_ref.so" delay=100p
 
 AOUT   [t5_d t4_d t3_d t2_d t1_d t0_d done_d] [t5_s t4_s t3_s t2_s t1_s t0_s done] bridge_out

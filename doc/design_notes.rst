@@ -250,3 +250,63 @@ to four times wider, to take their overdrive out of the delay at ss and
 -40 C. The supply spread went from 0.251% to 0.248% at ss_cold and from
 0.143% to 0.147% at ff_hot, and the drift at ss_cold rose from 1.13% to
 1.22% (``drift`` bench, extracted). The change was not kept.
+
+1.8 Model, trim logic and flow
+------------------------------
+
+**The three-term delay fit followed noise.** The model's delay was first
+t_d + t_s·sqrt(I_REF/I), fitted with K through the relax_core runs at three
+currents. At ss_cold the square-root term came out negative, with C_eff/C
+of 1.11 and a delay of 1.4 ns. A straight line of the half period against
+1/I leaves at most 0.069% of residual and gives C_eff/C of 1.07 to 1.10 and
+delays of 3.9 to 7.5 ns, close to the core bench's, so the model carries a
+constant delay with its own temperature and supply terms.
+
+**The model's supply term is a straight line.** At tt the drawn core's
+delay rises by 0.26 ns at 1.62 V and hardly moves at 1.98 V, so the model
+gives 0.18% of supply spread at tt against 0.09% from the ``drift`` bench.
+The model is judged against the transistors only at each corner's own
+temperature and supply.
+
+**A slower circuit voided the model bench instead of failing it.** The
+bench sized its whole-circuit records from the model's period with 5% of
+room. A circuit 6% slower than the model (the planted cascode fault) then
+left two whole cycles where three are read, and the run gave no figure. The
+records now have 15% of room, so such a miss is measured.
+
+**The model stopped for good on an unknown code.** A stored code that is not
+yet read at power-up leaves TRIM unknown for a while. The model ended its
+clock process there and ran again only after EN toggled. It now holds its
+clock while TRIM is unknown.
+
+**Parts outside the trim range read as trimmed.** A part with R·C twice its
+nominal, or a dead oscillator whose output glitches, ended the search with
+done and code 63 or 0 and no timeout. The logic now raises out_of_range when
+the kept count lies more than 10 counts (1%) from 1024.
+
+**A held start began a search at the release of reset.** The start
+synchroniser reset to 0, so a start line still high after a reset looked
+like a rising edge. It now resets to 1.
+
+**Ripple adders at 128 MHz.** The platform maps adders onto chains of half
+and full adder cells. The count comparison and the counter then missed
+setup at the slow corner by 0.49 ns after synthesis. With the platform's
+adder map left empty, ABC builds them and the slack after synthesis is
++0.56 ns.
+
+**A 3 ns bound on the TRIM outputs.** The first constraint held every path
+to TRIM to 3 ns, and the path from done to TRIM met it with 0.04 ns to
+spare. TRIM drives the DAC's own inverters and is sampled by no register, so
+its bound is one reference period.
+
+**The drift bench's code-0 record was fixed at 2.2 us.** A part whose
+code-0 frequency fell under about 1.8 MHz voided the run. Code 63 now runs
+first, and the code-0 record is 9.5 periods of code 63 and at least 2.2 us,
+which serves every part that can be trimmed to 4 MHz at code 63. The figures
+at ss_cold are unchanged (``signoff sim signoff/denro.toml drift --corner
+ss_cold``, extracted core, drift 1.128%).
+
+**Poly resistors are noisy in ngspice.** The kit models res_high_po as
+plain resistors, and a 27.6 kOhm unit gave exactly 4kTR of noise at every
+corner (``make jitter``, figure ``r_noise_ratio``), so the resistors of the
+bias chain are in the jitter estimate.

@@ -94,10 +94,13 @@ listed in the following table.
        20 fF of ramp-node capacitance and a 4 mV threshold shift, so it
        misses the 0.5% agreement at every code.
      - High
-     - The model's half period is K/I_SUM + t_d(I), with K and t_d fitted
-       from relax_core runs at three currents.
-     - ``model_agreement`` row (the model is not built yet and is listed as
-       pending).
+     - The model's half period is K/I_SUM + t_d, with K and t_d fitted
+       by a straight line of the half period against 1/I over relax_core
+       runs at the currents of codes 0, 32 and 63, with the top level's
+       ramp wiring. K carries C_eff/C of 1.07 to 1.10.
+     - ``model_agreement`` row, which compares the model with the whole
+       circuit at codes 0, 32 and 63 at every corner, and the model bench's
+       figure ``c_eff_ratio``.
    * - DR8
      - At about 20 CPU seconds per simulated microsecond the start-up, trim
        and drift runs need 270 to 460 CPU minutes.
@@ -116,9 +119,11 @@ listed in the following table.
        still held to 1 mV (1 sigma) and the weights are sized from the
        mismatch models.
      - ``drift_mismatch`` row (5 samples, 1.15% to 1.29%, schematic, in the
-       ``signoff run`` of .ci/run of 2026-12-24). The recorded
-       30-sample sweep of I_PTAT over temperature is not built yet and is
-       listed as pending.
+       ``signoff run`` of .ci/run of 2026-12-24). The recorded target
+       ``make ptat-mismatch`` runs 30 samples of the bandgap's I_PTAT from
+       -40 C to 125 C at each corner (schematic): the amplifier's offset is
+       0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT spreads by 0.85%
+       (1 sigma) and that of I_SUM at code 32 by 0.23%.
 
 3. Cases of the second reading
 ==============================
@@ -158,10 +163,10 @@ The cases of the second reading are listed in the following table.
      - denro_trim drives TRIM from a stored-code input whenever no search
        runs, including straight after reset with the reference stopped, and
        presents the found code for storage.
-     - The logic bench with a power-cycle case (not built yet, listed as
-       pending). A single Verilator run of the logic alone, whose bench is
-       not kept in the repository, showed TRIM equal to the stored code
-       after a reset with the reference stopped.
+     - ``logic_bench`` case ``power_cycle_stored_code``: with the
+       reference stopped and the logic's state forced unknown, TRIM equals
+       code_stored while reset is held, after its release and after
+       code_stored changes.
    * - S3
      - With EN low the bandgap is off, so VTH is near 0 V when EN rises.
        Both comparators can then be asserted at once, both latch outputs go
@@ -272,3 +277,97 @@ rest from the schematic.
        their measurements end.
      - CPU minutes of the clean-clone .ci/run, recorded in the README:
        56.9 against the aim of 62, in 10.5 minutes of wall time.
+
+5. Cases of the review of the trim logic
+========================================
+
+The trim logic was read again once the timeout flag was added, with its
+testbench and the production procedure, by working sequences through copies
+of the RTL in Icarus around the real-number model. The first two cases were
+raised at the review of the first landing. The cases are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A stopped or dead oscillator saturates the reference count, which
+       the search read as a slow window, so it ended with done and code 63.
+       A tester cannot tell that from a real code 63.
+     - High
+     - A saturated count ends the search with timed_out high and done
+       low, and TRIM returns to code_stored.
+     - ``logic_bench`` cases ``dead_oscillator_timeout``,
+       ``stuck_high_oscillator_timeout``, ``oscillator_stops_mid_search``
+       and ``good_search_clears_timeout``.
+   * - L2
+     - The count is resolved to one reference cycle and a tie goes to the
+       lower code, so near a code boundary the chosen code can lie about
+       0.45% from 4.00 MHz on top of the code step.
+     - Low
+     - None in the logic. The residual error after trim is stated in the
+       datasheet from the bench's sweep.
+     - ``logic_bench`` figures ``residual_max_pct`` (0.71%) and
+       ``residual_mean_pct`` (0.26%) over 212 process offsets and 63
+       boundary points, and the case ``tie_to_lower_code``.
+   * - L3
+     - A part far outside the trim range (R·C 1.9 or 0.5 times its
+       nominal), or a dead oscillator whose output carries glitches, ended
+       the search with done, no timeout and code 63 or 0, so the tester
+       stored a code 25% to 74% off.
+     - Medium
+     - An output out_of_range marks a result whose count lies more than
+       10 counts (1%) from 1024. The tester rejects such a part.
+     - ``logic_bench`` cases ``saturation_code_0`` and
+       ``saturation_code_63`` (flag set at 3% and 15% beyond each end),
+       and every sweep point (flag clear).
+   * - L4
+     - A start held high while the tester resets an aborted search was
+       taken as a new request at the release of reset, because the start
+       synchroniser reset to 0.
+     - Low
+     - The start synchroniser resets to 1, so only a rising start after
+       reset begins a search.
+     - ``logic_bench`` case ``start_held_through_reset``.
+   * - L5
+     - After a timed-out search code_found still held the previous
+       search's code, which a tester reading it without done would store.
+     - Low
+     - code_found is cleared at every start. The datasheet says that it
+       is valid only while done is high.
+     - ``logic_bench`` case ``dead_oscillator_timeout``.
+   * - L6
+     - The model stopped for good when TRIM was unknown at one of its
+       edges (a stored code not yet read at power-up), where the silicon
+       runs on.
+     - Medium
+     - The model holds its clock while TRIM is unknown and runs on once
+       it is known.
+     - A one-off Icarus run of the model with the code unknown for 2 us
+       after reset, which gave 184 edges in 52 us. That testbench is not
+       kept in the repository.
+   * - L7
+     - The testbench did not notice a tie rule turned to the upper code,
+       nor a start made level-sensitive.
+     - Low
+     - A monitor of every final comparison with equal distances, and the
+       case ``start_held_high``.
+     - ``logic_bench``. Its 48 exact ties all keep the lower code.
+   * - L8
+     - A tester that stops clk_ref during a search leaves the part on a
+       trial code, because the timeout counts reference cycles.
+     - Low
+     - None in the logic. The production procedure resets the logic after
+       any aborted search and treats busy still high after 300 us as a
+       failure.
+     - The datasheet's production procedure.
+
+The settling skip of two oscillator cycles after each code change cannot be
+checked around the model, which applies a new code from its next half
+period. It is covered only by the whole-circuit ``trim`` bench.

@@ -11,7 +11,9 @@ module denro_trim (
     output logic [5:0] trim,
     output logic [5:0] code_found,
     output logic       busy,
-    output logic       done
+    output logic       done,
+    output logic       timed_out,
+    output logic       out_of_range
 );
 
     // ------------------------------------------------------------------------
@@ -27,6 +29,10 @@ module denro_trim (
     // 32 cycles of 4.00 MHz against 128 MHz
     localparam logic [COUNT_WIDTH-1:0] TARGET_COUNT = COUNT_WIDTH'(1024);
     localparam logic [COUNT_WIDTH-1:0] COUNT_FULL   = '1;
+
+    // A result whose count lies more than 10 counts (1%) from the target
+    // cannot be trimmed into the specification and is flagged.
+    localparam logic [COUNT_WIDTH-1:0] RANGE_COUNTS = COUNT_WIDTH'(10);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -65,8 +71,10 @@ module denro_trim (
         if (!reset_n) begin
             osc_sync   <= 2'b00;
             osc_last   <= 1'b0;
-            start_sync <= 2'b00;
-            start_last <= 1'b0;
+            // Start reads as high through reset, so a start held high at
+            // release is not taken as a new request.
+            start_sync <= 2'b11;
+            start_last <= 1'b1;
         end else begin
             osc_sync   <= {osc_sync[0], osc_clk};
             osc_last   <= osc_sync[1];
@@ -93,6 +101,7 @@ module denro_trim (
     logic [COUNT_WIDTH-1:0] held_count;
     logic                   found_valid;
 
+    logic                   stalled;
     logic                   window_end;
     logic                   keep_bit;
     logic [5:0]             kept_code;
@@ -101,11 +110,11 @@ module denro_trim (
     logic [COUNT_WIDTH-1:0] distance_lower;
     logic [COUNT_WIDTH-1:0] distance_upper;
 
-    // A dead oscillator saturates the counter, which ends the window as slow
-    // and lets the search finish instead of hanging.
-    assign window_end = (phase != IDLE) &&
-                        ((ref_count == COUNT_FULL) ||
-                         (phase == MEASURE && osc_rise && edges == 6'(WINDOW_EDGES - 1)));
+    // A saturated count means that the oscillator stopped or never started
+    // (32 cycles under 1 MHz). The search then ends with timed_out instead of
+    // done, and trim keeps code_stored, so a dead part never reads as code 63.
+    assign stalled    = (phase != IDLE) && (ref_count == COUNT_FULL);
+    assign window_end = (phase == MEASURE) && osc_rise && (edges == 6'(WINDOW_EDGES - 1));
 
     assign keep_bit  = (ref_count >= TARGET_COUNT);
     assign kept_code = keep_bit ? trial : (trial & ~(6'b1 << bit_index));
@@ -131,7 +140,9 @@ module denro_trim (
             held_count  <= '0;
             code_found  <= 6'd0;
             busy        <= 1'b0;
-            found_valid <= 1'b0;
+            found_valid  <= 1'b0;
+            timed_out    <= 1'b0;
+            out_of_range <= 1'b0;
         end else begin
 
             // Reference counter, saturating
@@ -153,14 +164,19 @@ module denro_trim (
                         edges       <= 6'd0;
                         ref_count   <= '0;
                         busy        <= 1'b1;
-                        found_valid <= 1'b0;
+                        found_valid  <= 1'b0;
+                        timed_out    <= 1'b0;
+                        out_of_range <= 1'b0;
+                        code_found   <= 6'd0;
                     end
                 end
 
                 // Settling after a code change
                 SKIP: begin
-                    if (window_end) begin
-                        phase <= MEASURE;
+                    if (stalled) begin
+                        phase     <= IDLE;
+                        busy      <= 1'b0;
+                        timed_out <= 1'b1;
                     // Counting from 1 puts exactly 1024 on the closing edge at 4.00 MHz
                     end else if (osc_rise && edges == 6'(SKIP_EDGES - 1)) begin
                         phase     <= MEASURE;
@@ -170,7 +186,11 @@ module denro_trim (
                 end
 
                 MEASURE: begin
-                    if (window_end) begin
+                    if (stalled) begin
+                        phase     <= IDLE;
+                        busy      <= 1'b0;
+                        timed_out <= 1'b1;
+                    end else if (window_end) begin
                         edges     <= 6'd0;
                         ref_count <= '0;
 
@@ -179,6 +199,8 @@ module denro_trim (
                             busy        <= 1'b0;
                             found_valid <= 1'b1;
                             code_found  <= (distance_upper < distance_lower) ? result + 1'b1 : result;
+                            out_of_range <= ((distance_upper < distance_lower) ? distance_upper
+                                                                               : distance_lower) > RANGE_COUNTS;
 
                         end else if (bit_index != 3'd0) begin
                             phase     <= SKIP;
@@ -191,6 +213,7 @@ module denro_trim (
                             busy        <= 1'b0;
                             found_valid <= 1'b1;
                             code_found  <= kept_code;
+                            out_of_range <= (ref_count - TARGET_COUNT) > RANGE_COUNTS;
                         end else begin
                             phase       <= SKIP;
                             final_step  <= 1'b1;

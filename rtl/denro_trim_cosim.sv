@@ -20,20 +20,24 @@
 //
 //   dout  signal          d_cosim output list
 //   ----  --------------  -------------------
-//   13    done            node 1
-//   12    busy            node 2
-//   11:6  code_found      nodes 3 to 8 (bit 5 first)
-//   5:0   trim            nodes 9 to 14 (bit 5 first)
+//   15    out_of_range    node 1
+//   14    timed_out       node 2
+//   13    done            node 3
+//   12    busy            node 4
+//   11:6  code_found      nodes 5 to 10 (bit 5 first)
+//   5:0   trim            nodes 11 to 16 (bit 5 first)
 
 module denro_trim_cosim (
     input  logic [9:0]  din,
-    output logic [13:0] dout
+    output logic [15:0] dout
 );
 
     logic [5:0] trim;
     logic [5:0] code_found;
     logic       busy;
     logic       done;
+    logic       timed_out;
+    logic       out_of_range;
 
     denro_trim trim_search (
         .clk_ref     (din[0]),
@@ -44,10 +48,12 @@ module denro_trim_cosim (
         .trim        (trim),
         .code_found  (code_found),
         .busy        (busy),
-        .done        (done)
+        .done        (done),
+        .timed_out   (timed_out),
+        .out_of_range(out_of_range)
     );
 
-    assign dout = {done, busy, code_found, trim};
+    assign dout = {out_of_range, timed_out, done, busy, code_found, trim};
 
 endmodule
 
@@ -71,7 +77,7 @@ endmodule
 
 module denro_trim_cosim_ref (
     input  logic [8:0]  din,
-    output logic [13:0] dout
+    output logic [15:0] dout
 );
 
     localparam realtime REF_HALF_PERIOD = 3.90625ns;
@@ -81,6 +87,8 @@ module denro_trim_cosim_ref (
     logic [5:0] code_found;
     logic       busy;
     logic       done;
+    logic       timed_out;
+    logic       out_of_range;
 
     initial begin
         clk_ref = 1'b0;
@@ -96,9 +104,11 @@ module denro_trim_cosim_ref (
         .trim        (trim),
         .code_found  (code_found),
         .busy        (busy),
-        .done        (done)
+        .done        (done),
+        .timed_out   (timed_out),
+        .out_of_range(out_of_range)
     );
 
-    assign dout = {done, busy, code_found, trim};
+    assign dout = {out_of_range, timed_out, done, busy, code_found, trim};
 
 endmodule

@@ -1,0 +1,63 @@
+DENRO model fit, summed current and threshold at DC
+* ----------------------------------------------------------------------------
+* summer.sp  I_SUM and VTH against code, temperature and supply
+* ----------------------------------------------------------------------------
+* Operating points of the real bandgap, ctat_bias and current_summer with
+* ISUM1 held at the ramp's mid voltage and its phase on, as in the dac
+* bench. relax_core loads VBP and VTH with both ramps held discharged.
+
+.include @HEADER@
+.include @NETLIST@
+
+* ----------------------------------------------------------------------------
+* Supply and controls
+* ----------------------------------------------------------------------------
+
+VSUP  vdda  0     {vdd}
+VEN   en    0     {vdd}
+VPH1  ph1   0     {vdd}
+VPH2  ph2   0     0
+VCODE code  0     0
+
+* code to trim pins
+BT0   t0    0     v = {vdd}*(floor(v(code)+0.5)     - 2*floor(floor(v(code)+0.5)/2))
+BT1   t1    0     v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor(floor((v(code)+0.5)/2)/2))
+BT2   t2    0     v = {vdd}*(floor((v(code)+0.5)/4)  - 2*floor(floor((v(code)+0.5)/4)/2))
+BT3   t3    0     v = {vdd}*(floor((v(code)+0.5)/8)  - 2*floor(floor((v(code)+0.5)/8)/2))
+BT4   t4    0     v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor(floor((v(code)+0.5)/16)/2))
+BT5   t5    0     v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor(floor((v(code)+0.5)/32)/2))
+
+VIS1  isum1 0     @MID@
+VIS2  isum2 0     @MID@
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+
+XBG   vdda 0 en vbp vth  bandgap
+XCT   vdda 0 en vbp vbpc ctat_bias
+XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
+XCORE vdda 0 en vbp vth core_ramp1 core_ramp2 core_ph1 core_ph2 core_clk relax_core
+VCR1  core_ramp1 0 0
+VCR2  core_ramp2 0 0
+CPH1  core_ph1 0 15f
+CPH2  core_ph2 0 15f
+CCLK  core_clk 0 0.2p
+
+* one ramp capacitor of the core alone, for C_eff/C
+VCM   cm    0     dc 0 ac 1
+@MIM@
+
+* Every operating point is solved from scratch under the sign-off's
+* compatibility mode. A nodeset near the loop's tt values and two plain gmin
+* steps, as in the dac bench, keep that short.
+.options gminsteps=2
+.nodeset v(vbp)=0.750 v(vbpc)=0.757 v(xbg.va)=0.701 v(xbg.vb)=0.701
++        v(xbg.xamp.v1)=0.722 v(xbg.xamp.d1)=0.725
++        v(xct.x)=0.684 v(xct.veb)=0.682 v(xct.xota.d1)=0.681
+
+.control
+set num_threads=1
+@RUNS@
+.endc
+.end

@@ -1,0 +1,55 @@
+DENRO bandgap PTAT current against temperature
+* ----------------------------------------------------------------------------
+* sweep_ptat.sp  I_PTAT from -40 C to 125 C, for mismatch samples
+* ----------------------------------------------------------------------------
+* I_PTAT is the current of R1 in the bandgap core. An amplifier offset adds
+* a constant to VT*ln(8), so it shows as a change of the hot-to-cold ratio.
+* The loads are those of the whole circuit at code 32, as in sweep_isum.sp.
+
+VSUP  vdda  0     {vdd}
+VEN   en    0     {vdd}
+VPH1  ph1   0     {vdd}
+VPH2  ph2   0     0
+VT0   t0    0     0
+VT1   t1    0     0
+VT2   t2    0     0
+VT3   t3    0     0
+VT4   t4    0     0
+VT5   t5    0     {vdd}
+VIS1  isum1 0     0.4
+VIS2  isum2 0     0.4
+
+XBG   vdda 0 en vbp vth  bandgap
+XCT   vdda 0 en vbp vbpc ctat_bias
+XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
+XCORE vdda 0 en vbp vth core_ramp1 core_ramp2 core_ph1 core_ph2 core_clk relax_core
+VCR1  core_ramp1 0 0
+VCR2  core_ramp2 0 0
+CPH1  core_ph1 0 15f
+CPH2  core_ph2 0 15f
+CCLK  core_clk 0 0.2p
+
+* Loop nodes started near their tt values, as in the dac bench, because
+* sign-off's ngspice solves every point of a DC sweep from scratch.
+.options gminsteps=2
+.nodeset v(vbp)=0.750 v(vbpc)=0.757 v(xbg.va)=0.701 v(xbg.vb)=0.701
++        v(xbg.xamp.v1)=0.722 v(xbg.xamp.d1)=0.725
++        v(xct.x)=0.684 v(xct.veb)=0.682 v(xct.xota.d1)=0.681
+
+.control
+set num_threads=1
+save @r.xbg.xcore.xr1.rbody[i] v(xbg.va) v(xbg.vb) vis1#branch
+dc temp -40 125 5
+let iptat_ua = 1e6*abs(@r.xbg.xcore.xr1.rbody[i])
+let offset_mv = 1e3*(v(xbg.va) - v(xbg.vb))
+let hot_cold  = iptat_ua[33]/iptat_ua[0]
+let iptat_25  = iptat_ua[13]
+let offset_25 = offset_mv[13]
+let isum_hot_cold = vis1#branch[33]/vis1#branch[0]
+echo "iptat_ua = $&iptat_25"
+echo "iptat_hot_cold = $&hot_cold"
+echo "va_vb_mv = $&offset_25"
+echo "isum_hot_cold = $&isum_hot_cold"
+wrdata sweep_ptat.txt iptat_ua offset_mv
+.endc
+.end
