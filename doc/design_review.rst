@@ -276,7 +276,9 @@ rest from the schematic.
        4 CPU s at tt), and the drift, osc and startup records stop where
        their measurements end.
      - CPU minutes of the clean-clone .ci/run, recorded in the README:
-       56.9 against the aim of 62, in 10.5 minutes of wall time.
+       56.9 against the aim of 62, in 10.5 minutes of wall time, before the
+       model, logic and flow were added, and 72.0 in 14.5 minutes with
+       them (commit 104c6ea), against limits of 90 and 30.
 
 5. Cases of the review of the trim logic
 ========================================

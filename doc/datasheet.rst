@@ -1,0 +1,460 @@
+=====================================================
+DENRO trimmed 4 MHz RC oscillator, SKY130, datasheet
+=====================================================
+
+1. Description
+==============
+
+DENRO is a 4 MHz RC relaxation oscillator hard macro on SKY130. It is the
+housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off
+or starting. Each half period is C·VTH/I_SUM plus the comparator and latch
+delay. I_SUM is a weighted sum of a PTAT current from the bandgap and a CTAT current
+from a VEB-over-R bias, chosen so that I_SUM/VTH rises with temperature just
+enough to cancel the slopes of the poly resistors and the comparator delay.
+A 6-bit DAC in the summer trims the process spread of R and C at production
+test, and the synthesised trim logic denro_trim finds the code by a
+successive-approximation search against a 128 MHz tester reference.
+
+The signal flow is shown below.
+
+::
+
+    bandgap ─┬─ VBP ─┬──────────────────────► current_summer ── ISUM1, ISUM2 ──► relax_core ──► CLK_OUT
+             │       └─► ctat_bias ── VBPC ─► current_summer
+             ├─ VBP (comparator bias) ───────────────────────────────────────► relax_core
+             └─ VTH (0.8 V) ─────────────────────────────────────────────────► relax_core
+    denro_trim ── TRIM0..5 ──► current_summer ◄── PH1, PH2 ── relax_core
+
+The summer holds 66 fixed units and a binary DAC of 1 to 32 units, so
+I_SUM = I_UNIT·(66 + code). Two switched output cascodes steer I_SUM into one
+of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
+a NAND latch that sequences the switches and drives CLK_OUT.
+
+The figures of this datasheet come from one ``signoff run`` of
+signoff/denro.toml in .ci/run on a clean clone of commit 104c6ea
+(2026-12-24), except where a row names a recorded make target. Each figure
+names its source. Extracted means the drawn relax_core with its Magic
+capacitance and the schematics of bandgap, ctat_bias and current_summer.
+Model means the real-number model fitted at that corner. Estimate means a
+small-signal calculation.
+
+2. Pins
+=======
+
+The pins of the macro are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSSA
+     - ground
+     - substrate and pnp collectors
+   * - EN
+     - input
+     - enable, active high; low stops the clock and the bias
+   * - TRIM0 to TRIM5
+     - input
+     - trim code, TRIM5 is the MSB; buffered inside the summer
+   * - CLK_OUT
+     - output
+     - clock, rail to rail into 0.2 pF
+
+The trim logic denro_trim is a separate synthesised block in
+sky130_fd_sc_hd on the same 1.8 V supply. Its ports are listed in the
+following table. Every output is driven by a register of clk_ref except
+trim, which is a one-level select.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - input
+     - 128 MHz tester reference, used only during the search
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through two flip-flops
+   * - osc_clk
+     - input
+     - CLK_OUT of the macro, synchronised by two flip-flops
+   * - start
+     - input
+     - a rising edge starts a search; ignored while busy
+   * - code_stored[5:0]
+     - input
+     - code from the SoC's non-volatile store, static
+   * - trim[5:0]
+     - output
+     - to TRIM5..TRIM0; the trial code while busy, code_found after a good
+       search, code_stored otherwise
+   * - code_found[5:0]
+     - output
+     - result of the last search, valid only while done is high
+   * - busy
+     - output
+     - a search is running
+   * - done
+     - output
+     - the last search ended with a code
+   * - timed_out
+     - output
+     - the last search ended because the oscillator stopped (a reference
+       count of 4095 in one window); trim is on code_stored
+   * - out_of_range
+     - output
+     - with done: the nearest code is more than 10 counts (1%) from 1024,
+       so the part cannot be trimmed into the specification
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply VDDA (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Junction temperature (C)
+     - -40
+     - 25
+     - 125
+   * - Load on CLK_OUT (pF)
+     - 
+     - 0.2
+     - 
+   * - Trim reference clk_ref at production test (MHz)
+     - 
+     - 128
+     - 
+
+The corners of the sign-off run are tt (tt transistors, 25 C, 1.8 V,
+typical R and C), ss_cold (ss, -40 C, 1.62 V, R and C high) and ff_hot (ff,
+125 C, 1.98 V, R and C low). Trimmed figures are taken after a search at
+each corner's process, 25 C and 1.8 V.
+
+4. Electrical characteristics
+============================
+
+The characteristics of the macro are listed in the following table, one
+column for each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Frequency after trim, 25 C and 1.8 V (MHz), chosen code
+     - 3.96 to 4.04
+     - 3.9922 (29)
+     - 3.9863 (55)
+     - 3.9972 (6)
+     - extracted
+   * - Drift from the trimmed value, -40 C to 125 C, 1.62 V to 1.98 V (%)
+     - at most 2.0
+     - 0.995
+     - 1.128
+     - 1.094
+     - extracted
+   * - Drift under mismatch, 5 samples at tt (%)
+     - at most 2.0
+     - 0.83 to 1.09
+     - 
+     - 
+     - extracted
+   * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
+     - 
+     - 0.089
+     - 0.251
+     - 0.143
+     - extracted
+   * - Free-running frequency, code 32 (MHz)
+     - 3.1 to 5.7
+     - 4.112
+     - 3.231
+     - 5.319
+     - extracted
+   * - Frequency at code 0 / code 63 (MHz)
+     - 
+     - 2.811 / 5.339
+     - 2.214 / 4.183
+     - 3.634 / 6.911
+     - extracted
+   * - Smallest / largest DAC step of I_SUM (%)
+     - 0.2 to 2.0
+     - 0.780 / 1.513
+     - 0.777 / 1.511
+     - 0.781 / 1.514
+     - schematic
+   * - Duty cycle into 0.2 pF (%)
+     - 45 to 55
+     - 49.99
+     - 49.95
+     - 50.01
+     - extracted
+   * - Frequency error 20 us after EN rises (%)
+     - at most 1.0
+     - 0.0098
+     - 0.0111
+     - 0.0039
+     - extracted
+   * - Frequency error 20 us after a 10 us supply ramp starts (%)
+     - at most 1.0
+     - 0.0097
+     - 0.0115
+     - 0.0039
+     - extracted
+   * - Bandgap output within 1% after a ramp or enable (us)
+     - at most 15
+     - 10.65
+     - 12.42
+     - 11.21
+     - schematic
+   * - Supply current, oscillating (uA)
+     - at most 160
+     - 84.6
+     - 
+     - 
+     - extracted
+   * - Period jitter, rms (ps), ``make jitter``
+     - 
+     - 263
+     - 240
+     - 301
+     - estimate
+   * - Model against transistors, codes 0, 32, 63 (%)
+     - at most 0.5
+     - 0.054
+     - 0.100
+     - 0.100
+     - model
+   * - Mismatch samples trimmed within 1% (%), 200 samples
+     - at least 99 (goal)
+     - 100
+     - 100
+     - 100
+     - model
+
+The drift is met at every corner. The 1% goal is met at tt only, because
+both ends of the temperature range lie about 1% low, which is the curvature
+of VEB and of res_high_po left once the slope is nulled. The supply spread
+at ss_cold is above the 0.2% aim of the design.
+
+5. Typical curves
+=================
+
+The curves are drawn by scripts/plot_datasheet.py (``make plots``) from the
+run folders of the sign-off run named in section 1.
+
+The frequency over temperature at the three supplies is shown below for
+each corner, from its value at 25 C and 1.8 V at the drift bench's own code
+(extracted, drift bench, three temperatures).
+
+.. image:: frequency_temperature.png
+
+The frequency against the trim code is shown below. The lines are the model
+fitted at each corner, at that corner's own temperature and supply, and
+the points are the whole circuit at codes 0, 32 and 63 (extracted).
+
+.. image:: frequency_code.png
+
+The frequency of each cycle after EN rises at 0.5 us, from the settled
+value, is shown below (extracted, startup bench).
+
+.. image:: startup_enable.png
+
+The layout of relax_core, 146.3 um by 61.5 um, is shown below. C1 and C2
+are four MIM units each in one common-centroid row with a dummy at each
+end, between the two comparators.
+
+.. image:: relax_core_layout.png
+
+6. Trim logic
+=============
+
+denro_trim synchronises CLK_OUT into the clk_ref domain and counts
+reference cycles over 32 oscillator cycles, which gives 1024 at 4.00 MHz.
+After each code change it skips two oscillator cycles. It runs a 6-bit
+successive approximation that keeps a bit while the count is at least 1024,
+then measures the result and the next code up and keeps the code whose
+count lies nearer 1024, the lower one on a tie. A search takes seven
+windows of 35 oscillator cycles at most.
+
+A window whose count reaches 4095 (32 us) ends the search with timed_out,
+and trim returns to code_stored. A result more than 10 counts from 1024
+sets out_of_range. Whenever no search runs
+and no valid result exists, including straight after reset with clk_ref
+stopped, trim is code_stored.
+
+The block was taken through OpenROAD-flow-scripts on sky130_fd_sc_hd at
+128 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty views and a derate of 5%. The routed results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Routed
+   * - Setup slack, slow corner (ns)
+     - at least 0
+     - 0.482
+   * - Hold slack, slow corner (ns)
+     - at least 0
+     - 0.322
+   * - Setup slack, fast corner (ns)
+     - at least 0
+     - 2.542
+   * - Hold slack, fast corner (ns)
+     - at least 0
+     - 0.118
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Die (um), standard cells
+     - 
+     - 101 by 101, 702 cells and 67 flip-flops
+
+The asynchronous inputs (rst_n, osc_clk, start, code_stored) land on
+synchronisers or are static, and carry a 3 ns bound with no hold check.
+trim is bounded to one reference period, because it drives the DAC's
+input inverters and no register.
+
+7. Production trim procedure
+============================
+
+The part is trimmed once, at 25 C and 1.8 V, against the tester's 128 MHz
+reference. The tester uses the pins rst_n, start, clk_ref, busy, done,
+timed_out, out_of_range and code_found of denro_trim, with EN of the macro
+and CLK_OUT routed to osc_clk. The steps are:
+
+1. Raise VDDA and EN, and wait 25 us. The bandgap settles within 15 us
+   (section 4) and the frequency is within 0.02% of its settled value 20 us
+   after enable.
+2. Run clk_ref at 128 MHz, hold rst_n low for at least two reference
+   cycles, then release it. Hold start low through the release.
+3. Raise start for at least four reference cycles. busy rises within four.
+4. Wait for busy to fall. The search takes 62.8 us at tt,
+   64.0 us at ss_cold and 57.9 us at ff_hot (trim bench,
+   extracted, 25 C and 1.8 V), and at most seven windows of 35 oscillator
+   cycles. A part whose busy is still high after 300 us fails, and the
+   logic must be reset before anything else, because a search that lost
+   clk_ref stays on its trial code.
+5. Read the flags. done high and out_of_range low is a good trim: read
+   code_found and write it to the SoC's non-volatile store. timed_out high
+   (a stopped oscillator) or out_of_range high rejects the part.
+   code_found is valid only while done is high.
+6. Optionally measure CLK_OUT, which runs at code_found until reset.
+
+The test time is about 25 us of settling plus the search, under 120 us at
+every corner. At every power-up the SoC resets denro_trim and presents the
+stored code on code_stored, which trim passes to the macro without clk_ref
+running. An unprogrammed part runs at code 0 if its store reads 0.
+
+The residual error after trim has three parts. A code step moves the
+frequency by up to 1.47% (model at tt), so the nearest code lies within
+half a step. The
+count is resolved to one reference cycle (0.1%) and a tie goes to the lower
+code, so the search can pick the neighbour near a boundary. Over 212
+process offsets across the trim range and 63 boundary points the logic
+bench found the trimmed frequency within 0.71% of 4.00 MHz, with a
+mean of 0.26% (model at tt). The drift from the trimmed value
+comes on top (section 4).
+
+8. Period jitter
+================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the period jitter is an estimate from three .noise runs at
+the operating point of a ramp crossing (``make jitter``). The summer's
+output current noise is integrated on the capacitors over one period, the
+noise of VTH is read at the two crossings of a period, and each
+comparator's input-referred noise is taken up to its second stage's
+bandwidth. Noise below 4 kHz, which changes the frequency over more than
+1000 periods, is left to the drift. The kit's poly resistors carry thermal
+noise in ngspice, and a 27.6 kOhm res_high_po gave exactly 4kTR at every
+corner. The estimate is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part (ps rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_SUM noise on the capacitors
+     - 244
+     - 222
+     - 270
+   * - VTH noise
+     - 88
+     - 72
+     - 115
+   * - Comparator input noise
+     - 46
+     - 55
+     - 66
+   * - Period jitter
+     - 263
+     - 240
+     - 301
+
+The period jitter is about 0.1% of the 250 ns period, mostly the flicker
+noise of the summer's mirror devices.
+
+9. Real-number model
+====================
+
+model/denro_osc.sv gives CLK_OUT against EN, TRIM, temperature and supply
+for the SoC's chip simulations. Its ports are the macro's EN, TRIM[5:0] and
+CLK_OUT, plus the real inputs temp_c and vdda. It computes
+
+    I_SUM = I_UNIT(T, V)·(66 + Σ w_k·TRIM[k])
+
+    half period = K(T, V)/I_SUM + t_d(T, V)
+
+with K = C_eff·VTH_eff, the segment weights w_k, and quadratic temperature
+and linear supply terms. The first edge comes 1 us after EN rises, and the
+clock holds while TRIM is unknown. The model bench (``model``) fits every
+parameter at each corner from short runs of the summer, the bandgap and
+ctat_bias, and relax_core driven at the currents of codes 0, 32 and 63, and
+then compares the model with the whole circuit at those codes. The defaults
+in the file are the tt fit. The model is checked against the transistors
+only at each corner's own temperature and supply, and its supply spread at
+tt is 0.18% against 0.09% on the transistors, because the core's delay
+rises at 1.62 V only.
+
+10. Open items
+==============
+
+The items that are not met are listed in signoff/pending and printed by
+every CI run. They are the 1% drift goal at ss_cold and ff_hot, the supply
+spread at ss_cold (0.25% against an aim of 0.2%), the comparator-and-latch
+delay of the drawn core (5.4 to 7.6 ns against about 3 ns in the drift
+budget), the trim bench's internal 128 MHz reference, and the trim of the
+temperature slope, which is later work.

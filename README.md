@@ -34,7 +34,7 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit b28f0f0 (the faster latch path of the core), on 2026-12-24. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 104c6ea (the model, the trim logic's flags and benches, and the flow), on 2026-12-24. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -55,11 +55,22 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | ctat_phase_margin (deg) | at least 45 | 70.8 | 67.4 | 61.5 | met |
 | bandgap_startup (µs) | at most 15 | 10.65 | 12.42 | 11.21 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| model_agreement, trim_yield (stretch) | | | | | pending: the model is not built yet, so neither is measured |
-| logic_bench, logic_reset | | | | | pending: not built yet |
-| flow_* | | | | | pending: the flow is not built yet |
+| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.054 | 0.100 | 0.100 | met |
+| trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
+| logic_bench (failures), 13 cases around the model, no analog corner | 0 | 0 | | | met |
+| logic_reset (unknown output bits at 17 checkpoints, Icarus) | 0 | 0 | | | met |
+| flow_setup_slow / flow_hold_slow (ns), routed, 5% derate | at least 0 | 0.482 / 0.322 | | | met |
+| flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.542 / 0.118 | | | met |
+| flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The signoff verdict of signoff/denro.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending, which also lists each part not built yet (the model, the logic benches, the flow, two planted faults and the datasheet) and the figures short of their aim. The planted DAC fault (the MSB segment one unit short) fails dac_step_min at every corner, as it must (-0.05% at ss_cold, the faults check of the same run).
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the 1% drift goal at ss_cold and ff_hot, the supply spread at ss_cold, the drawn core's delay), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+
+| Fault | Caught by |
+|---|---|
+| the DAC's MSB segment one unit short (tests/faults/dac_msb_short.patch) | dac_step_min, -0.05% at ss_cold |
+| the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 283 failures |
+| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.0% to 17.4% over the corners |
+| the second comparator's inputs swapped in the layout (signoff/relax_core.toml) | LVS |
 
 ### 2.1 The drawn core
 
@@ -92,11 +103,22 @@ The drift bench also prints the supply spread, the largest change of f between 1
 
 The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
+Two more recorded targets were run on commit 104c6ea's circuits (schematic of the bias blocks). `make ptat-mismatch` ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make jitter` estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
+
 The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending.
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10.5 minutes of wall time and 56.9 CPU minutes (user and system of the run and its children) on this 8-core machine, against an aim of 62 CPU minutes. The clean-clone run of ed56f0c, before these changes, took 88.8 CPU minutes. A second clean-clone run, on commit 03781a0 (documents, pending list and the comments of the planted patches), exited 0 with identical sign-off tables in 8.8 minutes of wall time and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The savings are given in the following table.
+The clean-clone .ci/run of commit 104c6ea, with an empty HOME, exited 0 after 14.5 minutes of wall time and 72.0 CPU minutes (user and system of the run and its children) on this 8-core machine, against limits of 30 minutes and 90 CPU minutes. The run before the model, logic and flow were added (commit 03781a0) took 8.8 minutes and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The new parts cost about the figures in the following table.
+
+| Part | CPU time |
+|---|---|
+| model bench, each corner | 104 to 135 s (core fit about 35 s, whole circuit at three codes about 24 s, seeded core and DAC runs about 35 s, Icarus 10 s) |
+| flow bench (OpenROAD-flow-scripts on 2 threads, then OpenSTA at each corner) | about 360 s |
+| logic bench and reset test | about 20 s |
+| faults check of the logic and the cascode fault (the model bench at three corners) | about 6 minutes |
+
+Earlier savings, still in place, are given in the following table.
 
 | Change | Saving |
 |---|---|
@@ -104,11 +126,11 @@ The clean-clone .ci/run of commit b28f0f0, with an empty HOME, exited 0 after 10
 | nodeset and two gmin steps in the dac bench, whose DC points sign-off's ngspice finds from scratch | 38 to 4 CPU s at tt, over 23 runs |
 | records cut to what the measurements read: drift 3 to 2.4 µs a point, osc 3 to 2.5 µs at code 32, startup 25.5 and 25 to 23.5 and 23 µs | 23% of the drift bench's simulated time, 7% of the osc and startup benches' |
 
-The osc bench at tt took 30.3 CPU seconds for 6.5 simulated µs, or 4.7 CPU seconds per µs, against the plan's budget of 6 (ngspice alone on that run's deck, one run, 2026-12-24). The trim bench, whose search sets its length, is the largest single run, at 321 CPU seconds at tt (`signoff sim` of that bench, one run).
+The osc bench at tt took 30.3 CPU seconds for 6.5 simulated µs, or 4.7 CPU seconds per µs, against the plan's budget of 6 (ngspice alone on that run's deck, one run, 2026-12-24). The trim bench, whose search sets its length, is the largest single ngspice run, at 333 CPU seconds at tt (`signoff sim` of that bench, one run on the final logic).
 
 ## 3. Use
 
-The project needs the sign-off tool `signoff`, with ngspice, Verilator, Magic, Netgen, KLayout (its Python module under $PYTHON_EXE) and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which .ci/run prints after the verdicts.
+The project needs the sign-off tool `signoff`, with ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout (its Python module under $PYTHON_EXE) and the sky130A PDK under $PDK_ROOT. The datasheet's curves need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending, which .ci/run prints after the verdicts.
 
 The make targets are listed in the following table.
 
@@ -118,9 +140,14 @@ The make targets are listed in the following table.
 | `make layout` | draws relax_core into build/layout/relax_core.gds |
 | `make layout-png` | redraws doc/relax_core_layout.png from that GDS |
 | `make test` | runs the tests of the clock measurement |
+| `make logic` | runs the trim logic's testbench and reset test in Icarus |
+| `make flow` | takes denro_trim through OpenROAD-flow-scripts into build/flow/work |
+| `make plots` | redraws the datasheet's curves from build/signoff/denro, the output of the last `signoff run` |
 | `make signoff` | runs `signoff run` on signoff/denro.toml and signoff/relax_core.toml |
 | `make sweep-isum` | records I_SUM/VTH from -40 C to 125 C at each corner |
 | `make sweep-headroom` | records I_SUM against the ramp voltage at code 63 at each corner |
+| `make ptat-mismatch` | records the bandgap's I_PTAT from -40 C to 125 C in 30 seeded samples at each corner |
+| `make jitter` | estimates the period jitter from .noise at each corner |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
 | `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
 
@@ -133,9 +160,12 @@ CI (.ci/run) installs what it uses, builds the logic and the layout, runs `make 
 | circuits/ | the blocks as hand-written SPICE subcircuits |
 | layout/ | relax_core.py, the klayout.db script that draws the core, and plot_layout.py |
 | rtl/ | denro_trim and its d_cosim wrappers |
+| model/ | denro_osc.sv, the real-number model for chip simulations |
+| tb/ | the trim logic's self-checking testbench and reset test |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and script of denro_trim |
+| doc/ | the datasheet, the design notes, the design review record and the curves |
 | benches/ | ngspice benches and the scripts that read their records |
-| scripts/ | clock_measure.py, the frequency and duty measurement |
+| scripts/ | clock_measure.py, the frequency and duty measurement, and plot_datasheet.py, which draws the datasheet's curves |
 | tests/ | tests of the measurement, the generated records they read in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole macro and drawn core), the locked limits and the open items |
 | sweeps/ | recorded design sweeps outside sign-off |
-| doc/ | design review record, design notes and the picture of the core's layout |
