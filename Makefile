@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter drift-mismatch crossings cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch crossings cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -56,7 +56,7 @@ $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
 
 # Self-checking testbench around the model, and the reset test, in Icarus
 logic:
-	signoff sim signoff/denro.toml logic reset --corner tt --out $(BUILD)/logic
+	signoff sim signoff/denro.toml logic reset --corner tt --out $(BUILD)/sim/logic
 
 # denro_trim through OpenROAD-flow-scripts into build/flow/work
 flow:
@@ -98,6 +98,15 @@ ptat-mismatch:
 	for corner in $(CORNERS); do \
 		signoff sim sweeps/sweeps.toml sweep_ptat --corner $$corner --samples 30 -j 2 \
 			--out $(BUILD)/sweeps/ptat_mismatch_$$corner || exit 1; \
+	done
+
+# The model bench on three seeded mismatch samples at the two extreme
+# corners, where the model is fitted to each sample's own blocks and compared
+# with the same sample's whole circuit.
+model-mismatch: build
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/denro.toml model --corner $$corner --samples 3 -j 3 \
+			--out $(BUILD)/sweeps/model_mismatch_$$corner || exit 1; \
 	done
 
 # Drift with ten seeded mismatch samples at the two extreme corners, which

@@ -243,7 +243,7 @@ column for each corner.
      - 263
      - 240
      - 301
-     - estimate
+     - estimate, schematic
    * - Model against transistors, codes 0, 32, 63 (%)
      - at most 0.5
      - 0.054
@@ -382,7 +382,7 @@ count is resolved to one reference cycle (0.1%) and a tie goes to the lower
 code, so the search can pick the neighbour near a boundary. Over 212
 process offsets across the trim range and 63 boundary points the logic
 bench found the trimmed frequency within 0.71% of 4.00 MHz, with a
-mean of 0.26% (model at tt). The drift from the trimmed value
+mean of 0.26% (model with its tt defaults, in the same sign-off run). The drift from the trimmed value
 comes on top (section 4).
 
 8. Period jitter
@@ -390,7 +390,8 @@ comes on top (section 4).
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the period jitter is an estimate from three .noise runs at
-the operating point of a ramp crossing (``make jitter``). The summer's
+the operating point of a ramp crossing (``make jitter`` on the circuits of
+commit 104c6ea, schematic blocks and a schematic copy of the comparator). The summer's
 output current noise is integrated on the capacitors over one period, the
 noise of VTH is read at the two crossings of a period, and each
 comparator's input-referred noise is taken up to its second stage's
@@ -456,5 +457,7 @@ The items that are not met are listed in signoff/pending and printed by
 every CI run. They are the 1% drift goal at ss_cold and ff_hot, the supply
 spread at ss_cold (0.25% against an aim of 0.2%), the comparator-and-latch
 delay of the drawn core (5.4 to 7.6 ns against about 3 ns in the drift
-budget), the trim bench's internal 128 MHz reference, and the trim of the
-temperature slope, which is later work.
+budget), the model's agreement under mismatch at ss_cold (0.70% in one of
+three seeded samples of ``make model-mismatch``, against 0.5%), the trim
+bench's internal 128 MHz reference, and the trim of the temperature slope,
+which is later work.

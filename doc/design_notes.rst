@@ -187,15 +187,16 @@ output branch, and it is kept at 1.2 MOhm so that VTH settles with a time
 constant under 1 us. VTH is 0.804 V at 25 C and moves by 0.42% from -40 C
 to 125 C at tt (``make sweep-isum``, schematic, 2026-12-24).
 
-**Start-up after a supply ramp takes 10.7 to 12.6 us** against an aim of
-10 us (limit 15 us), on the schematic in the ``signoff run`` of .ci/run of
-2026-12-24. At ss_cold the bandgap amplifier has no headroom until
+**Start-up after a supply ramp takes 10.7 to 12.4 us** against an aim of
+10 us (limit 15 us), on the schematic in the ``signoff run`` of the
+clean-clone .ci/run of commit 104c6ea. At ss_cold the bandgap amplifier has no headroom until
 VDDA passes about 1.6 V, near the end of the ramp.
 
-**Drift is 0.995% to 1.13% with the extracted core** (the ``signoff run`` of
-.ci/run on the commit with the faster latch path, 2026-12-24), inside the 2%
-limit but above the 1% stretch goal at ss_cold and ff_hot. Both ends of the temperature range lie about 1% low, which
-is the curvature of VEB and of res_high_po left once the slope is nulled.
+**Drift is 0.995% to 1.13% with the extracted core** (the ``signoff run``
+of the clean-clone .ci/run of commit 104c6ea), inside the 2% limit but
+above the 1% stretch goal at ss_cold and ff_hot. Both ends of the
+temperature range lie about 1% low, which is the curvature of VEB and of
+res_high_po left once the slope is nulled.
 
 1.7 Supply sensitivity of the drawn core
 ----------------------------------------
@@ -310,3 +311,17 @@ ss_cold``, extracted core, drift 1.128%).
 plain resistors, and a 27.6 kOhm unit gave exactly 4kTR of noise at every
 corner (``make jitter``, figure ``r_noise_ratio``), so the resistors of the
 bias chain are in the jitter estimate.
+
+**The model misses by 0.7% in one seeded sample at ss_cold.** The model
+bench was run on three seeded mismatch samples at ss_cold and at ff_hot
+(``make model-mismatch``, extracted core), where the model is fitted to each
+sample's own blocks and compared with the same sample's whole circuit. The
+disagreement was 0.34%, 0.70% and 0.37% at ss_cold and 0.20%, 0.40% and
+0.18% at ff_hot, against 0.10% in the nominal runs. In the 0.70% sample the
+model lies 0.57% to 0.68% above the transistors at all three codes, and the
+whole circuit's code-63 record still rises by 0.3% over its four cycles.
+The two bench copies of the summer's output stage, one charging the ramps
+and one reading the current, carry their own mismatch in a seeded run,
+which would shift the fitted K by their difference. That cause is not yet
+confirmed and nothing has been changed, so the item stands in
+signoff/pending.

@@ -37,9 +37,9 @@ listed in the following table.
        I_SUM/VTH 0.65% to 0.83% low at -40 C and 1.13% to 1.16% low at
        125 C at the three corners (``make sweep-isum``, schematic,
        2026-12-24), which the drift budget carries in place of ±0.35%.
-     - ``drift`` and ``drift_mismatch`` rows (1.11% to 1.79% on the
-       schematic, in the ``signoff run`` of .ci/run of 2026-12-24), and
-       the recorded ``make sweep-isum`` target.
+     - ``drift`` and ``drift_mismatch`` rows (0.83% to 1.13%, extracted
+       core, in the ``signoff run`` of the clean-clone .ci/run of commit
+       104c6ea), and the recorded ``make sweep-isum`` target.
    * - DR2
      - Make-before-break PMOS steering joins C1 and C2 through about
        10 kOhm for 0.3 ns and moves 0.7% to 2% of a half period in a way
@@ -118,8 +118,9 @@ listed in the following table.
        0.05% per mV, because the trim scales the whole sum. The offset is
        still held to 1 mV (1 sigma) and the weights are sized from the
        mismatch models.
-     - ``drift_mismatch`` row (5 samples, 1.15% to 1.29%, schematic, in the
-       ``signoff run`` of .ci/run of 2026-12-24). The recorded target
+     - ``drift_mismatch`` row (5 samples, 0.83% to 1.09%, extracted core,
+       in the ``signoff run`` of the clean-clone .ci/run of commit
+       104c6ea). The recorded target
        ``make ptat-mismatch`` runs 30 samples of the bandgap's I_PTAT from
        -40 C to 125 C at each corner (schematic): the amplifier's offset is
        0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT spreads by 0.85%
@@ -177,8 +178,9 @@ The cases of the second reading are listed in the following table.
      - The project row ``lockup_start``: the ``lockup`` bench starts the
        whole circuit with EN high, both capacitors at 1.2 V and both latch
        outputs high, and counts 7 to 12 whole cycles from 0.5 us to 3 us at
-       the three corners (schematic, in the ``signoff run`` of .ci/run of
-       2026-12-24). The ``startup`` rows cover enable and the supply
+       the three corners (extracted core, in the ``signoff run`` of the
+       clean-clone .ci/run of commit 104c6ea). The ``startup`` rows cover
+       enable and the supply
        ramp with EN tied high.
 
 4. Cases of the review of the first landing

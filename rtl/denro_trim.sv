@@ -110,9 +110,11 @@ module denro_trim (
     logic [COUNT_WIDTH-1:0] distance_lower;
     logic [COUNT_WIDTH-1:0] distance_upper;
 
-    // A saturated count means that the oscillator stopped or never started
-    // (32 cycles under 1 MHz). The search then ends with timed_out instead of
-    // done, and trim keeps code_stored, so a dead part never reads as code 63.
+    // A count that saturates (4095 reference cycles, 32 us) means that the
+    // oscillator stopped or never started: a measurement window runs under
+    // 1 MHz, or a settling skip under 94 kHz. The search then ends with
+    // timed_out instead of done, and trim keeps code_stored, so a dead part
+    // never reads as code 63.
     assign stalled    = (phase != IDLE) && (ref_count == COUNT_FULL);
     assign window_end = (phase == MEASURE) && osc_rise && (edges == 6'(WINDOW_EDGES - 1));
 
@@ -129,17 +131,17 @@ module denro_trim (
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            phase       <= IDLE;
-            bit_index   <= 3'd5;
-            final_step  <= 1'b0;
-            final_upper <= 1'b0;
-            trial       <= 6'd0;
-            result      <= 6'd0;
-            edges       <= 6'd0;
-            ref_count   <= '0;
-            held_count  <= '0;
-            code_found  <= 6'd0;
-            busy        <= 1'b0;
+            phase        <= IDLE;
+            bit_index    <= 3'd5;
+            final_step   <= 1'b0;
+            final_upper  <= 1'b0;
+            trial        <= 6'd0;
+            result       <= 6'd0;
+            edges        <= 6'd0;
+            ref_count    <= '0;
+            held_count   <= '0;
+            code_found   <= 6'd0;
+            busy         <= 1'b0;
             found_valid  <= 1'b0;
             timed_out    <= 1'b0;
             out_of_range <= 1'b0;
@@ -156,14 +158,14 @@ module denro_trim (
 
                 IDLE: begin
                     if (start_rise) begin
-                        phase       <= SKIP;
-                        bit_index   <= 3'd5;
-                        final_step  <= 1'b0;
-                        trial       <= 6'b100000;
-                        result      <= 6'd0;
-                        edges       <= 6'd0;
-                        ref_count   <= '0;
-                        busy        <= 1'b1;
+                        phase        <= SKIP;
+                        bit_index    <= 3'd5;
+                        final_step   <= 1'b0;
+                        trial        <= 6'b100000;
+                        result       <= 6'd0;
+                        edges        <= 6'd0;
+                        ref_count    <= '0;
+                        busy         <= 1'b1;
                         found_valid  <= 1'b0;
                         timed_out    <= 1'b0;
                         out_of_range <= 1'b0;
@@ -195,12 +197,12 @@ module denro_trim (
                         ref_count <= '0;
 
                         if (final_step) begin
-                            phase       <= IDLE;
-                            busy        <= 1'b0;
-                            found_valid <= 1'b1;
-                            code_found  <= (distance_upper < distance_lower) ? result + 1'b1 : result;
+                            phase        <= IDLE;
+                            busy         <= 1'b0;
+                            found_valid  <= 1'b1;
+                            code_found   <= (distance_upper < distance_lower) ? result + 1'b1 : result;
                             out_of_range <= ((distance_upper < distance_lower) ? distance_upper
-                                                                               : distance_lower) > RANGE_COUNTS;
+                                                                                : distance_lower) > RANGE_COUNTS;
 
                         end else if (bit_index != 3'd0) begin
                             phase     <= SKIP;
@@ -209,10 +211,10 @@ module denro_trim (
 
                         // Last bit: one of result and result + 1 is already measured
                         end else if (kept_code == 6'd63) begin
-                            phase       <= IDLE;
-                            busy        <= 1'b0;
-                            found_valid <= 1'b1;
-                            code_found  <= kept_code;
+                            phase        <= IDLE;
+                            busy         <= 1'b0;
+                            found_valid  <= 1'b1;
+                            code_found   <= kept_code;
                             out_of_range <= (ref_count - TARGET_COUNT) > RANGE_COUNTS;
                         end else begin
                             phase       <= SKIP;

@@ -306,8 +306,8 @@ module denro_trim_tb;
         temp_c         = TEMP_C;
         vdda           = VDDA;
 
-        // Power-on reset, then the oscillator, whose model stops on an
-        // unknown trim code
+        // Power-on reset, then the oscillator, whose model holds its clock
+        // while the trim code is unknown
         #2 rst_n = 1'b0;
         #50;
         osc_en   = 1'b1;
@@ -346,7 +346,7 @@ module denro_trim_tb;
         // --------------------------------------------------------------------
 
         // 211 intervals, a prime, so the points fall at every phase of the
-        // code steps and none sits on an exact tie.
+        // code steps and none sits on an exact tie of the true counts.
         residual_max      = 0.0;
         residual_sum      = 0.0;
         residual_step_max = 0.0;

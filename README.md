@@ -84,7 +84,7 @@ Magic finds 49 fF and 52 fF of wiring on the two ramps. The drawn delay is still
 
 ### 2.2 Recorded runs outside sign-off
 
-The figures of the recorded make targets, run on the circuits, layout and benches of the same commit (extracted core, 2026-12-24), are given in the following table.
+The figures of the recorded make targets `make drift-mismatch` and `make crossings`, run on commit b28f0f0 (extracted core, 2026-12-24), are given in the following table. The circuits and the layout of commit 104c6ea are those of b28f0f0. The drift bench has since changed only the order of its two code runs and the length of its code-0 record, and gave the same figures at ss_cold after the change (design notes, section 1.8).
 
 | Run | Figure | Result |
 |---|---|---|
@@ -103,7 +103,7 @@ The drift bench also prints the supply spread, the largest change of f between 1
 
 The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
-Two more recorded targets were run on commit 104c6ea's circuits (schematic of the bias blocks). `make ptat-mismatch` ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make jitter` estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
+Three more recorded targets were run on the circuits of commit 104c6ea. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core): the model and each sample's own whole circuit differ by 0.34% to 0.70% at ss_cold and 0.18% to 0.40% at ff_hot, so one ss_cold sample misses the 0.5% of model_agreement, whose locked row runs no samples. It stands in signoff/pending (design notes, section 1.8), and trim_yield stayed at 99.5% or more. `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
 
 The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending.
 
@@ -148,6 +148,7 @@ The make targets are listed in the following table.
 | `make sweep-headroom` | records I_SUM against the ramp voltage at code 63 at each corner |
 | `make ptat-mismatch` | records the bandgap's I_PTAT from -40 C to 125 C in 30 seeded samples at each corner |
 | `make jitter` | estimates the period jitter from .noise at each corner |
+| `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
 | `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
 
