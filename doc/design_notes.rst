@@ -136,6 +136,22 @@ library is built in a folder of its own and renamed.
 ``simulation=`` path and then fails to load it, so the path is quoted. Loading
 was tried from a copy of the project under a path with capitals.
 
+**A trim search that did not repeat.** In one clean-clone CI run (commit
+754d6f1) the ``trim`` bench found code 31 (4.073 MHz) at tt and failed
+trim_frequency, where every other run of the same deck and the same
+library, bit for bit, found code 29 (3.992 MHz), and a second run in that
+clone gave 29 again. The library of the wrapper with its own reference is
+built by Verilator with ``--timing``. ngspice's Verilator shim creates its
+simulation context in a smart pointer that is freed when set-up returns,
+and its timed step reads that context's time precision and sets its time
+at every call, so the logic runs on freed memory and its result can follow
+whatever reuses that memory. The wrapper was run in Icarus through d_cosim
+(``ivlng``) instead. One run at tt gave code 29 with the same search time
+and frequency to the last digit in 5.3 CPU minutes, and a second, from the
+same source, stopped 1 us after the search with a time-reversal error of
+the Icarus shim. The Verilator library was kept, and the item stands in
+signoff/pending.
+
 **A missing d_cosim library runs on.** ngspice prints only that the library
 failed to load and continues with the logic outputs at 0. The ``trim`` bench
 measures the time of ``done``, which then fails and voids the run.
