@@ -43,12 +43,29 @@ $(COSIM_DIR)/denro_trim_cosim.so: $(TRIM_RTL)
 		--top-module denro_trim_cosim $(addprefix ../../../,$(TRIM_RTL)) > vlnggen.log 2>&1
 	mv $(COSIM_DIR)/pin/.so $@
 
+# ngspice's Verilator shim keeps its simulation context in a smart pointer
+# that is freed when set-up returns, and with --timing every step reads that
+# context again. The library with its own reference is therefore built from
+# a copy of the shim, made in a temporary folder outside the project, whose
+# context lives as long as the model. vlnggen takes the shim from its working
+# folder first.
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
+
 $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
 	rm -rf $(COSIM_DIR)/ref
 	mkdir -p $(COSIM_DIR)/ref
-	cd $(COSIM_DIR)/ref && $(NGSPICE) vlnggen -- --timing --timescale 1ns/1fs \
-		--top-module denro_trim_cosim_ref $(addprefix ../../../,$(TRIM_RTL)) > vlnggen.log 2>&1
-	mv $(COSIM_DIR)/ref/.so $@
+	work=$$(mktemp -d) && \
+	cp -r $(NGSPICE_SRC)/verilator_shim.cpp $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice $$work/ && \
+	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $$work/verilator_shim.cpp && \
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $$work/verilator_shim.cpp && \
+	grep -q 'new Vlng{contextp}' $$work/verilator_shim.cpp && \
+	sources=$$(for file in $(TRIM_RTL); do realpath --relative-to=$$work $$file; done) && \
+	(cd $$work && $(NGSPICE) vlnggen -- --timing --timescale 1ns/1fs \
+		--top-module denro_trim_cosim_ref $$sources > vlnggen.log 2>&1) ; \
+	status=$$?; cp $$work/vlnggen.log $(COSIM_DIR)/ref/; \
+	if [ $$status -eq 0 ] && [ -f $$work/.so ]; then mv $$work/.so $@; fi; \
+	rm -rf $$work; test -f $@
 
 # ----------------------------------------------------------------------------
 # Trim logic

@@ -149,8 +149,12 @@ whatever reuses that memory. The wrapper was run in Icarus through d_cosim
 (``ivlng``) instead. One run at tt gave code 29 with the same search time
 and frequency to the last digit in 5.3 CPU minutes, and a second, from the
 same source, stopped 1 us after the search with a time-reversal error of
-the Icarus shim. The Verilator library was kept, and the item stands in
-signoff/pending.
+the Icarus shim. The Verilator library was kept and is now built from a
+copy of ngspice's shim, made at build time in a temporary folder outside
+the project, whose context is created with ``new`` and lives as long as the
+model. vlnggen takes the shim from its working folder first, and the build
+fails if the copy does not take the change. The clean-clone CI run of the
+commit with that build found code 29 at tt again.
 
 **A missing d_cosim library runs on.** ngspice prints only that the library
 failed to load and continues with the logic outputs at 0. The ``trim`` bench

@@ -105,7 +105,7 @@ The osc bench also prints the highest voltage of the start-up nodes of the bandg
 
 Three more recorded targets were run on the circuits of commit 104c6ea. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core): the model and each sample's own whole circuit differ by 0.34% to 0.70% at ss_cold and 0.18% to 0.40% at ff_hot, so one ss_cold sample misses the 0.5% of model_agreement, whose locked row runs no samples. It stands in signoff/pending (design notes, section 1.8), and trim_yield stayed at 99.5% or more. `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
 
-The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. One later clean-clone CI run (commit 754d6f1) found code 31 at tt with the same deck and library, because ngspice's Verilator shim runs a `--timing` library on a freed simulation context; that item also stands in signoff/pending (design notes, section 1.4).
+The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. Two later clean-clone CI runs (commits 754d6f1 and 37dc91a) found code 31 at tt with the same deck and library, because ngspice's Verilator shim runs a `--timing` library on a freed simulation context. That library is now built from a copy of the shim whose context stays alive (design notes, section 1.4).
 
 ### 2.3 CPU time
 
