@@ -567,8 +567,9 @@ def bench():
     if unit_sigma < 1e-5:
         raise BenchError("the seeded DC runs repeat the nominal weights, so the kit's mismatch is not on")
 
-    # Half periods: the core at the code-32 current. The shared part of both
-    # halves also holds the bench mirror's own mismatch.
+    # Half periods: the core at the code-32 current. The bench's charging
+    # source is held free of mismatch (benches/model/core.sp), so the spread
+    # is the macro's core and bias alone.
     nominal_high, nominal_low = core_clocks[1][1], core_clocks[1][2]
     scale = charge / currents[1]
     common, differential = [], []

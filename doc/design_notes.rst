@@ -332,16 +332,22 @@ plain resistors, and a 27.6 kOhm unit gave exactly 4kTR of noise at every
 corner (``make jitter``, figure ``r_noise_ratio``), so the resistors of the
 bias chain are in the jitter estimate.
 
-**The model misses by 0.7% in one seeded sample at ss_cold.** The model
+**The model missed by 0.7% in one seeded sample at ss_cold.** The model
 bench was run on three seeded mismatch samples at ss_cold and at ff_hot
 (``make model-mismatch``, extracted core), where the model is fitted to each
 sample's own blocks and compared with the same sample's whole circuit. The
 disagreement was 0.34%, 0.70% and 0.37% at ss_cold and 0.20%, 0.40% and
 0.18% at ff_hot, against 0.10% in the nominal runs. In the 0.70% sample the
-model lies 0.57% to 0.68% above the transistors at all three codes, and the
-whole circuit's code-63 record still rises by 0.3% over its four cycles.
-The two bench copies of the summer's output stage, one charging the ramps
-and one reading the current, carry their own mismatch in a seeded run,
-which would shift the fitted K by their difference. That cause is not yet
-confirmed and nothing has been changed, so the item stands in
-signoff/pending.
+model lay 0.57% to 0.68% above the transistors at all three codes. The
+cause was the bench, not the model: the core's fit runs charge the ramps
+from a bench copy of the summer's output stage and read the current on a
+second copy, and in a seeded run each copy drew its own mismatch, so the
+fitted K was off by their difference. The kit's mismatch terms take
+MC_MM_SWITCH from the nearest enclosing subcircuit, and a test deck showed
+that a subcircuit with ``params: MC_MM_SWITCH=0`` keeps its devices at
+their nominal currents in every seed. The bench's source subcircuit now
+holds the switch off, while the macro's blocks keep their draws. The same
+target, rerun on the commit that made the change, gave 0.066%, 0.219% and
+0.059% at ss_cold and 0.114%, 0.110% and 0.067% at ff_hot, every sample
+within 0.5%, and trim_yield stayed at 99.5% or more. The nominal runs do not
+change, since the switch is off there anyway.

@@ -51,7 +51,11 @@ XTP   GATE   PHB    VCAS   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 XOF   GATE   PH     VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends model_gate
 
-.subckt model_source VDDA VSSA EN VBP NG PH1 PH2 OUT1 OUT2
+* The charging copy and the probe copy below must carry the same current, so
+* the kit's mismatch switch is held off inside them: its parameter is looked
+* up in the enclosing subcircuit first, so a seeded run varies the macro's
+* blocks and leaves the bench source at its nominal devices.
+.subckt model_source VDDA VSSA EN VBP NG PH1 PH2 OUT1 OUT2 params: MC_MM_SWITCH=0
 XOUT  SUM    NG     VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=160 mult=160
 XBP   NB     VBP    VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=37  mult=37
 XBN   NB     NB     NS     VSSA  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
