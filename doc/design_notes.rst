@@ -136,11 +136,11 @@ library is built in a folder of its own and renamed.
 ``simulation=`` path and then fails to load it, so the path is quoted. Loading
 was tried from a copy of the project under a path with capitals.
 
-**A trim search that did not repeat.** In one clean-clone CI run (commit
-754d6f1) the ``trim`` bench found code 31 (4.073 MHz) at tt and failed
-trim_frequency, where every other run of the same deck and the same
-library, bit for bit, found code 29 (3.992 MHz), and a second run in that
-clone gave 29 again. The library of the wrapper with its own reference is
+**A trim search that did not repeat.** In two clean-clone CI runs (commits
+754d6f1 and 37dc91a) the ``trim`` bench found code 31 (4.073 MHz) at tt and
+failed trim_frequency, where every other run of the same deck and the same
+library, bit for bit, found code 29 (3.992 MHz), and a second run in the
+first of those clones gave 29 again. The library of the wrapper with its own reference is
 built by Verilator with ``--timing``. ngspice's Verilator shim creates its
 simulation context in a smart pointer that is freed when set-up returns,
 and its timed step reads that context's time precision and sets its time
@@ -153,8 +153,10 @@ the Icarus shim. The Verilator library was kept and is now built from a
 copy of ngspice's shim, made at build time in a temporary folder outside
 the project, whose context is created with ``new`` and lives as long as the
 model. vlnggen takes the shim from its working folder first, and the build
-fails if the copy does not take the change. The clean-clone CI run of the
-commit with that build found code 29 at tt again.
+fails if the copy does not take the change. The clean-clone CI run of
+commit 95aff95, the first with that build, found code 29 (3.9922 MHz) at tt
+again, and 55 and 6 at ss_cold and ff_hot as before. One run cannot show
+that the miss is gone for good; the cause that was found is removed.
 
 **A missing d_cosim library runs on.** ngspice prints only that the library
 failed to load and continues with the logic outputs at 0. The ``trim`` bench
@@ -347,7 +349,7 @@ MC_MM_SWITCH from the nearest enclosing subcircuit, and a test deck showed
 that a subcircuit with ``params: MC_MM_SWITCH=0`` keeps its devices at
 their nominal currents in every seed. The bench's source subcircuit now
 holds the switch off, while the macro's blocks keep their draws. The same
-target, rerun on the commit that made the change, gave 0.066%, 0.219% and
+target, rerun on the circuits and benches of commit 836a362, gave 0.066%, 0.219% and
 0.059% at ss_cold and 0.114%, 0.110% and 0.067% at ff_hot, every sample
 within 0.5%, and trim_yield stayed at 99.5% or more. The nominal runs do not
 change, since the switch is off there anyway.

@@ -103,9 +103,9 @@ The drift bench also prints the supply spread, the largest change of f between 1
 
 The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
-Three more recorded targets were run on the circuits of commit 104c6ea. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core), where the model is fitted to each sample's own blocks: on commit 104c6ea the model and each sample's own whole circuit differed by up to 0.70% at ss_cold, because the bench's two copies of the summer's output stage drew mismatch of their own. With those copies held at their nominal devices, the same target gave 0.059% to 0.219% at ss_cold and 0.067% to 0.114% at ff_hot, within the 0.5% of model_agreement, whose locked row runs no samples, and trim_yield stayed at 99.5% or more (design notes, section 1.8). `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
+Three more recorded targets were run on the circuits of commit 104c6ea. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core), where the model is fitted to each sample's own blocks: on commit 104c6ea the model and each sample's own whole circuit differed by up to 0.70% at ss_cold, because the bench's two copies of the summer's output stage drew mismatch of their own. With those copies held at their nominal devices (commit 836a362), the same target gave 0.059% to 0.219% at ss_cold and 0.067% to 0.114% at ff_hot, within the 0.5% of model_agreement, whose locked row runs no samples, and trim_yield stayed at 99.5% or more (design notes, section 1.8). `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
 
-The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. Two later clean-clone CI runs (commits 754d6f1 and 37dc91a) found code 31 at tt with the same deck and library, because ngspice's Verilator shim runs a `--timing` library on a freed simulation context. That library is now built from a copy of the shim whose context stays alive (design notes, section 1.4).
+The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. Two later clean-clone CI runs (commits 754d6f1 and 37dc91a) found code 31 at tt with the same deck and library, because ngspice's Verilator shim runs a `--timing` library on a freed simulation context. That library is now built from a copy of the shim whose context stays alive, and the clean-clone CI run of commit 95aff95, the first with that build, found code 29 at tt again (design notes, section 1.4).
 
 ### 2.3 CPU time
 
