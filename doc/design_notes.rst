@@ -162,6 +162,26 @@ that the miss is gone for good; the cause that was found is removed.
 failed to load and continues with the logic outputs at 0. The ``trim`` bench
 measures the time of ``done``, which then fails and voids the run.
 
+**The CI run took twice the CPU time on a slower host.** The clean-clone CI
+run of commit 1c03be9 took 152.1 CPU minutes and 27.0 minutes of wall time,
+where that of commit 104c6ea took 72.0 and 14.5 with the same circuits; the
+benches differ only in the model bench's mismatch switch and the trim
+bench's logic library. The osc deck at tt, unchanged since it was timed at
+30.3 CPU seconds, took 58.9 and 63.0 CPU seconds in two runs of ngspice
+alone on this host, so the host, not the work, changed. In that run, read as
+the wall time of each run folder with eight jobs on eight cores, the model
+bench took 211 to 279 seconds a corner against 104 to 135 CPU seconds
+before, and the trim bench 770 seconds at tt against 333. The run
+spends its time in whole-circuit transients: with ``rusage`` the first 2.5 us
+of the osc deck took 4553 accepted and 934 rejected time points, 0.55 ns
+apart on average against the 1 ns step limit, with 3.8 Newton iterations a
+point, and 70% of the time in loading the kit's transistor models. A step
+limit of 2 ns saved 15% of the osc deck's CPU time and moved f by 0.018%, and
+4 ns saved 22% and moved it by 0.012%; the steps are set mostly by the
+truncation error under ``trtol=2``, which the extracted comparator's delay
+needs. Neither change would bring the run under 90 CPU minutes on this
+host, and neither was kept.
+
 1.5 Corners, crossings and the drawn core
 -----------------------------------------
 

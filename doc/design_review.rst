@@ -280,7 +280,10 @@ rest from the schematic.
      - CPU minutes of the clean-clone .ci/run, recorded in the README:
        56.9 against the aim of 62, in 10.5 minutes of wall time, before the
        model, logic and flow were added, and 72.0 in 14.5 minutes with
-       them (commit 104c6ea), against limits of 90 and 30.
+       them (commit 104c6ea), against limits of 90 and 30. On a slower
+       host, where the same osc deck takes 1.9 times as long, commit
+       1c03be9 took 152.1 CPU minutes in 27.0 minutes, over the CPU
+       limit; it stands in signoff/pending.
 
 5. Cases of the review of the trim logic
 ========================================

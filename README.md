@@ -34,7 +34,7 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 104c6ea (the model, the trim logic's flags and benches, and the flow), on 2026-12-24. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 104c6ea (the model, the trim logic's flags and benches, and the flow), on 2026-12-24. The clean-clone CI run of commit 1c03be9, on 2026-12-25, gave the same worst-case figure for every row (the figures of its report, read row by row against this table). The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -109,7 +109,9 @@ The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim 
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of commit 104c6ea, with an empty HOME, exited 0 after 14.5 minutes of wall time and 72.0 CPU minutes (user and system of the run and its children) on this 8-core machine, against limits of 30 minutes and 90 CPU minutes. The run before the model, logic and flow were added (commit 03781a0) took 8.8 minutes and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The new parts cost about the figures in the following table.
+The clean-clone .ci/run of commit 1c03be9, with an empty HOME, exited 0 with SIGNOFF PASS for both configurations after 27.0 minutes of wall time and 152.1 CPU minutes (user 9067.7 s and system 59.6 s, of the run and its children) on this 8-core host on 2026-12-25, against limits of 30 minutes and 90 CPU minutes: the CPU limit is missed on this host, and the item stands in signoff/pending. The host is slower than the one of the earlier runs: the osc deck at tt, unchanged since it took 30.3 CPU seconds (below), took 58.9 and 63.0 CPU seconds here, and the step limits that were tried save too little (design notes, section 1.4). The run of commit 95aff95 before it, made while six other ngspice runs shared the machine, took 32.2 minutes and 166.4 CPU minutes and is no measure of the CI's cost.
+
+The clean-clone .ci/run of commit 104c6ea, with an empty HOME, exited 0 after 14.5 minutes of wall time and 72.0 CPU minutes (user and system of the run and its children) on the host of the earlier runs, against limits of 30 minutes and 90 CPU minutes. The run before the model, logic and flow were added (commit 03781a0) took 8.8 minutes and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The new parts cost about the figures in the following table.
 
 | Part | CPU time |
 |---|---|
