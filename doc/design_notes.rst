@@ -179,8 +179,9 @@ point, and 70% of the time in loading the kit's transistor models. A step
 limit of 2 ns saved 15% of the osc deck's CPU time and moved f by 0.018%, and
 4 ns saved 22% and moved it by 0.012%; the steps are set mostly by the
 truncation error under ``trtol=2``, which the extracted comparator's delay
-needs. Neither change would bring the run under 90 CPU minutes on this
-host, and neither was kept. The CPU time also moves with the load: the
+needs. Gear integration in place of the trapezoidal rule saved 12% and
+moved f by 0.022%. None of these changes would bring the run under 90 CPU
+minutes on this host, and none was kept. The CPU time also moves with the load: the
 next clean-clone run, of commit 9a8aa53, took 180.1 CPU minutes and 30.7
 minutes for the same work, and eight copies of the osc deck run together
 took 59 to 84 CPU seconds each against 57 to 63 alone.
