@@ -458,5 +458,7 @@ every CI run. They are the 1% drift goal at ss_cold and ff_hot, the supply
 spread at ss_cold (0.25% against an aim of 0.2%), the comparator-and-latch
 delay of the drawn core (5.4 to 7.6 ns against about 3 ns in the drift
 budget), the trim bench's internal 128 MHz reference, the CPU time of the
-sign-off run on the present host, and the trim of the temperature slope,
+sign-off run on the present host, the whole-circuit record at code 63 in
+the model bench, which is not fully settled at ss_cold (up to about 0.13%
+of the model's disagreement there), and the trim of the temperature slope,
 which is later work.

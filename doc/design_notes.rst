@@ -140,8 +140,8 @@ was tried from a copy of the project under a path with capitals.
 754d6f1 and 37dc91a) the ``trim`` bench found code 31 (4.073 MHz) at tt and
 failed trim_frequency, where every other run of the same deck and the same
 library, bit for bit, found code 29 (3.992 MHz), and a second run in the
-first of those clones gave 29 again. The library of the wrapper with its own reference is
-built by Verilator with ``--timing``. ngspice's Verilator shim creates its
+first of those clones gave 29 again. The library of the wrapper with its
+own reference is built by Verilator with ``--timing``. ngspice's Verilator shim creates its
 simulation context in a smart pointer that is freed when set-up returns,
 and its timed step reads that context's time precision and sets its time
 at every call, so the logic runs on freed memory and its result can follow
@@ -181,9 +181,9 @@ limit of 2 ns saved 15% of the osc deck's CPU time and moved f by 0.018%, and
 truncation error under ``trtol=2``, which the extracted comparator's delay
 needs. Gear integration in place of the trapezoidal rule saved 12% and
 moved f by 0.022%. None of these changes would bring the run under 90 CPU
-minutes on this host, and none was kept. The CPU time also moves with the load: the
-next clean-clone run, of commit 9a8aa53, took 180.1 CPU minutes and 30.7
-minutes for the same work, and eight copies of the osc deck run together
+minutes on this host, and none was kept. The CPU time also moves with the
+load: the next clean-clone runs, of commits 9a8aa53 and 228015c, took 180.1
+and 181.4 CPU minutes and 30.7 and 31.4 minutes for the same work, and eight copies of the osc deck run together
 took 59 to 84 CPU seconds each against 57 to 63 alone.
 
 1.5 Corners, crossings and the drawn core
@@ -373,7 +373,21 @@ MC_MM_SWITCH from the nearest enclosing subcircuit, and a test deck showed
 that a subcircuit with ``params: MC_MM_SWITCH=0`` keeps its devices at
 their nominal currents in every seed. The bench's source subcircuit now
 holds the switch off, while the macro's blocks keep their draws. The same
-target, rerun on the circuits and benches of commit 836a362, gave 0.066%, 0.219% and
-0.059% at ss_cold and 0.114%, 0.110% and 0.067% at ff_hot, every sample
+target, rerun on the circuits and benches of commit 836a362, gave 0.066%,
+0.219% and 0.059% at ss_cold and 0.114%, 0.110% and 0.067% at ff_hot, every sample
 within 0.5%, and trim_yield stayed at 99.5% or more. The nominal runs do not
 change, since the switch is off there anyway.
+
+**The whole circuit's code-63 record is not settled at ss_cold.** The
+records of that ``make model-mismatch`` run were read cycle by cycle. At
+codes 0 and 32 the last cycle lies within 0.03% of the figure, which is the
+mean over every whole cycle after 0.3 us. At code 63 the frequency still
+rises by 0.01% to 0.04% a cycle at the end of the record, and the last cycle
+lies 0.09% to 0.13% above the figure at ss_cold and about 0.03% above it at
+ff_hot, in the nominal run and in each sample. The whole circuit therefore
+reads low at code 63, and the model's disagreement there is too large by
+up to about 0.13% where the model lies above, as in the 0.219% sample, and
+too small where it lies below. Every code's disagreement stays within 0.5%
+with that much added. The fit's own core records were not read in this
+way. Longer whole-circuit records, or a figure from the last cycles only,
+are not made yet, and the item stands in signoff/pending.

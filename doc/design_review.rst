@@ -282,8 +282,9 @@ rest from the schematic.
        model, logic and flow were added, and 72.0 in 14.5 minutes with
        them (commit 104c6ea), against limits of 90 and 30. On a slower
        host, where the same osc deck takes 1.9 times as long, commit
-       1c03be9 took 152.1 CPU minutes in 27.0 minutes and commit 9a8aa53
-       180.1 in 30.7, over the CPU limit; it stands in signoff/pending.
+       1c03be9 took 152.1 CPU minutes in 27.0 minutes, commit 9a8aa53
+       180.1 in 30.7 and commit 228015c 181.4 in 31.4, over the CPU
+       limit; it stands in signoff/pending.
 
 5. Cases of the review of the trim logic
 ========================================

@@ -109,7 +109,7 @@ The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim 
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of commit 1c03be9, with an empty HOME, exited 0 with SIGNOFF PASS for both configurations after 27.0 minutes of wall time and 152.1 CPU minutes (user 9067.7 s and system 59.6 s, of the run and its children) on this 8-core host on 2026-12-25, against limits of 30 minutes and 90 CPU minutes. The run of commit 9a8aa53 after it, which changed only documents and the reasons in signoff/pending, exited 0 with the same verdicts and the same figure for every row after 30.7 minutes and 180.1 CPU minutes (user 10737.1 s and system 70.8 s). On this host the CPU limit is missed in both runs, and the 30-minute aim is met in the first and missed by 0.7 minutes in the second; the item stands in signoff/pending. The host is slower than the one of the earlier runs: the osc deck at tt, unchanged since it took 30.3 CPU seconds (below), took 58.9 and 63.0 CPU seconds here, and the step limits and the integration method that were tried save too little (design notes, section 1.4). The run of commit 95aff95 before it, made while six other ngspice runs shared the machine, took 32.2 minutes and 166.4 CPU minutes and is no measure of the CI's cost.
+The clean-clone .ci/run of commit 1c03be9, with an empty HOME, exited 0 with SIGNOFF PASS for both configurations after 27.0 minutes of wall time and 152.1 CPU minutes (user 9067.7 s and system 59.6 s, of the run and its children) on this 8-core host on 2026-12-25, against limits of 30 minutes and 90 CPU minutes. The run of commit 9a8aa53 after it, which changed only documents and the reasons in signoff/pending, exited 0 with the same verdicts and the same figure for every row after 30.7 minutes and 180.1 CPU minutes (user 10737.1 s and system 70.8 s). The run of commit 228015c, which again changed only documents and those reasons, exited 0 with the same verdicts and figures after 31.4 minutes and 181.4 CPU minutes (user 10811.4 s and system 73.5 s). On this host the CPU limit is missed in all three runs, and the 30-minute aim is met in the first and missed by 0.7 and 1.4 minutes in the others; the item stands in signoff/pending. The host is slower than the one of the earlier runs: the osc deck at tt, unchanged since it took 30.3 CPU seconds (below), took 58.9 and 63.0 CPU seconds here, and the step limits and the integration method that were tried save too little (design notes, section 1.4). The run of commit 95aff95 before it, made while six other ngspice runs shared the machine, took 32.2 minutes and 166.4 CPU minutes and is no measure of the CI's cost.
 
 The clean-clone .ci/run of commit 104c6ea, with an empty HOME, exited 0 after 14.5 minutes of wall time and 72.0 CPU minutes (user and system of the run and its children) on the host of the earlier runs, against limits of 30 minutes and 90 CPU minutes. The run before the model, logic and flow were added (commit 03781a0) took 8.8 minutes and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The new parts cost about the figures in the following table.
 
