@@ -48,10 +48,12 @@ $(COSIM_DIR)/denro_trim_cosim.so: $(TRIM_RTL)
 # context again. The library with its own reference is therefore built from
 # a copy of the shim, made in a temporary folder outside the project, whose
 # context lives as long as the model. vlnggen takes the shim from its working
-# folder first.
+# folder first. An earlier library is removed first, so that a failed build
+# leaves none behind for the final test to find.
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
 
 $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
+	rm -f $@
 	rm -rf $(COSIM_DIR)/ref
 	mkdir -p $(COSIM_DIR)/ref
 	work=$$(mktemp -d) && \
