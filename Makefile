@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch crossings cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch crossings supply-blocks supply-off cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -139,7 +139,7 @@ drift-mismatch: build
 # Each block's shortest bench at the crossings of the specification's ranges,
 # with drift and trim reach where the passives cross the transistors.
 CROSSINGS        := ss_cold_typ_rc ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := osc dac bg_loop ctat_loop bg_start
+CROSSING_BENCHES := osc dac bg_loop ctat_loop bg_start curvature
 
 crossings: build
 	for corner in $(CROSSINGS); do \
@@ -149,6 +149,19 @@ crossings: build
 	for corner in ss_cold_low_rc ff_hot_high_rc; do \
 		signoff sim sweeps/crossings.toml drift --corner $$corner --samples 0 \
 			--out $(BUILD)/crossings/drift_$$corner || exit 1; \
+	done
+
+# Mean VDDA current of each block while oscillating at tt, code 32, on the
+# extracted core of sweeps/supply.toml
+supply-blocks: layout
+	signoff sim sweeps/supply.toml supply_blocks --corner tt --samples 0 \
+		--out $(BUILD)/sweeps/supply_blocks_tt
+
+# Mean VDDA current of each block with EN low, at each corner
+supply-off: layout
+	for corner in $(CORNERS); do \
+		signoff sim sweeps/supply.toml supply_off --corner $$corner --samples 0 \
+			--out $(BUILD)/sweeps/supply_off_$$corner || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

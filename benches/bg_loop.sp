@@ -46,6 +46,7 @@ Xrepg rg    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=39  m
 * VDDA - 0.3 V, and 40 units on VBP for the comparator bias devices.
 
 Xctat vdd   0     en    vbp   vbpc       ctat_bias
+Xcurv vdd   0     en    vbp   vbpc  vth vth curvature
 Xsump sd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsumc sd    vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcmp  cd    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8            w=1 l=8 m=40  mult=40  ad=0.29 as=0.29 pd=2.58 ps=2.58

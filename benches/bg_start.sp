@@ -17,6 +17,7 @@ Vramp vr    0     pwl(0 0 10u {vdd})
 Rramp vr    vddr  10
 Xbgr  vddr  0     vddr  vbpr  vthr       bandgap
 Xctr  vddr  0     vddr  vbpr  vbpcr      ctat_bias
+Xcvr  vddr  0     vddr  vbpr  vbpcr vthr vthr curvature
 Esdr  sdr   0     vddr  0     0.83
 Ecdr  cdr   0     vddr  0     0.67
 Xspr  sdr   vbpr  vddr  vddr  sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,6 +37,7 @@ Vene  ve    0     pwl(0 0 25u 0 25.01u {vdd})
 Rene  ve    ene   1k
 Xbge  vdde  0     ene   vbpe  vthe       bandgap
 Xcte  vdde  0     ene   vbpe  vbpce      ctat_bias
+Xcve  vdde  0     ene   vbpe  vbpce vthe vthe curvature
 Vsde  sde   0     {vdd-0.3}
 Vcde  cde   0     {vdd-0.6}
 Xspe  sde   vbpe  vdde  vdde  sky130_fd_pr__pfet_01v8            w=1 l=8 m=129 mult=129 ad=0.29 as=0.29 pd=2.58 ps=2.58

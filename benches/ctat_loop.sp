@@ -13,6 +13,7 @@ Vsum  sd    0     {vdd-0.3}
 Vcmp  cd    0     {vdd-0.6}
 
 Xbg   vdd   0     en    vbp   vth        bandgap
+Xcurv vdd   0     en    vbp   vbpc  vth vth curvature
 
 * ----------------------------------------------------------------------------
 * Loop broken at the OTA input

@@ -85,7 +85,9 @@ tran 0.2n 2.4u 0 1n
 wrdata drift_trim.txt v(clk_out)
 
 * corners of temperature and supply
-foreach temperature -40 125
+* The corrected curve turns near -10 C and 95 C, inside the range, and f
+* peaks near 1.8 V, so every temperature keeps all three supplies.
+foreach temperature -40 -10 95 125
   foreach supply 1.62 1.8 1.98
     alterparam vdd = $supply
     reset

@@ -9,9 +9,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import clock_measure  # noqa: E402
 
 START = 0.3e-6
-POINTS = [("-40", "1.62"), ("-40", "1.8"), ("-40", "1.98"),
-          ("125", "1.62"), ("125", "1.8"), ("125", "1.98"),
-          ("25", "1.62"), ("25", "1.98")]
+TEMPS = ("-40", "-10", "95", "125")
+SUPPLIES = ("1.62", "1.8", "1.98")
+POINTS = [(temp, supply) for temp in TEMPS for supply in SUPPLIES] + [("25", "1.62"), ("25", "1.98")]
 
 
 def main():
@@ -39,7 +39,7 @@ def main():
     by_point = {key: point.frequency for key, point in zip(POINTS, points)}
     by_point[("25", "1.8")] = trimmed.frequency
     spreads = [abs(by_point[(temp, "1.98")] - by_point[(temp, "1.62")]) / trimmed.frequency
-               for temp in ("-40", "25", "125")]
+               for temp in TEMPS + ("25",)]
     print(f"supply_spread_pct = {100.0 * max(spreads):.4f}")
     print(f"period_step_pct = {100.0 * max(steps):.4f}")
     temp, supply = POINTS[worst_index]

@@ -31,6 +31,20 @@ NOM_VDD = 1.8
 TEMPS = (-40.0, 25.0, 125.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 
+# DC temperature grid of I_SUM and VTH, which holds -40 C, 25 C and 125 C
+TEMP_GRID = (-40.0,) + tuple(float(temp) for temp in range(-35, 126, 10))
+
+# Knees of the VTH hinges, searched on a 1 K grid and then refined to 0.1 K.
+# A hinge fitted with no slope keeps the model's default knee.
+HOT_KNEES = (30.0, 115.0)
+COLD_KNEES = (-30.0, 50.0)
+KNEE_STEP = 1.0
+KNEE_FINE_STEP = 0.1
+DEFAULT_KNEES = {"T_HOT_C": 65.0, "T_COLD_C": 15.0}
+
+# Model drift at the trimmed code
+DRIFT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 5))
+
 # ISUM1 is held at about half of VTH, the ramp's mean voltage.
 MID_V = 0.4
 
@@ -42,6 +56,12 @@ MIN_CYCLES = 3
 SEED_CYCLES = 2
 STEP = "0.2n"
 TMAX = "1n"
+
+# The whole circuit's bias lines ring for about 1.5 us after the .ic release,
+# and at code 63 its cycles still move by 0.03% at 1 us, so its figures come
+# from WHOLE_CYCLES cycles after WHOLE_START.
+WHOLE_START = 1.5e-6
+WHOLE_CYCLES = 2
 
 # Ramp capacitance for sizing the first records only, by the corner's cap
 C_GUESS = {"typ": 1.31e-12, "high": 1.47e-12, "low": 1.16e-12}
@@ -206,10 +226,12 @@ def summer_runs(corner_temp, corner_vdd, codes, with_sweeps):
               "let c_mim = abs(imag(vcm#branch))/(2*pi*1e6)",
               'echo "point cmim $&c_mim"']
 
-    # temperature at the corner's supply, then supply at its temperature
-    for temp in TEMPS:
+    # Temperature grid at the corner's supply, then supply at its temperature.
+    # A new temperature needs no reset, which would cost a third of each point.
+    lines += ["alter vcode dc = 32"]
+    for temp in TEMP_GRID:
         if temp != corner_temp:
-            lines += ["reset", f"option temp = {temp:g}", "alter vcode dc = 32"] + op_lines(f"temp{temp:g}")
+            lines += [f"option temp = {temp:g}"] + op_lines(f"temp{temp:g}")
     for supply in SUPPLIES:
         if abs(supply - corner_vdd) > 1e-6:
             lines += [f"alterparam vdd = {supply:g}", "reset", f"option temp = {corner_temp:g}",
@@ -233,6 +255,154 @@ def quadratic_through(points):
     return tc1, tc2
 
 
+# ----------------------------------------------------------------------------
+# Least squares over the temperature grid
+# ----------------------------------------------------------------------------
+
+def least_squares(rows, values):
+    """Coefficients and sum of squared residuals, from the normal equations."""
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)]
+              + [sum(row[i] * value for row, value in zip(rows, values))] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(matrix[index][column]))
+        if abs(matrix[pivot][column]) < 1e-300:
+            raise BenchError("singular least-squares fit")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for index in range(size):
+            if index != column:
+                ratio = matrix[index][column] / matrix[column][column]
+                matrix[index] = [a - ratio * b for a, b in zip(matrix[index], matrix[column])]
+    coefficients = [matrix[index][size] / matrix[index][index] for index in range(size)]
+    squares = sum((value - sum(c * x for c, x in zip(coefficients, row))) ** 2 for row, value in zip(rows, values))
+    return coefficients, squares
+
+
+def cubic_rows(temps):
+    return [[1.0, x, x * x, x ** 3] for x in ((temp - NOM_TEMP) / 100.0 for temp in temps)]
+
+
+def cubic_terms(coefficients):
+    """tc1 to tc3 of 1 + tc1*dt + tc2*dt^2 + tc3*dt^3, from coefficients in (dt/100)."""
+    return [coefficients[power] / coefficients[0] / 100.0 ** power for power in (1, 2, 3)]
+
+
+def fit_cubic(temps, values):
+    """Cubic about 25 C, and its largest residual."""
+    rows = cubic_rows(temps)
+    coefficients, _ = least_squares(rows, values)
+    residual = max(abs(sum(c * x for c, x in zip(coefficients, row)) / value - 1.0)
+                   for row, value in zip(rows, values))
+    return cubic_terms(coefficients), residual
+
+
+def hinge_fit(temps, values, hot_knee, cold_knee, shape):
+    """Cubic times 1 - k_hot*hot - k_cold*cold for fixed knees.
+
+    The hinge columns carry the cubic's shape from an earlier pass, so the
+    product form is linear in its coefficients. A knee of None leaves its
+    hinge out. Returns (squares, cubic, k_hot, k_cold), or None where a
+    slope comes out negative.
+    """
+    rows = cubic_rows(temps)
+    if hot_knee is not None:
+        for row, temp, weight in zip(rows, temps, shape):
+            row.append(-max(0.0, temp - hot_knee) * weight)
+    if cold_knee is not None:
+        for row, temp, weight in zip(rows, temps, shape):
+            row.append(-max(0.0, cold_knee - temp) * weight)
+    coefficients, squares = least_squares(rows, values)
+    cubic = coefficients[:4]
+    slopes = [value / cubic[0] for value in coefficients[4:]]
+    if any(slope < 0.0 for slope in slopes):
+        return None
+    k_hot = slopes.pop(0) if hot_knee is not None else 0.0
+    k_cold = slopes.pop(0) if cold_knee is not None else 0.0
+    return squares, cubic, k_hot, k_cold
+
+
+def knee_range(bounds, step):
+    count = int(round((bounds[1] - bounds[0]) / step))
+    return [bounds[0] + index * step for index in range(count + 1)]
+
+
+def fit_threshold(temps, values):
+    """VTH terms of the model: a cubic about 25 C with a hot and a cold hinge.
+
+    The bandgap's own VTH has a cubic part of about 0.015% over the range.
+    A quadratic would leave it to the hinges, which then read 10 to 16 ppm/K
+    with no curvature cell in the circuit.
+
+    For each pair of knees the rest is linear least squares with both slopes
+    held at or above zero, since the curvature cell only sinks current from
+    VTH. The best pair on the coarse grid is refined on the fine one, and the
+    final fit is repeated with its own cubic's shape on the hinges.
+    """
+    mean = sum(values) / len(values)
+    values = [value / mean for value in values]
+    rows = cubic_rows(temps)
+    plain, _ = least_squares(rows, values)
+
+    def shape_of(cubic):
+        return [sum(c * x for c, x in zip(cubic, row)) / cubic[0] for row in rows]
+
+    shape = shape_of(plain)
+
+    def search(hot_knees, cold_knees):
+        candidates = [(hinge_fit(temps, values, None, None, shape), None, None)]
+        candidates += [(hinge_fit(temps, values, hot, None, shape), hot, None) for hot in hot_knees]
+        candidates += [(hinge_fit(temps, values, None, cold, shape), None, cold) for cold in cold_knees]
+        candidates += [(hinge_fit(temps, values, hot, cold, shape), hot, cold)
+                       for hot in hot_knees for cold in cold_knees if cold < hot]
+        return min((candidate for candidate in candidates if candidate[0] is not None), key=lambda item: item[0][0])
+
+    def around(knee, bounds):
+        if knee is None:
+            return []
+        return knee_range((max(bounds[0], knee - KNEE_STEP), min(bounds[1], knee + KNEE_STEP)), KNEE_FINE_STEP)
+
+    _, hot, cold = search(knee_range(HOT_KNEES, KNEE_STEP), knee_range(COLD_KNEES, KNEE_STEP))
+    _, hot, cold = search(around(hot, HOT_KNEES), around(cold, COLD_KNEES))
+
+    for _ in range(3):
+        result = hinge_fit(temps, values, hot, cold, shape)
+        if result is None:
+            raise BenchError("the VTH hinge fit turned a slope negative on its final pass")
+        _, cubic, k_hot, k_cold = result
+        shape = shape_of(cubic)
+
+    terms = dict(zip(("K_TC1", "K_TC2", "K_TC3"), cubic_terms(cubic)))
+    terms.update({"K_HOT": k_hot,
+                  "T_HOT_C": hot if hot is not None else DEFAULT_KNEES["T_HOT_C"],
+                  "K_COLD": k_cold,
+                  "T_COLD_C": cold if cold is not None else DEFAULT_KNEES["T_COLD_C"]})
+    residual = max(abs(threshold_terms(terms, temp) * cubic[0] / value - 1.0) for temp, value in zip(temps, values))
+    return terms, residual
+
+
+# ----------------------------------------------------------------------------
+# Model terms
+# ----------------------------------------------------------------------------
+
+def current_terms(fit, temp, supply):
+    dt = temp - NOM_TEMP
+    dv = supply - NOM_VDD
+    return ((1.0 + fit["I_TC1"] * dt + fit["I_TC2"] * dt * dt + fit["I_TC3"] * dt ** 3)
+            * (1.0 + fit["I_VC"] * dv + fit["I_VC2"] * dv * dv))
+
+
+def threshold_terms(fit, temp):
+    dt = temp - NOM_TEMP
+    return ((1.0 + fit["K_TC1"] * dt + fit["K_TC2"] * dt * dt + fit["K_TC3"] * dt ** 3)
+            * (1.0 - fit["K_HOT"] * max(0.0, temp - fit["T_HOT_C"])
+               - fit["K_COLD"] * max(0.0, fit["T_COLD_C"] - temp)))
+
+
+def charge_terms(fit, temp, supply):
+    dv = supply - NOM_VDD
+    return threshold_terms(fit, temp) * (1.0 + fit["K_VC"] * dv + fit["K_VC2"] * dv * dv)
+
+
 def fit_summer(log, corner_temp, corner_vdd):
     current = {code: dc_point(log, f"code{code}")[0] for code in BIT_CODES + (63,)}
     threshold = dc_point(log, "code32")[1]
@@ -242,34 +412,34 @@ def fit_summer(log, corner_temp, corner_vdd):
 
     by_temp = {corner_temp: (current[32], threshold)}
     by_supply = {corner_vdd: (current[32], threshold)}
-    for temp in TEMPS:
+    for temp in TEMP_GRID:
         if temp != corner_temp:
             by_temp[temp] = dc_point(log, f"temp{temp:g}")
     for supply in SUPPLIES:
         if abs(supply - corner_vdd) > 1e-6:
             by_supply[supply] = dc_point(log, f"vdd{supply:g}")
 
-    # Temperature terms about 25 C, supply terms about 1.8 V
+    # Temperature terms about 25 C over the grid
+    temps = sorted(by_temp)
     fit = {}
+    (fit["I_TC1"], fit["I_TC2"], fit["I_TC3"]), current_residual = fit_cubic(
+        temps, [by_temp[temp][0] for temp in temps])
+    threshold_fit, threshold_residual = fit_threshold(temps, [by_temp[temp][1] for temp in temps])
+    fit.update(threshold_fit)
+
+    # Supply terms about 1.8 V, through the three supplies
     for index, prefix in ((0, "I"), (1, "K")):
-        nominal = by_temp[NOM_TEMP][index]
-        ratios = [(temp - NOM_TEMP, by_temp[temp][index] / nominal) for temp in TEMPS if temp != NOM_TEMP]
-        fit[f"{prefix}_TC1"], fit[f"{prefix}_TC2"] = quadratic_through(ratios)
-        low, high = by_supply[SUPPLIES[0]][index], by_supply[SUPPLIES[-1]][index]
-        fit[f"{prefix}_VC"] = (high - low) / ((SUPPLIES[-1] - SUPPLIES[0]) * by_supply[NOM_VDD][index])
+        nominal = by_supply[NOM_VDD][index]
+        ratios = [(supply - NOM_VDD, by_supply[supply][index] / nominal) for supply in SUPPLIES if supply != NOM_VDD]
+        fit[f"{prefix}_VC"], fit[f"{prefix}_VC2"] = quadratic_through(ratios)
 
     unit = current[0] / FIXED_UNITS
-    fit["I_UNIT_A"] = unit / poly(fit, "I", corner_temp, corner_vdd)
+    fit["I_UNIT_A"] = unit / current_terms(fit, corner_temp, corner_vdd)
     for bit in range(6):
         fit[f"SEGMENT_UNITS_{bit}"] = (current[1 << bit] - current[0]) / unit
     superposition = (current[0] + sum(current[1 << bit] - current[0] for bit in range(6))) / current[63] - 1.0
-    return fit, current, threshold, superposition
-
-
-def poly(fit, prefix, temp, supply):
-    dt = temp - NOM_TEMP
-    dv = supply - NOM_VDD
-    return (1.0 + fit[f"{prefix}_TC1"] * dt + fit[f"{prefix}_TC2"] * dt * dt) * (1.0 + fit[f"{prefix}_VC"] * dv)
+    residuals = {"current": current_residual, "threshold": threshold_residual}
+    return fit, current, threshold, superposition, residuals
 
 
 def segment_errors(log, fit):
@@ -283,16 +453,18 @@ def segment_errors(log, fit):
 # Core runs and whole-circuit runs
 # ----------------------------------------------------------------------------
 
-def record_length(period, cycles):
-    """Room for the given whole cycles after START, wherever the first edge falls."""
-    return START + (cycles + 1.0) * period
+def record_length(period, cycles, start=START):
+    """Room for the given whole cycles after start, wherever the first edge falls."""
+    return start + (cycles + 1.0) * period
 
 
 def core_runs(points, prefix):
     """One transient for each (current, period guess, temperature, supply, cycles).
 
     Points with neither temperature nor supply run at the header's, and
-    come before the others.
+    come before the others. The probe current and VTH are averaged over the
+    cycles read, because the switching ramps ripple both by about 0.1%, so
+    a last sample would depend on where the record ends.
     """
     lines = []
     for index, (current, period, temp, supply, cycles) in enumerate(points):
@@ -301,14 +473,14 @@ def core_runs(points, prefix):
         lines += [f"alter iref dc = {current:.6e}",
                   f"tran {STEP} {record_length(period, cycles):.4e} 0 {TMAX}",
                   f"wrdata {prefix}_{index}.txt v(clk_out)",
-                  "let probe = vpro1#branch[length(vpro1#branch)-1]",
-                  "let threshold = v(vth)[length(v(vth))-1]",
+                  f"meas tran probe avg vpro1#branch from={START:.4e}",
+                  f"meas tran threshold avg v(vth) from={START:.4e}",
                   f'echo "probe {index} $&probe $&threshold"']
     return lines
 
 
-def clock_of(folder, record, cycles=MIN_CYCLES):
-    clock = clock_measure.measure_file(os.path.join(folder, record), start=START, min_cycles=cycles)
+def clock_of(folder, record, cycles=MIN_CYCLES, start=START):
+    clock = clock_measure.measure_file(os.path.join(folder, record), start=start, min_cycles=cycles)
     high = clock.duty / clock.frequency
     return clock.frequency, high, 1.0 / clock.frequency - high
 
@@ -331,10 +503,10 @@ def line_fit(currents, half_periods):
 # Model runs in Icarus
 # ----------------------------------------------------------------------------
 
-PARAMETER_ORDER = ("T_NOM_C", "V_NOM", "I_UNIT_A", "I_TC1", "I_TC2", "I_VC", "FIXED_UNITS",
+PARAMETER_ORDER = ("T_NOM_C", "V_NOM", "I_UNIT_A", "I_TC1", "I_TC2", "I_TC3", "I_VC", "I_VC2", "FIXED_UNITS",
                    "SEGMENT_UNITS_0", "SEGMENT_UNITS_1", "SEGMENT_UNITS_2", "SEGMENT_UNITS_3",
-                   "SEGMENT_UNITS_4", "SEGMENT_UNITS_5", "K_C", "K_TC1", "K_TC2", "K_VC",
-                   "TD_S", "TD_TC1", "TD_VC")
+                   "SEGMENT_UNITS_4", "SEGMENT_UNITS_5", "K_C", "K_TC1", "K_TC2", "K_TC3", "K_VC", "K_VC2",
+                   "K_HOT", "T_HOT_C", "K_COLD", "T_COLD_C", "TD_S", "TD_TC1", "TD_VC", "TD_VC2")
 
 
 def fit_macro(fit):
@@ -342,37 +514,45 @@ def fit_macro(fit):
     return ["`timescale 1ns / 1fs", f"`define MODEL_FIT {overrides}", ""]
 
 
-def check_top(fit, temp, supply):
-    """Icarus top with one model instance at each checked code."""
+def period_top(module, fit, points):
+    """Icarus top with one model instance for each (name, code, temperature, supply)."""
     lines = fit_macro(fit) + [
-        "module model_check;",
+        f"module {module};",
         "    logic en = 1'b0;",
-        f"    real  temp_c = {temp:.6f};",
-        f"    real  vdda = {supply:.6f};",
         "    int   finished = 0;",
         ""]
-    for code in CHECK_CODES:
-        lines += [f"    logic clk{code};",
-                  f"    denro_osc #(`MODEL_FIT) osc{code} (.EN(en), .TRIM(6'd{code}), .temp_c(temp_c), "
-                  f".vdda(vdda), .CLK_OUT(clk{code}));",
+    for index, (name, code, temp, supply) in enumerate(points):
+        lines += [f"    logic clk{index};",
+                  f"    real  temp{index} = {temp:.6f};",
+                  f"    real  vdda{index} = {supply:.6f};",
+                  f"    denro_osc #(`MODEL_FIT) osc{index} (.EN(en), .TRIM(6'd{code}), .temp_c(temp{index}), "
+                  f".vdda(vdda{index}), .CLK_OUT(clk{index}));",
                   "",
-                  f"    initial begin : measure{code}",
+                  f"    initial begin : measure{index}",
                   "        real first;",
-                  f"        repeat (3) @(posedge clk{code});",
+                  f"        repeat (3) @(posedge clk{index});",
                   "        first = $realtime;",
-                  f"        repeat (4) @(posedge clk{code});",
-                  f'        $display("check {code} %.12e", ($realtime - first) * 0.25e-9);',
+                  f"        repeat (4) @(posedge clk{index});",
+                  f'        $display("period {name} %.12e", ($realtime - first) * 0.25e-9);',
                   "        finished = finished + 1;",
                   "    end",
                   ""]
     lines += ["    initial begin",
               "        #10 en = 1'b1;",
-              f"        wait (finished == {len(CHECK_CODES)});",
+              f"        wait (finished == {len(points)});",
               "        $finish;",
               "    end",
               "endmodule",
               ""]
     return "\n".join(lines)
+
+
+def model_periods(folder, module, fit, points):
+    """Period of each point in the model, by name."""
+    with open(os.path.join(folder, f"{module}.sv"), "w", encoding="utf-8") as handle:
+        handle.write(period_top(module, fit, points))
+    log = icarus(folder, module, [f"{module}.sv", MODEL], "icarus")
+    return {name: echoed(log, "period", name)[0] for name, _, _, _ in points}
 
 
 def yield_top(fit, temp, supply, samples):
@@ -479,7 +659,7 @@ def bench():
     text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim,
                 RUNS="\n".join(summer_runs(corner_temp, corner_vdd, BIT_CODES + (63,), True)))
     log = spice(folder, "summer", text, "summer_dc")
-    fit, isum, vth, superposition = fit_summer(log, corner_temp, corner_vdd)
+    fit, isum, vth, superposition, dc_residuals = fit_summer(log, corner_temp, corner_vdd)
     c_mim = echoed(log, "point", "cmim")[0]
     if not 0.5e-12 < c_mim < 3e-12:
         raise BenchError(f"implausible MIM capacitance {c_mim:.4g} F")
@@ -487,15 +667,16 @@ def bench():
     # ------------------------------------------------------------------------
     # 2. Core on the real bias at the currents of codes 0, 32 and 63
     # ------------------------------------------------------------------------
-    # Two shorter runs at the mid current, at the temperature and then the
-    # supply farthest from the corner's, give the delay's own terms. There K
-    # follows the run's own VTH, and what it leaves is put down to the delay.
+    # Shorter runs at the mid current, at the temperature farthest from the
+    # corner's and at the two other supplies, give the delay's own terms.
+    # There K follows the run's own VTH, and what it leaves is put down to
+    # the delay.
     targets = [isum[code] for code in CHECK_CODES]
     c_guess = C_GUESS.get(cap, C_GUESS["high"])
     period_guess = [2.0 * (c_guess * vth / current + TD_GUESS) for current in targets]
     points = [(current, period, None, None, MIN_CYCLES) for current, period in zip(targets, period_guess)]
     other_temps = [max(TEMPS, key=lambda temp: abs(temp - corner_temp))]
-    other_supplies = [max(SUPPLIES, key=lambda supply: abs(supply - corner_vdd))]
+    other_supplies = [supply for supply in SUPPLIES if abs(supply - corner_vdd) > 1e-6]
     points += [(targets[1], period_guess[1], temp, corner_vdd, SEED_CYCLES) for temp in other_temps]
     points += [(targets[1], period_guess[1], corner_temp, supply, SEED_CYCLES) for supply in other_supplies]
     text = fill("core.sp", HEADER=header, NETLIST=netlist, MID=MID_V, LOADS=loads,
@@ -507,22 +688,40 @@ def bench():
     currents = [probe[0] for probe in probes[:3]]
     charge, delay, line_residual = line_fit(currents, [0.5 / clock[0] for clock in core_clocks[:3]])
 
-    def delay_slope(first, offsets):
+    # Each delay run is read against the same cycles of the mid-current run
+    # at the corner, not against the line fit. The fit's own residual there
+    # would otherwise pass into the delay's slopes and, over the small supply
+    # steps, into its curvature.
+    def early_half_period(index):
+        frequencies = clock_measure.cycle_frequencies_file(os.path.join(folder, f"core_{index}.txt"),
+                                                           start=START, min_cycles=SEED_CYCLES)
+        return 0.5 * sum(1.0 / frequency for frequency in frequencies[:SEED_CYCLES]) / SEED_CYCLES
+
+    corner_delay = early_half_period(1) - charge / probes[1][0]
+
+    def delay_changes(first, offsets):
         terms = []
         for index, offset in enumerate(offsets, start=first):
             current, threshold = probes[index]
             charge_at = charge * threshold / probes[1][1]
-            terms.append((offset, 0.5 / core_clocks[index][0] - charge_at / current - delay))
-        return sum(step * change for step, change in terms) / sum(step * step for step, _ in terms)
+            terms.append((offset, early_half_period(index) - charge_at / current - corner_delay))
+        return terms
 
-    temp_slope = delay_slope(3, [temp - corner_temp for temp in other_temps])
-    supply_slope = delay_slope(3 + len(other_temps), [supply - corner_vdd for supply in other_supplies])
+    temp_slope = sum(step * change for step, change in delay_changes(3, [temp - corner_temp for temp in other_temps])) \
+        / sum((temp - corner_temp) ** 2 for temp in other_temps)
+    supply_changes = delay_changes(3 + len(other_temps), [supply - corner_vdd for supply in other_supplies])
+    (supply_slope, supply_curve), _ = least_squares([[step, step * step] for step, _ in supply_changes],
+                                                    [change for _, change in supply_changes])
 
     # Delay terms about 25 C and 1.8 V that meet the fitted delay at the corner
+    offset = corner_vdd - NOM_VDD
+    at_nominal_supply = delay - supply_slope * offset + supply_curve * offset * offset
     fit["TD_TC1"] = temp_slope / (delay + temp_slope * (NOM_TEMP - corner_temp))
-    fit["TD_VC"] = supply_slope / (delay + supply_slope * (NOM_VDD - corner_vdd))
-    fit["TD_S"] = (delay + temp_slope * (NOM_TEMP - corner_temp)) / (1.0 + fit["TD_VC"] * (corner_vdd - NOM_VDD))
-    fit["K_C"] = charge / poly(fit, "K", corner_temp, corner_vdd)
+    fit["TD_VC"] = (supply_slope - 2.0 * supply_curve * offset) / at_nominal_supply
+    fit["TD_VC2"] = supply_curve / at_nominal_supply
+    fit["TD_S"] = (delay + temp_slope * (NOM_TEMP - corner_temp)) \
+        / (1.0 + fit["TD_VC"] * offset + fit["TD_VC2"] * offset * offset)
+    fit["K_C"] = charge / charge_terms(fit, corner_temp, corner_vdd)
     fit["T_NOM_C"] = NOM_TEMP
     fit["V_NOM"] = NOM_VDD
     fit["FIXED_UNITS"] = float(FIXED_UNITS)
@@ -531,10 +730,9 @@ def bench():
     # ------------------------------------------------------------------------
     # 3. Model prediction at codes 0, 32 and 63
     # ------------------------------------------------------------------------
-    with open(os.path.join(folder, "model_check.sv"), "w", encoding="utf-8") as handle:
-        handle.write(check_top(fit, corner_temp, corner_vdd))
-    log = icarus(folder, "model_check", ["model_check.sv", MODEL], "icarus")
-    model_period = {code: echoed(log, "check", str(code))[0] for code in CHECK_CODES}
+    periods = model_periods(folder, "model_check", fit,
+                            [(str(code), code, corner_temp, corner_vdd) for code in CHECK_CODES])
+    model_period = {code: periods[str(code)] for code in CHECK_CODES}
 
     # ------------------------------------------------------------------------
     # 4. Whole circuit at the same codes
@@ -543,16 +741,36 @@ def bench():
     # disagreement is measured and fails the row instead of voiding the run.
     lines = []
     for code in CHECK_CODES:
+        length = record_length(1.15 * model_period[code], WHOLE_CYCLES, WHOLE_START)
         lines += [f"alter vcode dc = {code}",
-                  f"tran {STEP} {record_length(1.15 * model_period[code], MIN_CYCLES):.4e} 0 {TMAX}",
+                  f"tran {STEP} {length:.4e} 0 {TMAX}",
                   f"wrdata whole_{code}.txt v(clk_out)"]
     text = fill("whole.sp", HEADER=header, NETLIST=netlist, TOP=TOP, RUNS="\n".join(lines))
     spice(folder, "whole", text, "whole_circuit")
-    spice_frequency = {code: clock_of(folder, f"whole_{code}.txt")[0] for code in CHECK_CODES}
+    spice_frequency, settling = {}, {}
+    for code in CHECK_CODES:
+        record = f"whole_{code}.txt"
+        spice_frequency[code] = clock_of(folder, record, WHOLE_CYCLES, WHOLE_START)[0]
+        last = clock_measure.cycle_frequencies_file(os.path.join(folder, record), start=WHOLE_START,
+                                                    min_cycles=WHOLE_CYCLES)[-1]
+        settling[code] = last / spice_frequency[code] - 1.0
     errors = {code: 1.0 / (model_period[code] * spice_frequency[code]) - 1.0 for code in CHECK_CODES}
 
     # ------------------------------------------------------------------------
-    # 5. Mismatch spreads from seeded block runs
+    # 5. Model drift at the trimmed code
+    # ------------------------------------------------------------------------
+    # The code nearest the target at 25 C and 1.8 V, then every point of the
+    # grid against that code's own frequency there
+    periods = model_periods(folder, "model_codes", fit, [(str(code), code, NOM_TEMP, NOM_VDD) for code in range(64)])
+    trimmed_code = min(range(64), key=lambda code: abs(1.0 / periods[str(code)] - TARGET_HZ))
+    grid = [(f"{temp:g}_{supply:g}", trimmed_code, temp, supply) for temp in DRIFT_TEMPS for supply in SUPPLIES]
+    periods = model_periods(folder, "model_drift", fit, grid)
+    trimmed_period = periods[f"{NOM_TEMP:g}_{NOM_VDD:g}"]
+    drift = max(((trimmed_period / periods[name] - 1.0, temp, supply) for name, _, temp, supply in grid),
+                key=lambda point: abs(point[0]))
+
+    # ------------------------------------------------------------------------
+    # 6. Mismatch spreads from seeded block runs
     # ------------------------------------------------------------------------
     # DAC segments: each segment's spread is taken as a unit's spread over
     # the square root of its unit count, pooled over segments and seeds.
@@ -590,7 +808,7 @@ def bench():
         raise BenchError("the seeded core runs repeat the nominal half periods, so the kit's mismatch is not on")
 
     # ------------------------------------------------------------------------
-    # 6. Trim search over the model samples
+    # 7. Trim search over the model samples
     # ------------------------------------------------------------------------
     # The search runs at the corner's own temperature and supply, the one
     # point where this bench checks the model against the transistors. At tt
@@ -630,7 +848,18 @@ def bench():
     for code in CHECK_CODES:
         figures += [(f"f_model_code{code}_mhz", 1e-6 / model_period[code], "{:.6f}"),
                     (f"f_spice_code{code}_mhz", 1e-6 * spice_frequency[code], "{:.6f}"),
-                    (f"error_code{code}_pct", 100.0 * errors[code], "{:.4f}")]
+                    (f"error_code{code}_pct", 100.0 * errors[code], "{:.4f}"),
+                    (f"settle_code{code}_pct", 100.0 * settling[code], "{:.4f}")]
+    figures += [("drift_pct", 100.0 * abs(drift[0]), "{:.4f}"),
+                ("drift_temp_c", drift[1], "{:g}"),
+                ("drift_vdd_v", drift[2], "{:g}"),
+                ("drift_code", trimmed_code, "{}"),
+                ("t_hot_c", fit["T_HOT_C"], "{:.1f}"),
+                ("k_hot_ppm_per_k", 1e6 * fit["K_HOT"], "{:.2f}"),
+                ("t_cold_c", fit["T_COLD_C"], "{:.1f}"),
+                ("k_cold_ppm_per_k", 1e6 * fit["K_COLD"], "{:.2f}"),
+                ("vth_fit_residual_pct", 100.0 * dc_residuals["threshold"], "{:.5f}"),
+                ("isum_fit_residual_pct", 100.0 * dc_residuals["current"], "{:.5f}")]
     figures += [("trim_yield_pct", 100.0 * trimmed / SAMPLES, "{:.2f}"),
                 ("trim_error_max_pct", 100.0 * worst, "{:.4f}"),
                 ("trim_code_min", min(codes) if codes else -1, "{}"),

@@ -391,3 +391,65 @@ too small where it lies below. Every code's disagreement stays within 0.5%
 with that much added. The fit's own core records were not read in this
 way. Longer whole-circuit records, or a figure from the last cycles only,
 are not made yet, and the item stands in signoff/pending.
+
+1.9 Curvature correction
+------------------------
+
+The cell curvature sinks two hinge currents from VTH. I_HOT is the excess of
+five PTAT units over seven CTAT units, zero below about 62.5 C, and I_COLD
+is the excess of five CTAT units over five PTAT units, zero above about
+10.8 C. Each excess is taken by a diode and mirrored into VTH at one fifth
+(hot) and two sevenths (cold). The ratio of a PTAT unit's current to a CTAT
+unit's current runs from 0.737 at -40 C to 2.05 at 125 C and moves by under
+0.5% between the three corners, so the knees stay within 0.8 K of each other
+there. Into the 0.34 MOhm of VTH the currents take VTH down by 0.89% to
+0.90% at -40 C and 0.92% to 0.94% at 125 C (``curvature`` bench, the three
+corners, schematic). The first drift runs with the correction gave 0.12%
+at tt, 0.31% at ss_cold and 0.23% at ff_hot, against 0.995%, 1.13% and
+1.09% without it (``drift`` bench, extracted core).
+
+**Longer mirror devices did not copy the unit.** The first cell used
+2 um by 16 um devices, the unit's W/L at four times its area, for matching.
+In the kit's models such a device on VBP carries 0.55 of a 1 um by 8 um unit's
+current, and on VBPC 0.61 of it at -40 C and 0.50 at 110 C, so the ratio of
+the two currents, which sets the knee, took its own temperature slope. The
+hot knee fell at 30 C. Every PMOS on VBP and VBPC is now the 1 um by 8 um
+unit of the bias chain, repeated with ``m`` and ``mult``, and the matching
+comes from the unit count: one unit spread by 3.6% (1 sigma) against a
+reference in a 30-sample run of the kit's mismatch models, so 5 and 7 units
+spread by about 1.6% and 1.4%.
+
+**A 32 um NMOS has no model.** The binned nfet_01v8 models stop at a length
+of 20 um, and a 4 um by 32 um mirror device stopped the run. The mirror
+devices are 2.5 um by 20 um, four in parallel (0.6% each).
+
+**The dac bench's nodeset gave false points in a temperature sweep.** With
+the nodeset of the loop nodes at their tt values and two gmin steps, the
+sweep at ff found points with VTH near 0.95 V and hinge currents of 65 nA
+below 0 C, and at tt it gave 22.3 nA at 125 C where a sweep without the
+nodeset gives 20.6 nA. The curvature bench keeps the two gmin steps and no
+nodeset, which gives the same figures as the default stepping in 27 CPU s
+instead of 95 at ff_hot.
+
+**The trapezoidal rule left 2 nA in the hinge ammeters.** After enable the
+transient settled with -1.75 nA and -1.13 nA through the 0 V sources in the
+hinge outputs, where the operating point gives 1 pA and the output devices'
+own currents were 0.1 pA. The trapezoidal companion of a junction capacitance
+carries an error that alternates from step to step and does not decay at a
+constant voltage. The bench's transient runs with Gear integration, which
+reads 2 pA.
+
+**The first cold hinge left ss_cold at -0.42%.** With the cold output at a
+quarter of the excess, the ss_cold part ran 0.42% low at -40 C and 1.62 V
+while the ff_hot part ran 0.12% high at -40 C. Two sevenths balances the two
+corners (-0.31% and +0.23%).
+
+**The hinges overshoot while the bandgap starts.** While VBP is pulled down
+by the bandgap's start-up and VBPC is still near VDDA, the hot hinge sees
+the PTAT current alone and sinks up to 280 nA to 310 nA from VTH, and after
+VTH is within 1% the hot hinge still swings to 7 nA at tt and 41 nA at ff_hot
+while ctat_bias settles. Both hinges are within 0.5 nA of their final
+currents 4.4 us to 6.4 us after enable (``curvature`` bench), inside the
+bandgap's own settling, and the start-up rows are unchanged at ss_cold
+(0.0129% and 0.0136% against 0.0111% and 0.0115%, ``startup`` bench,
+extracted core). No clamp was added.

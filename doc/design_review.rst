@@ -379,3 +379,72 @@ following table.
 The settling skip of two oscillator cycles after each code change cannot be
 checked around the model, which applies a new code from its next half
 period. It is covered only by the whole-circuit ``trim`` bench.
+
+6. Cases of the review of the curvature correction and slope trim plan
+======================================================================
+
+The plan for the curvature correction and the slope trim was read by one
+reviewer who had no part in it, with the specification, the whole plan, the
+circuits and the kit's models, by hand calculation and without simulation.
+Each finding was checked against the kit's model files or the circuits
+before the plan was changed. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - A hot slope search aiming at 1024 counts tilts a part that needs no
+       slope change. An ss part trimmed to code 55 runs 0.34% low at 25 C,
+       so a search toward 4.000 MHz at 125 C moves it by about five slope
+       steps, and a blank slope store would give the most negative slope.
+     - High
+     - The 25 C count of the chosen code is stored with TRIM, the hot
+       search aims at that count over 256-cycle windows, and SLOPE is
+       stored with its MSB inverted so that a blank store reads code 8.
+     - Not built yet. It is part of the slope trim, which stands in
+       signoff/pending as ``slope_trim`` and comes with its own logic
+       bench cases and whole-circuit slope bench.
+   * - DR11
+     - VTH sees RB in parallel with RA, R2 and Q3 in series, about
+       0.34 MOhm, not 1.1 MOhm. Hinge currents of 5 to 7 nA would correct
+       only 0.25% of f.
+     - Medium
+     - Hinge currents of about 20 nA at each end of the range, and
+       leakage judged against 20 nA.
+     - ``curvature`` bench: VTH's Thevenin resistance 336 kOhm to
+       363 kOhm at tt over temperature, hinge currents of 18.2 nA to 24.0 nA at 125 C
+       and 19.0 nA to 24.8 nA at -40 C, VTH lowered by 0.89% to 0.90% at -40 C and
+       0.92% to 0.94% at 125 C, and the hinge that is off at most 0.05 nA at the
+       far end (project row ``curvature_leak``, at most 1 nA).
+   * - DR12
+     - The corrected curve turns near -10 C and 95 C, and a knee moved by
+       mismatch can put the worst point there, which a bench at -40 C and
+       125 C alone misses.
+     - Medium
+     - The drift bench measures -40 C, -10 C, 95 C and 125 C at 1.62 V,
+       1.8 V and 1.98 V, because f is not monotonic in the supply, and the
+       model's drift is read on a 5 K grid with a curved supply term.
+     - ``drift`` rows, and the model bench's figure ``drift_pct``.
+   * - DR13
+     - The ±1% total fails in mismatch samples. The 20 seeded samples at
+       ss_cold spread 0.36% over nominal before the correction, and two
+       hinge currents with 3% of mismatch each add about 0.19% at 2 sigma.
+     - Medium
+     - ±0.40% for mismatch in the budget, and the hinge units sized for
+       about 1.5% of current mismatch (1 sigma).
+     - ``make drift-mismatch``, 10 seeded samples at ss_cold and at ff_hot
+       (extracted core): drift 0.19% to 0.60% at ss_cold and 0.16% to 0.46% at ff_hot.
+   * - DR14
+     - The clean-clone CI was already over 30 minutes on the slower host
+       before the new benches.
+     - Medium
+     - Each new piece of work adds at most 10% of CPU time on the same
+       host (15% for the curvature correction, whose drift bench gains six
+       points), and long records use the model.
+     - The CPU minutes of each clean-clone run in the README (section 2.3).

@@ -4,8 +4,9 @@
 
 `timescale 1ns / 1fs
 
-// The defaults below come from the model bench at tt (25 C, 1.8 V). The
-// bench fits them again at each corner and passes them per instance.
+// The defaults below come from the model bench at tt (25 C, 1.8 V), on the
+// circuits with the curvature cell. The bench fits them again at each corner
+// and passes them per instance.
 module denro_osc #(
     // ------------------------------------------------------------------------
     // Reference point of the temperature and supply terms
@@ -16,35 +17,49 @@ module denro_osc #(
     // ------------------------------------------------------------------------
     // Summed current
     // ------------------------------------------------------------------------
-    // I_SUM = I_UNIT(T, V) * (FIXED_UNITS + sum of the selected segments)
-    parameter real I_UNIT_A         = 95.024e-9,
-    parameter real I_TC1            = 3.7136e-5,     // 1/K
-    parameter real I_TC2            = -1.7860e-6,    // 1/K^2
-    parameter real I_VC             = -6.6777e-3,    // 1/V
+    // I_SUM = I_UNIT_A * (1 + I_TC1*dT + I_TC2*dT^2 + I_TC3*dT^3) * (1 + I_VC*dV + I_VC2*dV^2)
+    //         * (FIXED_UNITS + sum of the selected segments)
+    parameter real I_UNIT_A         = 9.50244e-8,
+    parameter real I_TC1            = 2.54979e-5,      // 1/K
+    parameter real I_TC2            = -1.84667e-6,     // 1/K^2
+    parameter real I_TC3            = 1.75904e-9,      // 1/K^3
+    parameter real I_VC             = -0.0066777,      // 1/V
+    parameter real I_VC2            = -0.0028359,      // 1/V^2
     parameter real FIXED_UNITS      = 66.0,
-    parameter real SEGMENT_UNITS_0  = 0.99880,
-    parameter real SEGMENT_UNITS_1  = 1.99749,
-    parameter real SEGMENT_UNITS_2  = 3.99476,
-    parameter real SEGMENT_UNITS_3  = 7.98837,
-    parameter real SEGMENT_UNITS_4  = 15.9726,
-    parameter real SEGMENT_UNITS_5  = 31.9273,
+    parameter real SEGMENT_UNITS_0  = 0.9988,
+    parameter real SEGMENT_UNITS_1  = 1.9974,
+    parameter real SEGMENT_UNITS_2  = 3.9946,
+    parameter real SEGMENT_UNITS_3  = 7.9883,
+    parameter real SEGMENT_UNITS_4  = 15.972,
+    parameter real SEGMENT_UNITS_5  = 31.927,
 
     // ------------------------------------------------------------------------
     // Charge to threshold
     // ------------------------------------------------------------------------
     // K = C_eff * VTH_eff in coulombs, with the threshold's own terms
-    parameter real K_C              = 1.08133e-12,
-    parameter real K_TC1            = 1.4632e-5,     // 1/K
-    parameter real K_TC2            = -5.6696e-7,    // 1/K^2
-    parameter real K_VC             = 4.1483e-4,     // 1/V
+    // K = K_C * (1 + K_TC1*dT + K_TC2*dT^2 + K_TC3*dT^3) * (1 + K_VC*dV + K_VC2*dV^2)
+    //         * (1 - K_HOT*max(0, T - T_HOT_C) - K_COLD*max(0, T_COLD_C - T))
+    parameter real K_C              = 1.08339e-12,
+    parameter real K_TC1            = 1.07299e-5,      // 1/K
+    parameter real K_TC2            = -6.60158e-7,     // 1/K^2
+    parameter real K_TC3            = 6.97754e-10,     // 1/K^3
+    parameter real K_VC             = 4.14834e-4,      // 1/V
+    parameter real K_VC2            = -4.99337e-4,     // 1/V^2
+
+    // Curvature cell: hinge currents sunk from VTH beyond each knee
+    parameter real K_HOT            = 1.40766e-4,      // 1/K
+    parameter real T_HOT_C          = 62.9,
+    parameter real K_COLD           = 1.71174e-4,      // 1/K
+    parameter real T_COLD_C         = 10.5,
 
     // ------------------------------------------------------------------------
     // Comparator and latch delay
     // ------------------------------------------------------------------------
-    // t_d = TD_S * (1 + TD_TC1 * dT) * (1 + TD_VC * dV), the same at every current
-    parameter real TD_S             = 5.3937e-9,
-    parameter real TD_TC1           = 6.2083e-5,     // 1/K
-    parameter real TD_VC            = -2.7104e-1,    // 1/V
+    // t_d = TD_S * (1 + TD_TC1*dT) * (1 + TD_VC*dV + TD_VC2*dV^2), the same at every current
+    parameter real TD_S             = 5.18230e-9,
+    parameter real TD_TC1           = -6.03346e-5,     // 1/K
+    parameter real TD_VC            = -0.15966,        // 1/V
+    parameter real TD_VC2           = 0.2528,          // 1/V^2
 
     // First edge after EN rises
     parameter real START_DELAY_S    = 1.0e-6
@@ -95,7 +110,12 @@ module denro_osc #(
         real dv;
         dt = t - T_NOM_C;
         dv = v - V_NOM;
-        return I_UNIT_A * (1.0 + I_TC1 * dt + I_TC2 * dt * dt) * (1.0 + I_VC * dv) * summed_units(code);
+        return I_UNIT_A * (1.0 + I_TC1 * dt + I_TC2 * dt * dt + I_TC3 * dt * dt * dt)
+               * (1.0 + I_VC * dv + I_VC2 * dv * dv) * summed_units(code);
+    endfunction
+
+    function automatic real hinge(input real excess);
+        return (excess > 0.0) ? excess : 0.0;
     endfunction
 
     function automatic real charge_constant(input real t, input real v);
@@ -103,11 +123,15 @@ module denro_osc #(
         real dv;
         dt = t - T_NOM_C;
         dv = v - V_NOM;
-        return K_C * (1.0 + K_TC1 * dt + K_TC2 * dt * dt) * (1.0 + K_VC * dv);
+        return K_C * (1.0 + K_TC1 * dt + K_TC2 * dt * dt + K_TC3 * dt * dt * dt)
+               * (1.0 + K_VC * dv + K_VC2 * dv * dv)
+               * (1.0 - K_HOT * hinge(t - T_HOT_C) - K_COLD * hinge(T_COLD_C - t));
     endfunction
 
     function automatic real delay(input real t, input real v);
-        return TD_S * (1.0 + TD_TC1 * (t - T_NOM_C)) * (1.0 + TD_VC * (v - V_NOM));
+        real dv;
+        dv = v - V_NOM;
+        return TD_S * (1.0 + TD_TC1 * (t - T_NOM_C)) * (1.0 + TD_VC * dv + TD_VC2 * dv * dv);
     endfunction
 
     // Half period of phase p in s
@@ -121,11 +145,12 @@ module denro_osc #(
 
     // An unknown trim code has no summed current, so the clock holds its
     // level until the code is known (a stored code still being read at
-    // power-up) and then runs on.
-    initial CLK_OUT = 1'b0;
-
-    always @(posedge EN) begin : running
-        CLK_OUT = 1'b0;
+    // power-up) and then runs on. A two-state simulator never sees an
+    // unknown code, and the computed delays keep the default scheduling
+    // of Verilator, which allows a zero delay.
+    /* verilator lint_off WAITCONST */
+    /* verilator lint_off ZERODLY */
+    task automatic run_clock;
         #(START_DELAY_S * 1.0e9);
         forever begin
             wait (!$isunknown(TRIM));
@@ -135,10 +160,22 @@ module denro_osc #(
             CLK_OUT = 1'b0;
             #(half_period(1, TRIM, temp_c, vdda) * 1.0e9);
         end
-    end
+    endtask
+    /* verilator lint_on ZERODLY */
+    /* verilator lint_on WAITCONST */
 
-    always @(negedge EN) begin
-        disable running;
+    // The clock runs in a thread that races the fall of EN, so EN low stops
+    // it at once. A block disabled from another process does not compile
+    // in Verilator.
+    initial CLK_OUT = 1'b0;
+
+    always begin : enable
+        wait (EN === 1'b1);
+        fork
+            run_clock();
+            wait (EN !== 1'b1);
+        join_any
+        disable fork;
         CLK_OUT = 1'b0;
     end
 

@@ -35,6 +35,7 @@ VIS2  isum2 0     0.4
 
 XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
+XCV   vdda 0 en vbp vbpc vth vth curvature
 XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
 XCORE vdda 0 en vbp vth core_ramp1 core_ramp2 core_ph1 core_ph2 core_clk relax_core
 VCR1  core_ramp1 0 0

@@ -21,6 +21,7 @@ VIS2  isum2 0     0.4
 
 XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
+XCV   vdda 0 en vbp vbpc vth vth curvature
 XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
 
 .control

@@ -27,6 +27,7 @@ VTRM  trim   0      0
 
 XBG   vdda 0 en vbp vth bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
+XCV   vdda 0 en vbp vbpc vth vth curvature
 XSUM  vdda 0 en vbp vbpc trim trim trim trim trim trim ph1 ph2 held1 held2 current_summer
 XCORE vdda 0 en vbp vth isum1 isum2 ph1 ph2 clk_out relax_core
 CLOAD clk_out 0 0.2p

@@ -36,6 +36,7 @@ VIS2  isum2 0     @MID@
 
 XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
+XCV   vdda 0 en vbp vbpc vth vth curvature
 XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
 XCORE vdda 0 en vbp vth core_ramp1 core_ramp2 core_ph1 core_ph2 core_clk relax_core
 VCR1  core_ramp1 0 0
@@ -49,12 +50,10 @@ VCM   cm    0     dc 0 ac 1
 @MIM@
 
 * Every operating point is solved from scratch under the sign-off's
-* compatibility mode. A nodeset near the loop's tt values and two plain gmin
-* steps, as in the dac bench, keep that short.
+* compatibility mode, and two plain gmin steps keep that short. The dac
+* bench's nodeset is left out, because with the curvature cell it led the
+* solver to false points away from 25 C.
 .options gminsteps=2
-.nodeset v(vbp)=0.750 v(vbpc)=0.757 v(xbg.va)=0.701 v(xbg.vb)=0.701
-+        v(xbg.xamp.v1)=0.722 v(xbg.xamp.d1)=0.725
-+        v(xct.x)=0.684 v(xct.veb)=0.682 v(xct.xota.d1)=0.681
 
 .control
 set num_threads=1
