@@ -42,6 +42,11 @@ KNEE_STEP = 1.0
 KNEE_FINE_STEP = 0.1
 DEFAULT_KNEES = {"T_HOT_C": 65.0, "T_COLD_C": 15.0}
 
+# The cubic fits leave about 0.005% on a smooth grid. A point that the solver
+# left on a false operating point or a transient one stands out by more.
+GRID_RESIDUAL_LIMIT = 2e-4
+GRID_RETRIES = 2
+
 # Model drift at the trimmed code
 DRIFT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 5))
 
@@ -82,6 +87,14 @@ SEARCH_LIMIT_US = 600
 
 class BenchError(Exception):
     """A simulation or measurement that gave no trustworthy figure."""
+
+
+class GridOutlier(BenchError):
+    """A point of the temperature grid that lies off the fitted curve."""
+
+    def __init__(self, message, temp):
+        super().__init__(message)
+        self.temp = temp
 
 
 # ----------------------------------------------------------------------------
@@ -214,7 +227,15 @@ def op_lines(name):
             f'echo "point {name} $&i_sum $&v_th"']
 
 
+CODE_SOLVER = """.options gminsteps=2
+.nodeset v(vbp)=0.750 v(vbpc)=0.757 v(xbg.va)=0.701 v(xbg.vb)=0.701
++        v(xbg.xamp.v1)=0.722 v(xbg.xamp.d1)=0.725
++        v(xct.x)=0.684 v(xct.veb)=0.682 v(xct.xota.d1)=0.681"""
+ALONE_SOLVER = ".options gminsteps=2"
+
+
 def summer_runs(corner_temp, corner_vdd, codes, with_sweeps):
+    """Code points, and with the sweeps the MIM capacitance and the supplies."""
     lines = []
     for code in codes:
         lines += [f"alter vcode dc = {code}"] + op_lines(f"code{code}")
@@ -226,16 +247,23 @@ def summer_runs(corner_temp, corner_vdd, codes, with_sweeps):
               "let c_mim = abs(imag(vcm#branch))/(2*pi*1e6)",
               'echo "point cmim $&c_mim"']
 
-    # Temperature grid at the corner's supply, then supply at its temperature.
-    # A new temperature needs no reset, which would cost a third of each point.
-    lines += ["alter vcode dc = 32"]
-    for temp in TEMP_GRID:
-        if temp != corner_temp:
-            lines += [f"option temp = {temp:g}"] + op_lines(f"temp{temp:g}")
+    # supply at the corner's temperature
     for supply in SUPPLIES:
         if abs(supply - corner_vdd) > 1e-6:
             lines += [f"alterparam vdd = {supply:g}", "reset", f"option temp = {corner_temp:g}",
                       "alter vcode dc = 32"] + op_lines(f"vdd{supply:g}")
+    return lines
+
+
+def temperature_runs(corner_temp):
+    """Temperature grid at code 32, with no reset between the points.
+
+    A reset would cost a third of each point.
+    """
+    lines = ["alter vcode dc = 32"]
+    for temp in TEMP_GRID:
+        if temp != corner_temp:
+            lines += [f"option temp = {temp:g}"] + op_lines(f"temp{temp:g}")
     return lines
 
 
@@ -288,11 +316,11 @@ def cubic_terms(coefficients):
 
 
 def fit_cubic(temps, values):
-    """Cubic about 25 C, and its largest residual."""
+    """Cubic about 25 C, and its largest residual with the temperature where it falls."""
     rows = cubic_rows(temps)
     coefficients, _ = least_squares(rows, values)
-    residual = max(abs(sum(c * x for c, x in zip(coefficients, row)) / value - 1.0)
-                   for row, value in zip(rows, values))
+    residual = max((abs(sum(c * x for c, x in zip(coefficients, row)) / value - 1.0), temp)
+                   for row, value, temp in zip(rows, values, temps))
     return cubic_terms(coefficients), residual
 
 
@@ -376,7 +404,8 @@ def fit_threshold(temps, values):
                   "T_HOT_C": hot if hot is not None else DEFAULT_KNEES["T_HOT_C"],
                   "K_COLD": k_cold,
                   "T_COLD_C": cold if cold is not None else DEFAULT_KNEES["T_COLD_C"]})
-    residual = max(abs(threshold_terms(terms, temp) * cubic[0] / value - 1.0) for temp, value in zip(temps, values))
+    residual = max((abs(threshold_terms(terms, temp) * cubic[0] / value - 1.0), temp)
+                   for temp, value in zip(temps, values))
     return terms, residual
 
 
@@ -438,7 +467,11 @@ def fit_summer(log, corner_temp, corner_vdd):
     for bit in range(6):
         fit[f"SEGMENT_UNITS_{bit}"] = (current[1 << bit] - current[0]) / unit
     superposition = (current[0] + sum(current[1 << bit] - current[0] for bit in range(6))) / current[63] - 1.0
-    residuals = {"current": current_residual, "threshold": threshold_residual}
+    for name, (residual, temp) in (("current", current_residual), ("threshold", threshold_residual)):
+        if residual > GRID_RESIDUAL_LIMIT:
+            raise GridOutlier(f"the {name} fit over the temperature grid leaves {100.0 * residual:.3f}% "
+                              f"at {temp:g} C, so that point is off the curve", temp)
+    residuals = {"current": current_residual[0], "threshold": threshold_residual[0]}
     return fit, current, threshold, superposition, residuals
 
 
@@ -656,10 +689,29 @@ def bench():
     # 1. Summer and bias at DC: I_UNIT, segment weights, T and V terms
     # ------------------------------------------------------------------------
     mim = ramp_capacitor(netlist)
-    text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim,
+    text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=CODE_SOLVER,
                 RUNS="\n".join(summer_runs(corner_temp, corner_vdd, BIT_CODES + (63,), True)))
     log = spice(folder, "summer", text, "summer_dc")
-    fit, isum, vth, superposition, dc_residuals = fit_summer(log, corner_temp, corner_vdd)
+    text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=CODE_SOLVER,
+                RUNS="\n".join(temperature_runs(corner_temp)))
+    log += spice(folder, "summer_temp", text, "summer_dc")
+
+    # A grid point on which the solver fell back to a transient operating
+    # point, or found a false one from the nodeset, lies off the curve. Such
+    # a point is solved again on its own without the nodeset.
+    for attempt in range(GRID_RETRIES + 1):
+        try:
+            fit, isum, vth, superposition, dc_residuals = fit_summer(log, corner_temp, corner_vdd)
+            break
+        except GridOutlier as outlier:
+            if attempt == GRID_RETRIES:
+                raise
+            print(f"model_bench: {outlier}; solving it again on its own", file=sys.stderr)
+            name = f"temp{outlier.temp:g}"
+            text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=ALONE_SOLVER,
+                        RUNS="\n".join(["alter vcode dc = 32", f"option temp = {outlier.temp:g}"] + op_lines(name)))
+            again = spice(folder, f"summer_temp_again{attempt}", text, "summer_dc")
+            log = re.sub(rf"^point {re.escape(name)} .*\n", "", log, flags=re.MULTILINE) + again
     c_mim = echoed(log, "point", "cmim")[0]
     if not 0.5e-12 < c_mim < 3e-12:
         raise BenchError(f"implausible MIM capacitance {c_mim:.4g} F")
@@ -777,7 +829,7 @@ def bench():
     pooled = []
     for seed in DAC_SEEDS:
         seeded = seeded_header(folder, header, seed)
-        text = fill("summer.sp", HEADER=seeded, NETLIST=netlist, MID=MID_V, MIM=mim,
+        text = fill("summer.sp", HEADER=seeded, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=CODE_SOLVER,
                     RUNS="\n".join(summer_runs(corner_temp, corner_vdd, BIT_CODES, False)))
         log = spice(folder, f"summer_seed{seed}", text, "dac_mismatch")
         pooled += [error * error * (1 << bit) for bit, error in enumerate(segment_errors(log, fit))]

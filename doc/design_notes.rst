@@ -453,3 +453,49 @@ currents 4.4 us to 6.4 us after enable (``curvature`` bench), inside the
 bandgap's own settling, and the start-up rows are unchanged at ss_cold
 (0.0129% and 0.0136% against 0.0111% and 0.0115%, ``startup`` bench,
 extracted core). No clamp was added.
+
+**The model's probe readings carried the ramp ripple.** With the curvature
+cell in the fit runs, the core runs gave the same frequencies while the
+probe currents read by the model bench moved by up to 0.1%, and the model's
+error moved with them. The bench read the probe current and VTH at the last
+time point, which carries the ripple of the ramps. Both are now averaged
+over the record, and the residual of the straight-line fit of the half
+period against 1/I fell from 0.07% to 0.01% at tt.
+
+**The model's supply curve was too curved.** The first supply term with
+curvature put the model at -0.095% and -0.135% at 25 C, 1.62 V and 1.98 V,
+against -0.027% and -0.053% from the whole circuit at tt. The delay's
+supply runs were read against the straight-line fit, whose residual at the
+mid current is about 1% of the delay, and over steps of 0.18 V that
+residual read as curvature. Each run is now read against the same cycles of
+the mid-current run at the corner's own supply.
+
+**A quadratic VTH handed its cubic part to the hinges.** Fitted on the
+temperature grid without the curvature cell, VTH with a quadratic and two
+hinges gave hinge slopes of 9 to 16 ppm/K where the circuit has none. The
+bandgap's own VTH carries a cubic part of about 0.015% over the range, so
+the model's VTH is a cubic times the two hinges (0.8 to 1.8 ppm/K of slope
+without the cell, and 139 to 173 ppm/K with it, at the three corners).
+
+**The model bench's nodeset gave false points at ss_cold.** With the
+curvature cell, the summer deck's operating point at 45 C failed both gmin
+and source stepping and fell back to a transient operating point, and a
+sweep of the same deck found other solutions above 55 C. The deck keeps its
+two gmin steps and has no nodeset, and the model bench took 160 CPU s at
+ss_cold instead of 219.
+
+**The whole circuit's code-63 record is settled.** The model bench's
+whole-circuit figures now come from two cycles after 1.5 us, where the
+bias has stopped ringing. At ss_cold the last cycle of the code-63 record
+lay 0.109% above the figure before and lies 0.006% below it now
+(``settle_code63_pct``), at 8 to 12 more CPU seconds a corner.
+
+**Supply current with EN low.** The macro draws 5.45 uA with EN low at
+ff_hot, against 7 nA at tt and 0.5 nA at ss_cold (``make supply-off``,
+extracted core). A schematic run that reads every transistor's current
+puts 99.9% of it in pfet_01v8 devices of 0.15 um length that are off with
+the full supply across them, about 170 nA per um of width at 125 C and
+1.98 V. About 25 um of such width is in relax_core, the 6 um output PMOS of
+the CLK_OUT buffer the largest, because CLK_OUT is held low while EN is
+low, and about 6 um is in the summer's trim and phase buffers. No limit
+applies to the idle current, and nothing was changed.

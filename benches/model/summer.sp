@@ -50,10 +50,12 @@ VCM   cm    0     dc 0 ac 1
 @MIM@
 
 * Every operating point is solved from scratch under the sign-off's
-* compatibility mode, and two plain gmin steps keep that short. The dac
-* bench's nodeset is left out, because with the curvature cell it led the
-* solver to false points away from 25 C.
-.options gminsteps=2
+* compatibility mode. A nodeset near the loop's tt values and two plain gmin
+* steps, as in the dac bench, keep that short. With the curvature cell the
+* nodeset can lead a point of the temperature grid away from 25 C to a false
+* or a transient operating point, and such a point is solved again alone
+* without it.
+@SOLVER@
 
 .control
 set num_threads=1

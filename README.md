@@ -1,6 +1,6 @@
 # DENRO
 
-DENRO is a trimmed 4 MHz RC relaxation oscillator hard macro on SKY130. It is the housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off or starting. A PTAT current from the bandgap and a CTAT current from a VEB-over-R bias are weighted and summed, and the sum charges two MIM capacitors in turn to a threshold taken from the bandgap, so the frequency f = I_SUM/(2·VTH·C) stays flat over temperature and supply. A 6-bit DAC in the summer trims the process spread of R and C, and a successive-approximation search in synthesisable SystemVerilog finds the code against a 128 MHz tester reference.
+DENRO is a trimmed 4 MHz RC relaxation oscillator hard macro on SKY130. It is the housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off or starting. A PTAT current from the bandgap and a CTAT current from a VEB-over-R bias are weighted and summed, and the sum charges two MIM capacitors in turn to a threshold taken from the bandgap, so the frequency f = I_SUM/(2·VTH·C) stays flat over temperature and supply. Two hinge currents, one above 62 C and one below 11 C, pull VTH down at both ends of the range and take out the curvature that the sum leaves. A 6-bit DAC in the summer trims the process spread of R and C, and a successive-approximation search in synthesisable SystemVerilog finds the code against a 128 MHz tester reference.
 
 ## 1. Block diagram
 
@@ -10,6 +10,8 @@ The signal flow is shown below.
              │       └─► ctat_bias ── VBPC ─► current_summer
              ├─ VBP (comparator bias) ───────────────────────────────────────► relax_core
              └─ VTH (0.8 V) ─────────────────────────────────────────────────► relax_core
+                   ▲
+    curvature ─────┘ IHOT, ICOLD (VBP and VBPC in)
     denro_trim (SAR) ── TRIM0..5 ──► current_summer ◄── PH1, PH2 ── relax_core
 
 Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.spice, connects them and carries the estimated wire loads between blocks. relax_core is drawn by a klayout.db script and is simulated from its extracted layout in every whole-circuit bench.
@@ -18,6 +20,7 @@ Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.s
 |---|---|
 | bandgap | pnp_05v5 core with a two-stage Miller op-amp, start-up, PTAT gate line VBP and VTH from a divider |
 | ctat_bias | OTA and PMOS pass device forcing VEB4 across R3, CTAT gate line VBPC |
+| curvature | two rectified differences of PTAT and CTAT units, each about 20 nA at its end of the range, sunk from VTH |
 | current_summer | 66 fixed units and a binary DAC of 63 units, each unit a PTAT and a CTAT PMOS, steered into two switched output cascodes |
 | relax_core | two MIM capacitors of four units each (1.22 pF), two comparators, NAND latch, switch sequencer, lock-up guard and output buffer; drawn (layout/relax_core.py) |
 | denro_trim | two-flip-flop synchroniser, 32-cycle reference count, 6-bit search and rounding, stored-code path (rtl/) |
@@ -84,26 +87,33 @@ Magic finds 49 fF and 52 fF of wiring on the two ramps. The drawn delay is still
 
 ### 2.2 Recorded runs outside sign-off
 
-The figures of the recorded make targets `make drift-mismatch` and `make crossings`, run on commit b28f0f0 (extracted core, 2026-12-24), are given in the following table. The circuits and the layout of commit 104c6ea are those of b28f0f0. The drift bench has since changed only the order of its two code runs and the length of its code-0 record, and gave the same figures at ss_cold after the change (design notes, section 1.8).
+The figures of the recorded make targets `make drift-mismatch` and `make crossings`, run on the circuits and benches of commit a9451bb (extracted core, 2026-12-25), are given in the following table.
 
 | Run | Figure | Result |
 |---|---|---|
-| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 1.00 to 1.44, every sample within 2 |
-| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.92 to 1.19, every sample within 2 |
-| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.151 |
-| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 5, 1.01, 0.10 |
-| `make crossings`, ff_hot_high_rc (ff, high R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 58, 0.98, 0.15 |
-| `make crossings`, all four crossings | bandgap and CTAT phase margin (deg) | 53.8 to 69.7 |
-| `make crossings`, all four crossings | bandgap start-up (µs) | 11.4 to 12.3 |
+| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 0.19 to 0.60, every sample within 1 |
+| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.16 to 0.46, every sample within 1 |
+| `make drift-mismatch`, both corners | trim codes, supply spread (%) | 55 to 56 and 6 to 7, 0.12 to 0.31 |
+| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.142 |
+| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 5, 0.20, 0.10 |
+| `make crossings`, ff_hot_high_rc (ff, high R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 58, 0.12, 0.15 |
+| `make crossings`, all four crossings | bandgap and CTAT phase margin (deg) | 53.1 to 70.2 |
+| `make crossings`, all four crossings | bandgap start-up (µs) | 11.0 to 12.8 |
 | `make crossings`, all four crossings | DAC steps (%) | 0.777 to 1.515 |
-| `make crossings`, all four crossings | duty (%), largest period change (%) | 49.90 to 50.02, at most 0.10 |
+| `make crossings`, all four crossings | duty (%), largest period change (%) | 49.89 to 50.02, at most 0.10 |
 | `make crossings`, all four crossings | start-up node of the bandgap, of ctat_bias (mV, highest after 1 µs) | at most 24.3, at most 13.3 |
+| `make crossings`, all four crossings | hinge currents at 125 C and -40 C (nA), knees (C) | 17.9 to 24.4 and 18.6 to 25.3, 62.1 to 62.8 and 10.7 to 10.9 |
+| `make crossings`, all four crossings | VTH lowered at -40 C and 125 C (%), hinges settled after enable (µs), off hinge (nA) | 0.89 to 0.90 and 0.92 to 0.94, 5.2 to 7.0, at most 0.05 |
 
-The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
+Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.035% of each other, which is the settling listed in signoff/pending (drift_record_settling).
+
+The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot, against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
+
+The supply current of each block, and the supply current with EN low, come from `make supply-blocks` and `make supply-off` (extracted core, the circuits of commit a9451bb), given in the datasheet, sections 4.1 and 4.2. At tt the blocks draw 13.40 µA (bandgap), 7.63 µA (ctat_bias), 1.05 µA (curvature), 15.95 µA (current_summer) and 47.60 µA (relax_core, with its output buffer), 85.64 µA in all. With EN low the macro draws 7.1 nA at tt, 0.54 nA at ss_cold and 5.45 µA at ff_hot, almost all of it in off short-channel PMOS of relax_core and the summer.
 
 The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
-Three more recorded targets were run on the circuits of commit 104c6ea. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core), where the model is fitted to each sample's own blocks: on commit 104c6ea the model and each sample's own whole circuit differed by up to 0.70% at ss_cold, because the bench's two copies of the summer's output stage drew mismatch of their own. With those copies held at their nominal devices (commit 836a362), the same target gave 0.059% to 0.219% at ss_cold and 0.067% to 0.114% at ff_hot, within the 0.5% of model_agreement, whose locked row runs no samples, and trim_yield stayed at 99.5% or more (design notes, section 1.8). `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
+Three more recorded targets were run on the circuits of commit 104c6ea, before the curvature cell. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core), where the model is fitted to each sample's own blocks, and with the bench's copies of the summer's output stage held at their nominal devices (commit 836a362) gave 0.059% to 0.219% at ss_cold and 0.067% to 0.114% at ff_hot, within the 0.5% of model_agreement, whose locked row runs no samples (design notes, section 1.8). It was not run again on the model with hinge terms. `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
 
 The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. Two later clean-clone CI runs (commits 754d6f1 and 37dc91a) found code 31 at tt with the same deck and library, because ngspice's Verilator shim runs a `--timing` library on a freed simulation context. That library is now built from a copy of the shim whose context stays alive, and the clean-clone CI run of commit 95aff95, the first with that build, found code 29 at tt again (design notes, section 1.4).
 
