@@ -11,8 +11,12 @@ or starting. Each half period is C·VTH/I_SUM plus the comparator and latch
 delay. I_SUM is a weighted sum of a PTAT current from the bandgap and a CTAT current
 from a VEB-over-R bias, chosen so that I_SUM/VTH rises with temperature just
 enough to cancel the slopes of the poly resistors and the comparator delay.
-A 6-bit DAC in the summer trims the process spread of R and C at production
-test, and the synthesised trim logic denro_trim finds the code by a
+The sum leaves a curvature that puts both ends of the temperature range
+about 1% below the value at 25 C, so the curvature cell sinks two hinge
+currents from VTH, one above about 62 C and one below about 11 C, each about
+20 nA at its end of the range, and lowers VTH there by about 0.9%. A 6-bit
+DAC in the summer trims the process spread of R and C at production test,
+and the synthesised trim logic denro_trim finds the code by a
 successive-approximation search against a 128 MHz tester reference.
 
 The signal flow is shown below.
@@ -23,6 +27,8 @@ The signal flow is shown below.
              │       └─► ctat_bias ── VBPC ─► current_summer
              ├─ VBP (comparator bias) ───────────────────────────────────────► relax_core
              └─ VTH (0.8 V) ─────────────────────────────────────────────────► relax_core
+                   ▲
+    curvature ─────┘ IHOT, ICOLD (VBP and VBPC in)
     denro_trim ── TRIM0..5 ──► current_summer ◄── PH1, PH2 ── relax_core
 
 The summer holds 66 fixed units and a binary DAC of 1 to 32 units, so
@@ -31,10 +37,11 @@ of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
 a NAND latch that sequences the switches and drives CLK_OUT.
 
 The figures of this datasheet come from one ``signoff run`` of
-signoff/denro.toml in .ci/run on a clean clone of commit 104c6ea
-(2026-12-24), except where a row names a recorded make target. Each figure
+signoff/denro.toml in .ci/run on a clean clone of commit 5c61bcc
+(2026-12-25), except where a row names a recorded make target. Each figure
 names its source. Extracted means the drawn relax_core with its Magic
-capacitance and the schematics of bandgap, ctat_bias and current_summer.
+capacitance and the schematics of bandgap, ctat_bias, curvature and
+current_summer.
 Model means the real-number model fitted at that corner. Estimate means a
 small-signal calculation.
 
@@ -173,34 +180,41 @@ column for each corner.
      - 3.9972 (6)
      - extracted
    * - Drift from the trimmed value, -40 C to 125 C, 1.62 V to 1.98 V (%)
-     - at most 2.0
-     - 0.995
-     - 1.128
-     - 1.094
+     - at most 2.0 (1.0 goal)
+     - 0.120
+     - 0.309
+     - 0.234
      - extracted
    * - Drift under mismatch, 5 samples at tt (%)
      - at most 2.0
-     - 0.83 to 1.09
+     - 0.085 to 0.293
      - 
      - 
      - extracted
+   * - Drift under mismatch, 10 samples at each extreme corner (%),
+       ``make drift-mismatch``
+     - 
+     - 
+     - 0.19 to 0.60
+     - 0.16 to 0.46
+     - extracted
    * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
      - 
-     - 0.089
-     - 0.251
-     - 0.143
+     - 0.088
+     - 0.254
+     - 0.144
      - extracted
    * - Free-running frequency, code 32 (MHz)
      - 3.1 to 5.7
      - 4.112
-     - 3.231
-     - 5.319
+     - 3.258
+     - 5.367
      - extracted
    * - Frequency at code 0 / code 63 (MHz)
      - 
      - 2.811 / 5.339
-     - 2.214 / 4.183
-     - 3.634 / 6.911
+     - 2.232 / 4.218
+     - 3.667 / 6.972
      - extracted
    * - Smallest / largest DAC step of I_SUM (%)
      - 0.2 to 2.0
@@ -212,29 +226,59 @@ column for each corner.
      - 45 to 55
      - 49.99
      - 49.95
-     - 50.01
+     - 50.00
      - extracted
    * - Frequency error 20 us after EN rises (%)
      - at most 1.0
-     - 0.0098
-     - 0.0111
-     - 0.0039
+     - 0.0099
+     - 0.0129
+     - 0.0040
      - extracted
    * - Frequency error 20 us after a 10 us supply ramp starts (%)
      - at most 1.0
-     - 0.0097
-     - 0.0115
-     - 0.0039
+     - 0.0098
+     - 0.0136
+     - 0.0040
      - extracted
    * - Bandgap output within 1% after a ramp or enable (us)
      - at most 15
-     - 10.65
-     - 12.42
-     - 11.21
+     - 10.97
+     - 13.45
+     - 11.07
+     - schematic
+   * - Hinge currents at 125 C / -40 C (nA)
+     - 
+     - 20.6 / 21.4
+     - 18.2 / 19.0
+     - 24.0 / 24.8
+     - schematic
+   * - Knees of the hinges, hot / cold (C)
+     - 
+     - 62.6 / 10.8
+     - 62.8 / 11.0
+     - 62.1 / 10.6
+     - schematic
+   * - VTH lowered at -40 C / 125 C (%)
+     - 
+     - 0.90 / 0.93
+     - 0.89 / 0.92
+     - 0.90 / 0.94
+     - schematic
+   * - Hinge currents settled after EN rises (us)
+     - at most 10
+     - 4.51
+     - 5.97
+     - 6.41
+     - schematic
+   * - Current of the hinge that is off, far end of the range (nA)
+     - at most 1.0
+     - 0.042
+     - 0.037
+     - 0.049
      - schematic
    * - Supply current, oscillating (uA)
      - at most 160
-     - 84.6
+     - 85.6
      - 
      - 
      - extracted
@@ -246,9 +290,9 @@ column for each corner.
      - estimate, schematic
    * - Model against transistors, codes 0, 32, 63 (%)
      - at most 0.5
-     - 0.054
-     - 0.100
-     - 0.100
+     - 0.018
+     - 0.075
+     - 0.025
      - model
    * - Mismatch samples trimmed within 1% (%), 200 samples
      - at least 99 (goal)
@@ -257,10 +301,114 @@ column for each corner.
      - 100
      - model
 
-The drift is met at every corner. The 1% goal is met at tt only, because
-both ends of the temperature range lie about 1% low, which is the curvature
-of VEB and of res_high_po left once the slope is nulled. The supply spread
-at ss_cold is above the 0.2% aim of the design.
+The drift and its 1% goal are met at every corner and in every mismatch
+sample. Without the curvature cell both ends of the temperature range lay
+about 1% low at every corner, the curvature of VEB and of res_high_po left
+once the slope is nulled. The cell lengthens the bandgap's settling after a
+supply ramp at ss_cold from 12.42 us to 13.45 us. The bg_start bench
+changed only by the cell, and the likely cause is the hot hinge, which
+sinks up to 0.3 uA from VTH while ctat_bias is still starting (curvature
+bench), but the two were not separated by a run. The supply
+spread at ss_cold is above the 0.2% aim of the design.
+
+4.1 Supply current by block
+---------------------------
+
+The mean VDDA current of each block while the macro oscillates at code 32,
+tt, 25 C and 1.8 V, is listed in the following table. It is taken over the
+same five whole cycles of CLK_OUT as the supply current above, from one run
+of the supply_blocks bench (``make supply-blocks`` on the circuits of commit
+a9451bb, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Current (uA)
+     - Share (%)
+   * - bandgap
+     - 13.40
+     - 15.6
+   * - ctat_bias
+     - 7.63
+     - 8.9
+   * - curvature
+     - 1.05
+     - 1.2
+   * - current_summer
+     - 15.95
+     - 18.6
+   * - relax_core
+     - 47.60
+     - 55.6
+   * - Total
+     - 85.64
+     - 100
+
+The total agrees with the supply bench on the same circuits (85.63 uA) to
+0.01%. The share of relax_core includes the charge that its output buffer
+delivers into the 0.2 pF load, about 1.5 uA at 4.11 MHz. The hinge currents
+that curvature sinks from VTH come from the bandgap's output branch, whose
+current is set by its mirror, so they add no supply current. The trim pins
+draw 0.5 pA in all.
+
+4.2 Supply current with EN low
+------------------------------
+
+With EN low and the trim code at 32, every block is off and the supply
+current is leakage. Its mean over 20 us to 30 us of a transient is listed in
+the following table, from one run of the supply_off bench at each corner
+(``make supply-off`` on the circuits of commit a9451bb, extracted core). The
+mean changes by less than 0.002% from the 10 us before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - tt (nA)
+     - ss_cold (nA)
+     - ff_hot (nA)
+   * - bandgap
+     - 0.25
+     - 0.20
+     - 3.71
+   * - ctat_bias
+     - 0.19
+     - 0.16
+     - 2.48
+   * - curvature
+     - 0.04
+     - 0.03
+     - 0.34
+   * - current_summer
+     - 1.52
+     - 0.04
+     - 1015
+   * - relax_core
+     - 5.07
+     - 0.10
+     - 4428
+   * - Total
+     - 7.08
+     - 0.54
+     - 5449
+
+At ff_hot, 99.8% of the current is drawn by relax_core and current_summer.
+A schematic run of a variant of the same bench that read the current of
+each transistor (5.28 uA in all, a one-off deck not kept in the repository)
+places 99.9% of it in pfet_01v8 devices of 0.15 um length
+that are off with the full supply across them. They leak about 170 nA per
+um of width at 125 C and 1.98 V, and off NMOS of the same length leak
+several hundred times less. The largest share is the 6 um output PMOS of
+the CLK_OUT buffer (1.0 uA), because CLK_OUT is held low while EN is low.
+The phase driver, the latch and the latch buffer follow with 0.32 uA to
+0.54 uA each. The 1.0 uA of current_summer is seven 0.84 um PMOS in the
+trim and phase buffers. At tt the same devices give 5.7 nA of the 6.3 nA of
+the schematic. At ss_cold the transistors leak less than 0.1 nA, and most
+of the figure is the simulator's minimum conductance of 1 pS across each
+junction, so it is an upper bound.
 
 5. Typical curves
 =================
@@ -270,7 +418,7 @@ run folders of the sign-off run named in section 1.
 
 The frequency over temperature at the three supplies is shown below for
 each corner, from its value at 25 C and 1.8 V at the drift bench's own code
-(extracted, drift bench, three temperatures).
+(extracted, drift bench, five temperatures).
 
 .. image:: frequency_temperature.png
 
@@ -382,7 +530,7 @@ count is resolved to one reference cycle (0.1%) and a tie goes to the lower
 code, so the search can pick the neighbour near a boundary. Over 212
 process offsets across the trim range and 63 boundary points the logic
 bench found the trimmed frequency within 0.71% of 4.00 MHz, with a
-mean of 0.26% (model with its tt defaults, in the same sign-off run). The drift from the trimmed value
+mean of 0.25% (model with its tt defaults, in the same sign-off run). The drift from the trimmed value
 comes on top (section 4).
 
 8. Period jitter
@@ -391,7 +539,9 @@ comes on top (section 4).
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the period jitter is an estimate from three .noise runs at
 the operating point of a ramp crossing (``make jitter`` on the circuits of
-commit 104c6ea, schematic blocks and a schematic copy of the comparator). The summer's
+commit 104c6ea, schematic blocks and a schematic copy of the comparator).
+That run came before the curvature cell, whose hinge currents add to the
+noise of VTH away from 25 C, and it was not made again. The summer's
 output current noise is integrated on the capacitors over one period, the
 noise of VTH is read at the two crossings of a period, and each
 comparator's input-referred noise is taken up to its second stage's
@@ -439,26 +589,35 @@ CLK_OUT, plus the real inputs temp_c and vdda. It computes
 
     half period = K(T, V)/I_SUM + t_d(T, V)
 
-with K = C_eff·VTH_eff, the segment weights w_k, and quadratic temperature
-and linear supply terms. The first edge comes 1 us after EN rises, and the
-clock holds while TRIM is unknown. The model bench (``model``) fits every
-parameter at each corner from short runs of the summer, the bandgap and
-ctat_bias, and relax_core driven at the currents of codes 0, 32 and 63, and
-then compares the model with the whole circuit at those codes. The defaults
-in the file are the tt fit. The model is checked against the transistors
-only at each corner's own temperature and supply, and its supply spread at
-tt is 0.18% against 0.09% on the transistors, because the core's delay
-rises at 1.62 V only.
+with K = C_eff·VTH_eff and the segment weights w_k. I_SUM has cubic
+temperature and quadratic supply terms. K has the same forms, times
+(1 - K_HOT·max(0, T - T_HOT) - K_COLD·max(0, T_COLD - T)), the two hinges
+of the curvature cell. t_d has a linear temperature and a quadratic supply
+term. The first edge comes 1 us after EN rises, EN low stops the clock at
+once, and the clock holds while TRIM is unknown. The model runs in Icarus
+and in Verilator with ``--timing``, and ``make test`` checks its frequency,
+enable and unknown-code behaviour in both.
+
+The model bench (``model``) fits every parameter at each corner from short
+runs of the summer, the bandgap, ctat_bias and curvature (operating points
+at three supplies and on a grid of 18 temperatures), and relax_core driven
+at the currents of codes 0, 32 and 63, and then compares the model with the
+whole circuit at those codes. The defaults in the file are the tt fit. The
+model is checked against the transistors only at each corner's own
+temperature and supply. Its drift over the range at the code nearest
+4.00 MHz, read on a 5 K grid at the three supplies, is 0.22% at tt, 0.23% at
+ss_cold and 0.25% at ff_hot (model bench figure ``drift_pct``, on the
+circuits of commit a9451bb), against 0.12%, 0.31% and 0.23% from the drift
+bench on the transistors, so the model's drift is good to about 0.1%.
 
 10. Open items
 ==============
 
 The items that are not met are listed in signoff/pending and printed by
-every CI run. They are the 1% drift goal at ss_cold and ff_hot, the supply
-spread at ss_cold (0.25% against an aim of 0.2%), the comparator-and-latch
-delay of the drawn core (5.4 to 7.6 ns against about 3 ns in the drift
-budget), the trim bench's internal 128 MHz reference, the CPU time of the
-sign-off run on the present host, the whole-circuit record at code 63 in
-the model bench, which is not fully settled at ss_cold (up to about 0.13%
-of the model's disagreement there), and the trim of the temperature slope,
-which is later work.
+every CI run. They are the supply spread at ss_cold (0.25% against an aim
+of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to 7.6 ns
+against about 3 ns in the drift budget), the trim bench's internal 128 MHz
+reference, the CPU time of the sign-off run (91.3 CPU minutes against an
+aim of 90), the settling of the bias in the first cycles of the drift
+bench's records (up to about 0.02% of the drift figures), and the trim of
+the temperature slope, which is later work.

@@ -450,9 +450,13 @@ the PTAT current alone and sinks up to 280 nA to 310 nA from VTH, and after
 VTH is within 1% the hot hinge still swings to 7 nA at tt and 41 nA at ff_hot
 while ctat_bias settles. Both hinges are within 0.5 nA of their final
 currents 4.4 us to 6.4 us after enable (``curvature`` bench), inside the
-bandgap's own settling, and the start-up rows are unchanged at ss_cold
-(0.0129% and 0.0136% against 0.0111% and 0.0115%, ``startup`` bench,
-extracted core). No clamp was added.
+bandgap's own settling, and the frequency start-up rows keep their margin
+at ss_cold (0.0129% and 0.0136% against 0.0111% and 0.0115%, ``startup``
+bench, extracted core). The bandgap's own settling after a supply ramp at
+ss_cold grew from 12.42 us to 13.45 us against its 15 us limit (``bg_start``
+bench, which changed only by the cell, in the clean-clone run of commit
+5c61bcc), most likely from the same overshoot, which no run has separated.
+No clamp was added.
 
 **The model's probe readings carried the ramp ripple.** With the curvature
 cell in the fit runs, the core runs gave the same frequencies while the
@@ -492,8 +496,8 @@ lay 0.109% above the figure before and lies 0.006% below it now
 
 **Supply current with EN low.** The macro draws 5.45 uA with EN low at
 ff_hot, against 7 nA at tt and 0.5 nA at ss_cold (``make supply-off``,
-extracted core). A schematic run that reads every transistor's current
-puts 99.9% of it in pfet_01v8 devices of 0.15 um length that are off with
+extracted core). A schematic run of a one-off variant of the bench, not
+kept, that read every transistor's current puts 99.9% of it in pfet_01v8 devices of 0.15 um length that are off with
 the full supply across them, about 170 nA per um of width at 125 C and
 1.98 V. About 25 um of such width is in relax_core, the 6 um output PMOS of
 the CLK_OUT buffer the largest, because CLK_OUT is held low while EN is

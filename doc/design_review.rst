@@ -322,7 +322,7 @@ following table.
      - None in the logic. The residual error after trim is stated in the
        datasheet from the bench's sweep.
      - ``logic_bench`` figures ``residual_max_pct`` (0.71%) and
-       ``residual_mean_pct`` (0.26%) over 212 process offsets and 63
+       ``residual_mean_pct`` (0.25%) over 212 process offsets and 63
        boundary points, and the case ``tie_to_lower_code``.
    * - L3
      - A part far outside the trim range (R·C 1.9 or 0.5 times its
@@ -417,8 +417,10 @@ before the plan was changed. The cases are listed in the following table.
      - Medium
      - Hinge currents of about 20 nA at each end of the range, and
        leakage judged against 20 nA.
-     - ``curvature`` bench: VTH's Thevenin resistance 336 kOhm to
-       363 kOhm at tt over temperature, hinge currents of 18.2 nA to 24.0 nA at 125 C
+     - ``curvature`` bench in the clean-clone run of commit 5c61bcc
+       (schematic): VTH's Thevenin resistance 336 kOhm to 363 kOhm at tt
+       over temperature (a one-off run), hinge currents of 18.2 nA to
+       24.0 nA at 125 C
        and 19.0 nA to 24.8 nA at -40 C, VTH lowered by 0.89% to 0.90% at -40 C and
        0.92% to 0.94% at 125 C, and the hinge that is off at most 0.05 nA at the
        far end (project row ``curvature_leak``, at most 1 nA).
@@ -439,7 +441,9 @@ before the plan was changed. The cases are listed in the following table.
      - ±0.40% for mismatch in the budget, and the hinge units sized for
        about 1.5% of current mismatch (1 sigma).
      - ``make drift-mismatch``, 10 seeded samples at ss_cold and at ff_hot
-       (extracted core): drift 0.19% to 0.60% at ss_cold and 0.16% to 0.46% at ff_hot.
+       (extracted core, the circuits of commit a9451bb): drift 0.19% to
+       0.60% at ss_cold and 0.16% to 0.46% at ff_hot, and 0.085% to 0.293%
+       in the ``drift_mismatch`` row's 5 samples at tt.
    * - DR14
      - The clean-clone CI was already over 30 minutes on the slower host
        before the new benches.
@@ -448,3 +452,5 @@ before the plan was changed. The cases are listed in the following table.
        host (15% for the curvature correction, whose drift bench gains six
        points), and long records use the model.
      - The CPU minutes of each clean-clone run in the README (section 2.3).
+       The run of commit 5c61bcc took 91.3 CPU minutes against 80.0 for
+       commit 9d2b43f, 14.1% more, and 17.9 minutes of wall time.

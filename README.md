@@ -37,28 +37,30 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 104c6ea (the model, the trim logic's flags and benches, and the flow), on 2026-12-24. The clean-clone CI run of commit 1c03be9, on 2026-12-25, gave the same worst-case figure for every row (the figures of its report, read row by row against this table). The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 5c61bcc (the curvature correction), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9922 (29) | 3.9863 (55) | 3.9972 (6) | met |
-| drift (%) | at most 2.0 | 0.995 | 1.13 | 1.09 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 0.83 to 1.09 | | | met |
-| drift_stretch (%) | at most 1.0 | 0.995 | 1.13 | 1.09 | missed at ss_cold and ff_hot, a stretch goal |
+| drift (%) | at most 2.0 | 0.120 | 0.309 | 0.234 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.085 to 0.293 | | | met |
+| drift_stretch (%) | at most 1.0 | 0.120 | 0.309 | 0.234 | met, a stretch goal |
 | dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.513 | 0.777 / 1.511 | 0.781 / 1.514 | met |
 | dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.562 / 1.729 (worst) | | | met |
 | osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.112 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.112 | 3.231 | 5.319 | met |
-| duty (%) | 45 to 55 | 49.99 | 49.95 | 50.01 | met |
-| duty_mismatch (%) | 45 to 55 | 49.73 to 50.71 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0098 | 0.0111 | 0.0039 | met |
-| startup_ramp (%) | at most 1.0 | 0.0097 | 0.0115 | 0.0039 | met |
-| supply_current (µA) | at most 160 | 84.6 | | | met |
-| bandgap_phase_margin (deg) | at least 45 | 61.4 | 65.3 | 56.9 | met |
-| ctat_phase_margin (deg) | at least 45 | 70.8 | 67.4 | 61.5 | met |
-| bandgap_startup (µs) | at most 15 | 10.65 | 12.42 | 11.21 | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.112 | 3.258 | 5.367 | met |
+| duty (%) | 45 to 55 | 49.99 | 49.95 | 50.00 | met |
+| duty_mismatch (%) | 45 to 55 | 49.15 to 50.63 | | | met |
+| startup_enable (%) | at most 1.0 | 0.0099 | 0.0129 | 0.0040 | met |
+| startup_ramp (%) | at most 1.0 | 0.0098 | 0.0136 | 0.0040 | met |
+| supply_current (µA) | at most 160 | 85.6 | | | met |
+| bandgap_phase_margin (deg) | at least 45 | 60.7 | 64.6 | 56.3 | met |
+| ctat_phase_margin (deg) | at least 45 | 71.4 | 67.9 | 62.2 | met |
+| bandgap_startup (µs) | at most 15 | 10.97 | 13.45 | 11.07 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.054 | 0.100 | 0.100 | met |
+| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 4.51 | 5.97 | 6.41 | met |
+| curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.042 | 0.037 | 0.049 | met |
+| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.018 | 0.075 | 0.025 | met |
 | trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
 | logic_bench (failures), 13 cases around the model, no analog corner | 0 | 0 | | | met |
 | logic_reset (unknown output bits at 17 checkpoints, Icarus) | 0 | 0 | | | met |
@@ -66,13 +68,13 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.542 / 0.118 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the 1% drift goal at ss_cold and ff_hot, the supply spread at ss_cold, the drawn core's delay), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the curvature cell the drift was 0.995%, 1.128% and 1.094% at the three corners (the clean-clone run of commit 9d2b43f), and the curvature cell added 1.0 µA of supply current and 1.0 µs to the bandgap's start-up at ss_cold (12.42 µs before). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the CI's CPU time, the settling in the drift bench's records), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
 | the DAC's MSB segment one unit short (tests/faults/dac_msb_short.patch) | dac_step_min, -0.05% at ss_cold |
-| the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 283 failures |
-| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.0% to 17.4% over the corners |
+| the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 281 failures |
+| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.6% to 18.5% over the corners |
 | the second comparator's inputs swapped in the layout (signoff/relax_core.toml) | LVS |
 
 ### 2.1 The drawn core
@@ -119,16 +121,20 @@ The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim 
 
 ### 2.3 CPU time
 
-The clean-clone .ci/run of commit 1c03be9, with an empty HOME, exited 0 with SIGNOFF PASS for both configurations after 27.0 minutes of wall time and 152.1 CPU minutes (user 9067.7 s and system 59.6 s, of the run and its children) on this 8-core host on 2026-12-25, against limits of 30 minutes and 90 CPU minutes. The run of commit 9a8aa53 after it, which changed only documents and the reasons in signoff/pending, exited 0 with the same verdicts and the same figure for every row after 30.7 minutes and 180.1 CPU minutes (user 10737.1 s and system 70.8 s). The run of commit 228015c, which again changed only documents and those reasons, exited 0 with the same verdicts and figures after 31.4 minutes and 181.4 CPU minutes (user 10811.4 s and system 73.5 s). On this host the CPU limit is missed in all three runs, and the 30-minute aim is met in the first and missed by 0.7 and 1.4 minutes in the others; the item stands in signoff/pending. The host is slower than the one of the earlier runs: the osc deck at tt, unchanged since it took 30.3 CPU seconds (below), took 58.9 and 63.0 CPU seconds here, and the step limits and the integration method that were tried save too little (design notes, section 1.4). The run of commit 95aff95 before it, made while six other ngspice runs shared the machine, took 32.2 minutes and 166.4 CPU minutes and is no measure of the CI's cost.
+The clean-clone runs of .ci/run, each with an empty HOME, are listed in the following table. CPU minutes are user and system time of the run and its children. The runs of 2026-12-25 on two 8-core hosts of the same kind differ by about 1.9 times for the same work (the unchanged osc deck at tt took 30.3 CPU s on one and 57 to 63 on the other, and 34 s on the host of the last run).
 
-The clean-clone .ci/run of commit 104c6ea, with an empty HOME, exited 0 after 14.5 minutes of wall time and 72.0 CPU minutes (user and system of the run and its children) on the host of the earlier runs, against limits of 30 minutes and 90 CPU minutes. The run before the model, logic and flow were added (commit 03781a0) took 8.8 minutes and 48.4 CPU minutes; the CPU time of the same work moves by about 15% with the load on the machine. The new parts cost about the figures in the following table.
+| Commit | Date | Host | Wall (min) | CPU (min) | denro | relax_core |
+|---|---|---|---|---|---|---|
+| 03781a0 | 2026-12-24 | first | 8.8 | 48.4 | OPEN | PASS |
+| 104c6ea | 2026-12-24 | first | 14.5 | 72.0 | PASS | PASS |
+| 1c03be9 | 2026-12-25 | second | 27.0 | 152.1 | PASS | PASS |
+| 9a8aa53 | 2026-12-25 | second | 30.7 | 180.1 | PASS | PASS |
+| 228015c | 2026-12-25 | second | 31.4 | 181.4 | PASS | PASS |
+| 9d2b43f | 2026-12-25 | second | 29.2 | 170.8 | PASS | PASS |
+| 9d2b43f | 2026-12-25 | third | 21.4 | 80.0 | PASS | PASS |
+| 5c61bcc | 2026-12-25 | this host | 17.9 | 91.3 | PASS | PASS |
 
-| Part | CPU time |
-|---|---|
-| model bench, each corner | 104 to 135 s (core fit about 35 s, whole circuit at three codes about 24 s, seeded core and DAC runs about 35 s, Icarus 10 s) |
-| flow bench (OpenROAD-flow-scripts on 2 threads, then OpenSTA at each corner) | about 360 s |
-| logic bench and reset test | about 20 s |
-| faults check of the logic and the cascode fault (the model bench at three corners) | about 6 minutes |
+The run of commit 5c61bcc took 1075.8 s of wall time and 91.25 CPU minutes (user 5404.4 s and system 70.8 s of the run's children). Against the run of commit 9d2b43f on the third host, 14.1% more CPU time, the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). The aim of 90 CPU minutes is missed by 1.3 minutes, and ci_cpu_time stands in signoff/pending. A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
 Earlier savings, still in place, are given in the following table.
 
@@ -137,8 +143,6 @@ Earlier savings, still in place, are given in the following table.
 | KLU solver in every configuration (same figures to the sixth digit) | 19% of the osc bench at tt |
 | nodeset and two gmin steps in the dac bench, whose DC points sign-off's ngspice finds from scratch | 38 to 4 CPU s at tt, over 23 runs |
 | records cut to what the measurements read: drift 3 to 2.4 µs a point, osc 3 to 2.5 µs at code 32, startup 25.5 and 25 to 23.5 and 23 µs | 23% of the drift bench's simulated time, 7% of the osc and startup benches' |
-
-The osc bench at tt took 30.3 CPU seconds for 6.5 simulated µs, or 4.7 CPU seconds per µs, against the plan's budget of 6 (ngspice alone on that run's deck, one run, 2026-12-24). The trim bench, whose search sets its length, is the largest single ngspice run, at 333 CPU seconds at tt (`signoff sim` of that bench, one run on the final logic).
 
 ## 3. Use
 
@@ -151,7 +155,7 @@ The make targets are listed in the following table.
 | `make` | builds the trim logic for d_cosim and the core's layout, and runs the oscillator bench at tt |
 | `make layout` | draws relax_core into build/layout/relax_core.gds |
 | `make layout-png` | redraws doc/relax_core_layout.png from that GDS |
-| `make test` | runs the tests of the clock measurement |
+| `make test` | runs the tests of the clock and curvature measurements, and the model's check in Icarus and in Verilator |
 | `make logic` | runs the trim logic's testbench and reset test in Icarus |
 | `make flow` | takes denro_trim through OpenROAD-flow-scripts into build/flow/work |
 | `make plots` | redraws the datasheet's curves from build/signoff/denro, the output of the last `signoff run` |
@@ -163,6 +167,8 @@ The make targets are listed in the following table.
 | `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
 | `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
+| `make supply-blocks` | records the supply current of each block at tt, oscillating, on the extracted core |
+| `make supply-off` | records the supply current of each block with EN low at each corner |
 
 CI (.ci/run) installs what it uses, builds the logic and the layout, runs `make test` and then `signoff run` on each configuration in signoff/, and prints signoff/pending and its own CPU time.
 
