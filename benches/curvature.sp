@@ -49,9 +49,9 @@ set num_threads=1
 
 * enable at 1 us, at the corner's own temperature, from an operating point
 * with EN low
-* Gear integration, because the trapezoidal rule leaves an alternating error
-* of about 2 nA in the capacitive current through the hinge ammeters once
-* the nodes stand still.
+* Gear integration, because under the trapezoidal rule the hinge ammeters
+* kept a standing error of about 2 nA once the nodes stood still, where the
+* operating point reads 1 pA.
 alter ven dc = 0
 alter venc dc = 0
 option method=gear

@@ -540,8 +540,8 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the period jitter is an estimate from three .noise runs at
 the operating point of a ramp crossing (``make jitter`` on the circuits of
 commit 104c6ea, schematic blocks and a schematic copy of the comparator).
-That run came before the curvature cell, whose hinge currents add to the
-noise of VTH away from 25 C, and it was not made again. The summer's
+That run came before the curvature cell, whose hinge currents can add
+noise to VTH away from 25 C, and it was not made again. The summer's
 output current noise is integrated on the capacitors over one period, the
 noise of VTH is read at the two crossings of a period, and each
 comparator's input-referred noise is taken up to its second stage's

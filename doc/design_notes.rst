@@ -434,10 +434,10 @@ instead of 95 at ff_hot.
 **The trapezoidal rule left 2 nA in the hinge ammeters.** After enable the
 transient settled with -1.75 nA and -1.13 nA through the 0 V sources in the
 hinge outputs, where the operating point gives 1 pA and the output devices'
-own currents were 0.1 pA. The trapezoidal companion of a junction capacitance
-carries an error that alternates from step to step and does not decay at a
-constant voltage. The bench's transient runs with Gear integration, which
-reads 2 pA.
+own currents were 0.1 pA. The error stood for 20 us without decaying, which
+points at the trapezoidal rule's companion currents of the capacitances on
+those nodes, which carry a start-up error that the rule does not damp. The
+bench's transient runs with Gear integration, which reads 2 pA.
 
 **The first cold hinge left ss_cold at -0.42%.** With the cold output at a
 quarter of the excess, the ss_cold part ran 0.42% low at -40 C and 1.62 V
@@ -481,12 +481,18 @@ bandgap's own VTH carries a cubic part of about 0.015% over the range, so
 the model's VTH is a cubic times the two hinges (0.8 to 1.8 ppm/K of slope
 without the cell, and 139 to 173 ppm/K with it, at the three corners).
 
-**The model bench's nodeset gave false points at ss_cold.** With the
-curvature cell, the summer deck's operating point at 45 C failed both gmin
-and source stepping and fell back to a transient operating point, and a
-sweep of the same deck found other solutions above 55 C. The deck keeps its
-two gmin steps and has no nodeset, and the model bench took 160 CPU s at
-ss_cold instead of 219.
+**Single grid points of the model bench fell off the curve.** With the
+curvature cell, the summer deck's temperature grid at ss_cold fell back to a
+transient operating point at 45 C, where both gmin and source stepping
+failed. Without the nodeset the same grid had no such point at ss_cold,
+but at ff_hot it took 185 CPU s instead of 6 s and its 115 C point fell
+back to a transient operating point 0.065% off the curve, while its seeded DAC runs, solved from
+scratch, read a unit spread of 10.6% and 23.6% instead of about 2.5%, so
+that trim_yield fell to 93.5% at ff_hot. The bench keeps the nodeset and
+now fits the grid with a check: a grid point more than 0.02% off the fitted
+cubic fails the bench, after it has been solved twice more on its own
+without the nodeset. In the clean-clone run of commit 5c61bcc no point
+needed that, and the fits left at most 0.005%.
 
 **The whole circuit's code-63 record is settled.** The model bench's
 whole-circuit figures now come from two cycles after 1.5 us, where the
