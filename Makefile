@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch crossings supply-blocks supply-off cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch curvature-mismatch crossings supply-blocks supply-off cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -134,6 +134,14 @@ drift-mismatch: build
 	for corner in ss_cold ff_hot; do \
 		signoff sim signoff/denro.toml drift --corner $$corner --samples 10 -j 4 \
 			--out $(BUILD)/sweeps/drift_mismatch_$$corner || exit 1; \
+	done
+
+# The curvature bench with ten seeded mismatch samples at the two extreme
+# corners: the spread of the knees and of the hinge currents.
+curvature-mismatch: build
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/denro.toml curvature --corner $$corner --samples 10 -j 4 \
+			--out $(BUILD)/sweeps/curvature_mismatch_$$corner || exit 1; \
 	done
 
 # Each block's shortest bench at the crossings of the specification's ranges,

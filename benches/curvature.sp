@@ -82,25 +82,51 @@ alter ven dc = $supply
 alter venc dc = $supply
 echo "* temp ihot_na icold_na vth" > curvature_on.txt
 echo "* temp vth" > curvature_off.txt
+* A point whose operating point falls onto the zero-current state (at ff
+* and -40 C in one mismatch sample) is read instead at the end of a 25 us
+* transient from EN low at that temperature, where the bias has started,
+* and the post counts such points.
 foreach temperature 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 20 15 10 5 0 -5 -10 -15 -20 -25 -30 -35 -40
   option temp = $temperature
   op
   let ihot  = 1e9*vmh#branch
   let icold = 1e9*vmc#branch
   let vt    = v(vth)
-  echo "$temperature $&ihot $&icold $&vt" >> curvature_on.txt
-  if $temperature eq 125
+  if vt lt 0.5
+    alter ven dc = 0
     alter venc dc = 0
-    op
-    let vt = v(vth)
-    echo "$temperature $&vt" >> curvature_off.txt
+    tran 10n 25u 0 100n
+    let last  = length(time) - 1
+    let ihot  = 1e9*vmh#branch[last]
+    let icold = 1e9*vmc#branch[last]
+    let vt    = v(vth)[last]
+    alter ven dc = $supply
     alter venc dc = $supply
+    echo "* transient point $temperature" >> curvature_on.txt
+  end
+  echo "$temperature $&ihot $&icold $&vt" >> curvature_on.txt
+  set end_point = 0
+  if $temperature eq 125
+    set end_point = 1
   end
   if $temperature eq -40
+    set end_point = 1
+  end
+  if $end_point eq 1
     alter venc dc = 0
     op
     let vt = v(vth)
+    if vt lt 0.5
+      alter ven dc = 0
+      alter @venc[pwl] = [ 0 0 1e-6 0 ]
+      tran 10n 25u 0 100n
+      let vt = v(vth)[length(time) - 1]
+      alter ven dc = $supply
+      alter @venc[pwl] = [ 0 0 1e-6 0 1.01e-6 $supply ]
+      echo "* transient point $temperature off" >> curvature_on.txt
+    end
     echo "$temperature $&vt" >> curvature_off.txt
+    alter venc dc = $supply
   end
 end
 .endc

@@ -72,6 +72,8 @@ def main():
         print(f"curvature_post: {error}", file=sys.stderr)
         return 1
 
+    with open(os.path.join(folder, "curvature_on.txt"), encoding="utf-8") as handle:
+        transient_points = sum(1 for line in handle if line.startswith("* transient point"))
     correction = [100.0 * (vth_on[0] / vth_off[0] - 1.0), 100.0 * (vth_on[-1] / vth_off[-1] - 1.0)]
     if any(math.isnan(value) for value in correction):
         print("curvature_post: the VTH correction is not a number", file=sys.stderr)
@@ -80,6 +82,7 @@ def main():
     print(f"i_cold_na = {cold[0]:.4f}")
     print(f"leak_na = {max(hot[0], cold[-1]):.5f}")
     print(f"off_mid_na = {hot[TEMPS.index(40.0)] + cold[TEMPS.index(40.0)]:.5f}")
+    print(f"transient_points = {transient_points}")
     print(f"knee_hot_c = {knee_hot:.2f}")
     print(f"knee_cold_c = {knee_cold:.2f}")
     print(f"vth_corr_cold_pct = {correction[0]:.4f}")

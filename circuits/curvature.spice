@@ -22,23 +22,23 @@ XMI2  ENB  EN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.12
 * ----------------------------------------------------------------------------
 * Hot hinge
 * ----------------------------------------------------------------------------
-XHP   H     VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=5 mult=5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ a = 5 units, 1.6% mismatch
-XHC   HR    VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=7 mult=7 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ b = 7 units, knee near 62 C
-XHR   HR    HR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4 mult=4 ad=0.72  as=0.72  pd=5.58 ps=5.58   $ 0.6% mismatch, saturated at 0.1 V
-XHM   H     HR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4 mult=4 ad=0.72  as=0.72  pd=5.58 ps=5.58   $ sinks b*I_CTAT from H
-XHD   H     H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8  m=5 mult=5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ takes the excess
-XHO   IHOT  H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8             ad=0.29  as=0.29  pd=2.58 ps=2.58   $ a fifth, 20 nA at 125 C
-XHE   H     ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5           ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off with EN low
+XHP   H     VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=10 mult=10 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ a = 10 units, 1.1% mismatch
+XHC   HR    VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=14 mult=14 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ b = 14 units, knee near 62 C
+XHR   HR    HR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4  mult=4  ad=0.72  as=0.72  pd=5.58 ps=5.58   $ 0.5% mismatch, saturated at 0.1 V
+XHM   H     HR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4  mult=4  ad=0.72  as=0.72  pd=5.58 ps=5.58   $ sinks b*I_CTAT from H
+XHD   H     H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8  m=10 mult=10 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ takes the excess
+XHO   IHOT  H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8               ad=0.29  as=0.29  pd=2.58 ps=2.58   $ a tenth, 20 nA at 125 C
+XHE   H     ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5             ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off with EN low
 
 * ----------------------------------------------------------------------------
 * Cold hinge
 * ----------------------------------------------------------------------------
-XCC   C     VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=5 mult=5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ c = 5 units, knee near 11 C
-XCP   CR    VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=5 mult=5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ d = 5 units
-XCR   CR    CR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4 mult=4 ad=0.72  as=0.72  pd=5.58 ps=5.58   $ 0.6% mismatch, saturated at 0.1 V
-XCM   C     CR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4 mult=4 ad=0.72  as=0.72  pd=5.58 ps=5.58   $ sinks d*I_PTAT from C
-XCD   C     C    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8  m=7 mult=7 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ takes the excess
-XCO   ICOLD C    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8  m=2 mult=2 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ two sevenths, 21 nA at -40 C
-XCE   C     ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5           ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off with EN low
+XCC   C     VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=8  mult=8  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ c = 8 units, knee near 11 C
+XCP   CR    VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=8  m=8  mult=8  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ d = 8 units, 1.3% mismatch
+XCR   CR    CR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4  mult=4  ad=0.72  as=0.72  pd=5.58 ps=5.58   $ 0.5% mismatch, saturated at 0.1 V
+XCM   C     CR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5  l=20 m=4  mult=4  ad=0.72  as=0.72  pd=5.58 ps=5.58   $ sinks d*I_PTAT from C
+XCD   C     C    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8  m=11 mult=11 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ takes the excess
+XCO   ICOLD C    VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=8  m=2  mult=2  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ two elevenths, 21 nA at -40 C
+XCE   C     ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5             ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off with EN low
 
 .ends curvature

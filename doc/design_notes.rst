@@ -396,10 +396,10 @@ are not made yet, and the item stands in signoff/pending.
 ------------------------
 
 The cell curvature sinks two hinge currents from VTH. I_HOT is the excess of
-five PTAT units over seven CTAT units, zero below about 62.5 C, and I_COLD
-is the excess of five CTAT units over five PTAT units, zero above about
-10.8 C. Each excess is taken by a diode and mirrored into VTH at one fifth
-(hot) and two sevenths (cold). The ratio of a PTAT unit's current to a CTAT
+ten PTAT units over fourteen CTAT units, zero below about 62.5 C, and I_COLD
+is the excess of eight CTAT units over eight PTAT units, zero above about
+10.8 C. Each excess is taken by a diode and mirrored into VTH at one tenth
+(hot) and two elevenths (cold). The ratio of a PTAT unit's current to a CTAT
 unit's current runs from 0.737 at -40 C to 2.05 at 125 C and moves by under
 0.5% between the three corners, so the knees stay within 0.8 K of each other
 there. Into the 0.34 MOhm of VTH the currents take VTH down by 0.89% to
@@ -416,8 +416,7 @@ the two currents, which sets the knee, took its own temperature slope. The
 hot knee fell at 30 C. Every PMOS on VBP and VBPC is now the 1 um by 8 um
 unit of the bias chain, repeated with ``m`` and ``mult``, and the matching
 comes from the unit count: one unit spread by 3.6% (1 sigma) against a
-reference in a 30-sample run of the kit's mismatch models, so 5 and 7 units
-spread by about 1.6% and 1.4%.
+reference in a 30-sample run of the kit's mismatch models.
 
 **A 32 um NMOS has no model.** The binned nfet_01v8 models stop at a length
 of 20 um, and a 4 um by 32 um mirror device stopped the run. The mirror
@@ -438,6 +437,34 @@ own currents were 0.1 pA. The error stood for 20 us without decaying, which
 points at the trapezoidal rule's companion currents of the capacitances on
 those nodes, which carry a start-up error that the rule does not damp. The
 bench's transient runs with Gear integration, which reads 2 pA.
+
+**The first hinge units spread by more than 1.5%.** The first cell compared
+five PTAT with seven CTAT units (hot) and five CTAT with five PTAT units
+(cold), about 1.6% of current mismatch for each side with the NMOS mirror.
+``make curvature-mismatch`` on it (10 seeded samples, ss_cold) spread the
+knees over 54.8 C to 68.3 C and 4.8 C to 18.2 C (3.5 K and 4.2 K, 1 sigma)
+and the hinge currents by 7% and 10%, although the drift of ``make
+drift-mismatch`` stayed within 0.60%. The unit counts were doubled on the
+hot side (10 and 14) and raised to 8 and 8 on the cold side, with the NMOS
+mirrors unchanged, for about 1.1% and 1.3% (PTAT side) and 1.1% and 1.4%
+(CTAT side, with its NMOS mirror). The output mirrors went to one tenth and
+two elevenths, which keeps the end currents near 20 nA. The same target on
+the larger units (10 samples at each extreme corner) still spreads the
+knees by 3.0 K and 3.9 K at ss_cold and 2.9 K and 3.9 K at ff_hot, and the
+hinge currents by 7% to 10%, so the spread now comes mostly from the bias
+lines themselves: the bandgap amplifier's offset of 0.84 mV (1 sigma,
+``make ptat-mismatch``) moves I_PTAT by about 1.6% against I_CTAT, which
+no size in the cell can remove. The drift under mismatch carries it (``make
+drift-mismatch``).
+
+**A mismatch sample fell onto the zero-current state at -40 C.** In the same
+target at ff_hot, the operating point of one sample at -40 C failed gmin and
+source stepping and the transient fallback landed on the zero-current state,
+which the post rejected (VTH below 0.5 V). Two plain gmin steps, twenty
+gmin steps and a chain from -35 C gave the same state, and only the dac
+bench's nodeset found the running point. The bench now reads such a point
+at the end of a 25 us transient from EN low at that temperature, and prints
+the count of such points (``transient_points``).
 
 **The first cold hinge left ss_cold at -0.42%.** With the cold output at a
 quarter of the excess, the ss_cold part ran 0.42% low at -40 C and 1.62 V

@@ -19,18 +19,18 @@ module denro_osc #(
     // ------------------------------------------------------------------------
     // I_SUM = I_UNIT_A * (1 + I_TC1*dT + I_TC2*dT^2 + I_TC3*dT^3) * (1 + I_VC*dV + I_VC2*dV^2)
     //         * (FIXED_UNITS + sum of the selected segments)
-    parameter real I_UNIT_A         = 9.50244e-8,
-    parameter real I_TC1            = 2.54979e-5,      // 1/K
-    parameter real I_TC2            = -1.84667e-6,     // 1/K^2
-    parameter real I_TC3            = 1.75904e-9,      // 1/K^3
+    parameter real I_UNIT_A         = 9.50242e-8,
+    parameter real I_TC1            = 2.56280e-5,      // 1/K
+    parameter real I_TC2            = -1.85684e-6,     // 1/K^2
+    parameter real I_TC3            = 1.84841e-9,      // 1/K^3
     parameter real I_VC             = -0.0066777,      // 1/V
     parameter real I_VC2            = -0.0028359,      // 1/V^2
     parameter real FIXED_UNITS      = 66.0,
-    parameter real SEGMENT_UNITS_0  = 0.9988,
-    parameter real SEGMENT_UNITS_1  = 1.9974,
-    parameter real SEGMENT_UNITS_2  = 3.9946,
-    parameter real SEGMENT_UNITS_3  = 7.9883,
-    parameter real SEGMENT_UNITS_4  = 15.972,
+    parameter real SEGMENT_UNITS_0  = 0.99869,
+    parameter real SEGMENT_UNITS_1  = 1.9975,
+    parameter real SEGMENT_UNITS_2  = 3.9947,
+    parameter real SEGMENT_UNITS_3  = 7.9884,
+    parameter real SEGMENT_UNITS_4  = 15.973,
     parameter real SEGMENT_UNITS_5  = 31.927,
 
     // ------------------------------------------------------------------------
@@ -40,26 +40,26 @@ module denro_osc #(
     // K = K_C * (1 + K_TC1*dT + K_TC2*dT^2 + K_TC3*dT^3) * (1 + K_VC*dV + K_VC2*dV^2)
     //         * (1 - K_HOT*max(0, T - T_HOT_C) - K_COLD*max(0, T_COLD_C - T))
     parameter real K_C              = 1.08339e-12,
-    parameter real K_TC1            = 1.07299e-5,      // 1/K
-    parameter real K_TC2            = -6.60158e-7,     // 1/K^2
-    parameter real K_TC3            = 6.97754e-10,     // 1/K^3
+    parameter real K_TC1            = 1.05186e-5,      // 1/K
+    parameter real K_TC2            = -6.54276e-7,     // 1/K^2
+    parameter real K_TC3            = 7.18740e-10,     // 1/K^3
     parameter real K_VC             = 4.14834e-4,      // 1/V
     parameter real K_VC2            = -4.99337e-4,     // 1/V^2
 
     // Curvature cell: hinge currents sunk from VTH beyond each knee
-    parameter real K_HOT            = 1.40766e-4,      // 1/K
+    parameter real K_HOT            = 1.42178e-4,      // 1/K
     parameter real T_HOT_C          = 62.9,
-    parameter real K_COLD           = 1.71174e-4,      // 1/K
+    parameter real K_COLD           = 1.75513e-4,      // 1/K
     parameter real T_COLD_C         = 10.5,
 
     // ------------------------------------------------------------------------
     // Comparator and latch delay
     // ------------------------------------------------------------------------
     // t_d = TD_S * (1 + TD_TC1*dT) * (1 + TD_VC*dV + TD_VC2*dV^2), the same at every current
-    parameter real TD_S             = 5.18230e-9,
-    parameter real TD_TC1           = -6.03346e-5,     // 1/K
-    parameter real TD_VC            = -0.15966,        // 1/V
-    parameter real TD_VC2           = 0.2528,          // 1/V^2
+    parameter real TD_S             = 5.18226e-9,
+    parameter real TD_TC1           = -6.03030e-5,     // 1/K
+    parameter real TD_VC            = -0.15967,        // 1/V
+    parameter real TD_VC2           = 0.25164,         // 1/V^2
 
     // First edge after EN rises
     parameter real START_DELAY_S    = 1.0e-6

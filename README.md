@@ -166,6 +166,7 @@ The make targets are listed in the following table.
 | `make jitter` | estimates the period jitter from .noise at each corner |
 | `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
+| `make curvature-mismatch` | runs the curvature bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
 | `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
 | `make supply-blocks` | records the supply current of each block at tt, oscillating, on the extracted core |
 | `make supply-off` | records the supply current of each block with EN low at each corner |
