@@ -439,7 +439,9 @@ before the plan was changed. The cases are listed in the following table.
        hinge currents with 3% of mismatch each add about 0.19% at 2 sigma.
      - Medium
      - ±0.40% for mismatch in the budget, and the hinge units sized for
-       about 1.5% of current mismatch (1 sigma).
+       1.1% to 1.4% of current mismatch (1 sigma). The knees still spread
+       by 3 K to 4 K (``make curvature-mismatch``), mostly from the
+       bandgap amplifier's offset.
      - ``make drift-mismatch``, 10 seeded samples at ss_cold and at ff_hot
        (extracted core, the circuits of commit a9451bb): drift 0.19% to
        0.60% at ss_cold and 0.16% to 0.46% at ff_hot, and 0.085% to 0.293%
