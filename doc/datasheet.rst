@@ -37,7 +37,7 @@ of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
 a NAND latch that sequences the switches and drives CLK_OUT.
 
 The figures of this datasheet come from one ``signoff run`` of
-signoff/denro.toml in .ci/run on a clean clone of commit 5c61bcc
+signoff/denro.toml in .ci/run on a clean clone of commit 724462a
 (2026-12-25), except where a row names a recorded make target. Each figure
 names its source. Extracted means the drawn relax_core with its Magic
 capacitance and the schematics of bandgap, ctat_bias, curvature and
@@ -181,13 +181,13 @@ column for each corner.
      - extracted
    * - Drift from the trimmed value, -40 C to 125 C, 1.62 V to 1.98 V (%)
      - at most 2.0 (1.0 goal)
-     - 0.120
-     - 0.309
-     - 0.234
+     - 0.118
+     - 0.292
+     - 0.252
      - extracted
    * - Drift under mismatch, 5 samples at tt (%)
      - at most 2.0
-     - 0.085 to 0.293
+     - 0.096 to 0.292
      - 
      - 
      - extracted
@@ -195,25 +195,25 @@ column for each corner.
        ``make drift-mismatch``
      - 
      - 
-     - 0.19 to 0.60
-     - 0.16 to 0.46
+     - 0.18 to 0.57
+     - 0.17 to 0.46
      - extracted
    * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
      - 
-     - 0.088
+     - 0.089
      - 0.254
      - 0.144
      - extracted
    * - Free-running frequency, code 32 (MHz)
      - 3.1 to 5.7
      - 4.112
-     - 3.258
+     - 3.259
      - 5.367
      - extracted
    * - Frequency at code 0 / code 63 (MHz)
      - 
      - 2.811 / 5.339
-     - 2.232 / 4.218
+     - 2.233 / 4.218
      - 3.667 / 6.972
      - extracted
    * - Smallest / largest DAC step of I_SUM (%)
@@ -230,55 +230,55 @@ column for each corner.
      - extracted
    * - Frequency error 20 us after EN rises (%)
      - at most 1.0
-     - 0.0099
-     - 0.0129
-     - 0.0040
+     - 0.0098
+     - 0.0132
+     - 0.0041
      - extracted
    * - Frequency error 20 us after a 10 us supply ramp starts (%)
      - at most 1.0
-     - 0.0098
-     - 0.0136
+     - 0.0102
+     - 0.0135
      - 0.0040
      - extracted
    * - Bandgap output within 1% after a ramp or enable (us)
      - at most 15
-     - 10.97
-     - 13.45
-     - 11.07
+     - 10.81
+     - 13.50
+     - 11.17
      - schematic
    * - Hinge currents at 125 C / -40 C (nA)
      - 
-     - 20.6 / 21.4
-     - 18.2 / 19.0
-     - 24.0 / 24.8
+     - 20.7 / 21.8
+     - 18.3 / 19.4
+     - 24.1 / 25.3
      - schematic
    * - Knees of the hinges, hot / cold (C)
      - 
-     - 62.6 / 10.8
+     - 62.5 / 10.8
      - 62.8 / 11.0
      - 62.1 / 10.6
      - schematic
    * - VTH lowered at -40 C / 125 C (%)
      - 
-     - 0.90 / 0.93
-     - 0.89 / 0.92
-     - 0.90 / 0.94
+     - 0.92 / 0.94
+     - 0.91 / 0.93
+     - 0.92 / 0.95
      - schematic
    * - Hinge currents settled after EN rises (us)
      - at most 10
-     - 4.51
-     - 5.97
-     - 6.41
+     - 5.37
+     - 5.57
+     - 3.92
      - schematic
    * - Current of the hinge that is off, far end of the range (nA)
      - at most 1.0
-     - 0.042
-     - 0.037
-     - 0.049
+     - 0.043
+     - 0.038
+     - 0.052
      - schematic
    * - Supply current, oscillating (uA)
      - at most 160
-     - 85.6
+     - 86.5
      - 
      - 
      - extracted
@@ -290,7 +290,7 @@ column for each corner.
      - estimate, schematic
    * - Model against transistors, codes 0, 32, 63 (%)
      - at most 0.5
-     - 0.018
+     - 0.019
      - 0.075
      - 0.025
      - model
@@ -305,7 +305,7 @@ The drift and its 1% goal are met at every corner and in every mismatch
 sample. Without the curvature cell both ends of the temperature range lay
 about 1% low at every corner, the curvature of VEB and of res_high_po left
 once the slope is nulled. The cell lengthens the bandgap's settling after a
-supply ramp at ss_cold from 12.42 us to 13.45 us. The bg_start bench
+supply ramp at ss_cold from 12.42 us to 13.50 us. The bg_start bench
 changed only by the cell, and the likely cause is the hot hinge, which
 sinks up to 0.3 uA from VTH while ctat_bias is still starting (curvature
 bench), but the two were not separated by a run. The supply
@@ -529,7 +529,7 @@ half a step. The
 count is resolved to one reference cycle (0.1%) and a tie goes to the lower
 code, so the search can pick the neighbour near a boundary. Over 212
 process offsets across the trim range and 63 boundary points the logic
-bench found the trimmed frequency within 0.71% of 4.00 MHz, with a
+bench found the trimmed frequency within 0.725% of 4.00 MHz, with a
 mean of 0.25% (model with its tt defaults, in the same sign-off run). The drift from the trimmed value
 comes on top (section 4).
 
@@ -605,10 +605,10 @@ at the currents of codes 0, 32 and 63, and then compares the model with the
 whole circuit at those codes. The defaults in the file are the tt fit. The
 model is checked against the transistors only at each corner's own
 temperature and supply. Its drift over the range at the code nearest
-4.00 MHz, read on a 5 K grid at the three supplies, is 0.22% at tt, 0.23% at
-ss_cold and 0.25% at ff_hot (model bench figure ``drift_pct``, on the
-circuits of commit a9451bb), against 0.12%, 0.31% and 0.23% from the drift
-bench on the transistors, so the model's drift is good to about 0.1%.
+4.00 MHz, read on a 5 K grid at the three supplies, is 0.23% at tt, 0.24% at
+ss_cold and 0.27% at ff_hot (model bench figure ``drift_pct``, in the same
+sign-off run), against 0.12%, 0.29% and 0.25% from the drift bench on the
+transistors, so the model's drift is good to about 0.1%.
 
 10. Open items
 ==============
@@ -617,7 +617,6 @@ The items that are not met are listed in signoff/pending and printed by
 every CI run. They are the supply spread at ss_cold (0.25% against an aim
 of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to 7.6 ns
 against about 3 ns in the drift budget), the trim bench's internal 128 MHz
-reference, the CPU time of the sign-off run (91.3 CPU minutes against an
-aim of 90), the settling of the bias in the first cycles of the drift
+reference, the settling of the bias in the first cycles of the drift
 bench's records (up to about 0.02% of the drift figures), and the trim of
 the temperature slope, which is later work.

@@ -402,11 +402,11 @@ is the excess of eight CTAT units over eight PTAT units, zero above about
 (hot) and two elevenths (cold). The ratio of a PTAT unit's current to a CTAT
 unit's current runs from 0.737 at -40 C to 2.05 at 125 C and moves by under
 0.5% between the three corners, so the knees stay within 0.8 K of each other
-there. Into the 0.34 MOhm of VTH the currents take VTH down by 0.89% to
-0.90% at -40 C and 0.92% to 0.94% at 125 C (``curvature`` bench, the three
-corners, schematic). The first drift runs with the correction gave 0.12%
-at tt, 0.31% at ss_cold and 0.23% at ff_hot, against 0.995%, 1.13% and
-1.09% without it (``drift`` bench, extracted core).
+there. Into the 0.34 MOhm of VTH the currents take VTH down by 0.91% to
+0.92% at -40 C and 0.93% to 0.95% at 125 C (``curvature`` bench, the three
+corners, schematic, in the clean-clone run of commit 724462a). The drift
+in that run is 0.12% at tt, 0.29% at ss_cold and 0.25% at ff_hot, against
+0.995%, 1.13% and 1.09% without the cell (``drift`` bench, extracted core).
 
 **Longer mirror devices did not copy the unit.** The first cell used
 2 um by 16 um devices, the unit's W/L at four times its area, for matching.
@@ -474,15 +474,16 @@ corners (-0.31% and +0.23%).
 **The hinges overshoot while the bandgap starts.** While VBP is pulled down
 by the bandgap's start-up and VBPC is still near VDDA, the hot hinge sees
 the PTAT current alone and sinks up to 280 nA to 310 nA from VTH, and after
-VTH is within 1% the hot hinge still swings to 7 nA at tt and 41 nA at ff_hot
-while ctat_bias settles. Both hinges are within 0.5 nA of their final
-currents 4.4 us to 6.4 us after enable (``curvature`` bench), inside the
+VTH is within 1% the hot hinge of the first cell still swung to 7 nA at tt
+and 41 nA at ff_hot while ctat_bias settled. Both hinges are within 0.5 nA
+of their final currents 3.9 us to 5.6 us after enable (``curvature`` bench,
+clean-clone run of commit 724462a), inside the
 bandgap's own settling, and the frequency start-up rows keep their margin
-at ss_cold (0.0129% and 0.0136% against 0.0111% and 0.0115%, ``startup``
+at ss_cold (0.0132% and 0.0135% against 0.0111% and 0.0115%, ``startup``
 bench, extracted core). The bandgap's own settling after a supply ramp at
-ss_cold grew from 12.42 us to 13.45 us against its 15 us limit (``bg_start``
+ss_cold grew from 12.42 us to 13.50 us against its 15 us limit (``bg_start``
 bench, which changed only by the cell, in the clean-clone run of commit
-5c61bcc), most likely from the same overshoot, which no run has separated.
+724462a), most likely from the same overshoot, which no run has separated.
 No clamp was added.
 
 **The model's probe readings carried the ramp ripple.** With the curvature
@@ -518,13 +519,14 @@ scratch, read a unit spread of 10.6% and 23.6% instead of about 2.5%, so
 that trim_yield fell to 93.5% at ff_hot. The bench keeps the nodeset and
 now fits the grid with a check: a grid point more than 0.02% off the fitted
 cubic fails the bench, after it has been solved twice more on its own
-without the nodeset. In the clean-clone run of commit 5c61bcc no point
-needed that, and the fits left at most 0.005%.
+without the nodeset. In the clean-clone runs of commits 5c61bcc and
+724462a no point needed that, and the fits left at most 0.005%.
 
 **The whole circuit's code-63 record is settled.** The model bench's
 whole-circuit figures now come from two cycles after 1.5 us, where the
 bias has stopped ringing. At ss_cold the last cycle of the code-63 record
-lay 0.109% above the figure before and lies 0.006% below it now
+lay 0.109% above the figure before and lies 0.008% below it now (clean-clone
+run of commit 724462a)
 (``settle_code63_pct``), at 8 to 12 more CPU seconds a corner.
 
 **Supply current with EN low.** The macro draws 5.45 uA with EN low at

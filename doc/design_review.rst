@@ -321,7 +321,7 @@ following table.
      - Low
      - None in the logic. The residual error after trim is stated in the
        datasheet from the bench's sweep.
-     - ``logic_bench`` figures ``residual_max_pct`` (0.71%) and
+     - ``logic_bench`` figures ``residual_max_pct`` (0.725%) and
        ``residual_mean_pct`` (0.25%) over 212 process offsets and 63
        boundary points, and the case ``tie_to_lower_code``.
    * - L3
@@ -417,13 +417,13 @@ before the plan was changed. The cases are listed in the following table.
      - Medium
      - Hinge currents of about 20 nA at each end of the range, and
        leakage judged against 20 nA.
-     - ``curvature`` bench in the clean-clone run of commit 5c61bcc
-       (schematic): VTH's Thevenin resistance 336 kOhm to 363 kOhm at tt
-       over temperature (a one-off run), hinge currents of 18.2 nA to
-       24.0 nA at 125 C
-       and 19.0 nA to 24.8 nA at -40 C, VTH lowered by 0.89% to 0.90% at -40 C and
-       0.92% to 0.94% at 125 C, and the hinge that is off at most 0.05 nA at the
-       far end (project row ``curvature_leak``, at most 1 nA).
+     - ``curvature`` bench in the clean-clone run of commit 724462a
+       (schematic): hinge currents of 18.3 nA to 24.1 nA at 125 C and
+       19.4 nA to 25.3 nA at -40 C, VTH lowered by 0.91% to 0.92% at
+       -40 C and 0.93% to 0.95% at 125 C, and the hinge that is off at
+       most 0.052 nA at the far end (project row ``curvature_leak``, at
+       most 1 nA). VTH's Thevenin resistance of 336 kOhm to 363 kOhm at tt
+       over temperature comes from a one-off deck that is not kept.
    * - DR12
      - The corrected curve turns near -10 C and 95 C, and a knee moved by
        mismatch can put the worst point there, which a bench at -40 C and
@@ -443,9 +443,10 @@ before the plan was changed. The cases are listed in the following table.
        by 3 K to 4 K (``make curvature-mismatch``), mostly from the
        bandgap amplifier's offset.
      - ``make drift-mismatch``, 10 seeded samples at ss_cold and at ff_hot
-       (extracted core, the circuits of commit a9451bb): drift 0.19% to
-       0.60% at ss_cold and 0.16% to 0.46% at ff_hot, and 0.085% to 0.293%
-       in the ``drift_mismatch`` row's 5 samples at tt.
+       (extracted core, the circuits of commit cbf3b9c): drift 0.18% to
+       0.57% at ss_cold and 0.17% to 0.46% at ff_hot, and 0.096% to 0.292%
+       in the ``drift_mismatch`` row's 5 samples at tt (clean-clone run of
+       commit 724462a).
    * - DR14
      - The clean-clone CI was already over 30 minutes on the slower host
        before the new benches.
@@ -454,5 +455,6 @@ before the plan was changed. The cases are listed in the following table.
        host (15% for the curvature correction, whose drift bench gains six
        points), and long records use the model.
      - The CPU minutes of each clean-clone run in the README (section 2.3).
-       The run of commit 5c61bcc took 91.3 CPU minutes against 80.0 for
-       commit 9d2b43f, 14.1% more, and 17.9 minutes of wall time.
+       The run of commit 724462a took 78.7 CPU minutes and 14.5 minutes
+       of wall time, and the run of commit 5c61bcc, nearly the same work,
+       91.3 and 17.9, against 80.0 and 21.4 for commit 9d2b43f.

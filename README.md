@@ -37,30 +37,30 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 5c61bcc (the curvature correction), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 724462a (the curvature correction), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9922 (29) | 3.9863 (55) | 3.9972 (6) | met |
-| drift (%) | at most 2.0 | 0.120 | 0.309 | 0.234 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 0.085 to 0.293 | | | met |
-| drift_stretch (%) | at most 1.0 | 0.120 | 0.309 | 0.234 | met, a stretch goal |
+| drift (%) | at most 2.0 | 0.118 | 0.292 | 0.252 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.096 to 0.292 | | | met |
+| drift_stretch (%) | at most 1.0 | 0.118 | 0.292 | 0.252 | met, a stretch goal |
 | dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.513 | 0.777 / 1.511 | 0.781 / 1.514 | met |
 | dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.562 / 1.729 (worst) | | | met |
 | osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.112 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.112 | 3.258 | 5.367 | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.112 | 3.259 | 5.367 | met |
 | duty (%) | 45 to 55 | 49.99 | 49.95 | 50.00 | met |
 | duty_mismatch (%) | 45 to 55 | 49.15 to 50.63 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0099 | 0.0129 | 0.0040 | met |
-| startup_ramp (%) | at most 1.0 | 0.0098 | 0.0136 | 0.0040 | met |
-| supply_current (µA) | at most 160 | 85.6 | | | met |
-| bandgap_phase_margin (deg) | at least 45 | 60.7 | 64.6 | 56.3 | met |
-| ctat_phase_margin (deg) | at least 45 | 71.4 | 67.9 | 62.2 | met |
-| bandgap_startup (µs) | at most 15 | 10.97 | 13.45 | 11.07 | met |
+| startup_enable (%) | at most 1.0 | 0.0098 | 0.0132 | 0.0041 | met |
+| startup_ramp (%) | at most 1.0 | 0.0102 | 0.0135 | 0.0040 | met |
+| supply_current (µA) | at most 160 | 86.5 | | | met |
+| bandgap_phase_margin (deg) | at least 45 | 60.2 | 64.1 | 55.8 | met |
+| ctat_phase_margin (deg) | at least 45 | 71.8 | 68.3 | 62.8 | met |
+| bandgap_startup (µs) | at most 15 | 10.81 | 13.50 | 11.17 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 4.51 | 5.97 | 6.41 | met |
-| curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.042 | 0.037 | 0.049 | met |
-| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.018 | 0.075 | 0.025 | met |
+| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 5.37 | 5.57 | 3.92 | met |
+| curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.043 | 0.038 | 0.052 | met |
+| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.019 | 0.075 | 0.025 | met |
 | trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
 | logic_bench (failures), 13 cases around the model, no analog corner | 0 | 0 | | | met |
 | logic_reset (unknown output bits at 17 checkpoints, Icarus) | 0 | 0 | | | met |
@@ -68,7 +68,7 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.542 / 0.118 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the curvature cell the drift was 0.995%, 1.128% and 1.094% at the three corners (the clean-clone run of commit 9d2b43f), and the curvature cell added 1.0 µA of supply current and 1.0 µs to the bandgap's start-up at ss_cold (12.42 µs before). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the CI's CPU time, the settling in the drift bench's records), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the curvature cell the drift was 0.995%, 1.128% and 1.094% at the three corners (the clean-clone run of commit 9d2b43f), and the curvature cell added 1.9 µA of supply current and 1.1 µs to the bandgap's start-up at ss_cold (12.42 µs before). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
@@ -89,29 +89,32 @@ Magic finds 49 fF and 52 fF of wiring on the two ramps. The drawn delay is still
 
 ### 2.2 Recorded runs outside sign-off
 
-The figures of the recorded make targets `make drift-mismatch` and `make crossings`, run on the circuits and benches of commit a9451bb (extracted core, 2026-12-25), are given in the following table.
+The figures of the recorded make targets `make drift-mismatch`, `make curvature-mismatch` and `make crossings`, run on the circuits and benches of commit cbf3b9c (extracted core, 2026-12-25), are given in the following table.
 
 | Run | Figure | Result |
 |---|---|---|
-| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 0.19 to 0.60, every sample within 1 |
-| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.16 to 0.46, every sample within 1 |
+| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 0.18 to 0.57, every sample within 1 |
+| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.17 to 0.46, every sample within 1 |
 | `make drift-mismatch`, both corners | trim codes, supply spread (%) | 55 to 56 and 6 to 7, 0.12 to 0.31 |
-| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.142 |
-| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 5, 0.20, 0.10 |
+| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.139 |
+| `make curvature-mismatch`, 10 samples at ss_cold and at ff_hot | knees, hot and cold (C, 1 sigma) | 55.3 to 67.3 (3.0 K) and 4.3 to 16.6 (3.9 K) |
+| `make curvature-mismatch`, both corners | hinge currents at 125 C and -40 C (nA) | 16.4 to 27.3 and 17.5 to 29.5 |
+| `make curvature-mismatch`, both corners | hinges settled after enable (µs), off hinge (nA) | 3.9 to 5.7, at most 0.054 |
+| `make crossings`, ss_cold_low_rc (ss, low R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 5, 0.21, 0.10 |
 | `make crossings`, ff_hot_high_rc (ff, high R and C) | trim code at 25 C and 1.8 V, drift (%), supply spread (%) | code 58, 0.12, 0.15 |
-| `make crossings`, all four crossings | bandgap and CTAT phase margin (deg) | 53.1 to 70.2 |
-| `make crossings`, all four crossings | bandgap start-up (µs) | 11.0 to 12.8 |
+| `make crossings`, all four crossings | bandgap and CTAT phase margin (deg) | 52.7 to 70.6 |
+| `make crossings`, all four crossings | bandgap start-up (µs) | 11.4 to 12.8 |
 | `make crossings`, all four crossings | DAC steps (%) | 0.777 to 1.515 |
 | `make crossings`, all four crossings | duty (%), largest period change (%) | 49.89 to 50.02, at most 0.10 |
 | `make crossings`, all four crossings | start-up node of the bandgap, of ctat_bias (mV, highest after 1 µs) | at most 24.3, at most 13.3 |
-| `make crossings`, all four crossings | hinge currents at 125 C and -40 C (nA), knees (C) | 17.9 to 24.4 and 18.6 to 25.3, 62.1 to 62.8 and 10.7 to 10.9 |
-| `make crossings`, all four crossings | VTH lowered at -40 C and 125 C (%), hinges settled after enable (µs), off hinge (nA) | 0.89 to 0.90 and 0.92 to 0.94, 5.2 to 7.0, at most 0.05 |
+| `make crossings`, all four crossings | hinge currents at 125 C and -40 C (nA), knees (C) | 18.0 to 24.5 and 19.0 to 25.9, 62.1 to 62.7 and 10.6 to 10.9 |
+| `make crossings`, all four crossings | VTH lowered at -40 C and 125 C (%), hinges settled after enable (µs), off hinge (nA) | 0.91 to 0.92 and 0.93 to 0.95, 4.6 to 5.3, at most 0.05 |
 
-Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.035% of each other, which is the settling listed in signoff/pending (drift_record_settling).
+Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.037% of each other, which is the settling listed in signoff/pending (drift_record_settling).
 
-The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot, against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
+The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
 
-The supply current of each block, and the supply current with EN low, come from `make supply-blocks` and `make supply-off` (extracted core, the circuits of commit a9451bb), given in the datasheet, sections 4.1 and 4.2. At tt the blocks draw 13.40 µA (bandgap), 7.63 µA (ctat_bias), 1.05 µA (curvature), 15.95 µA (current_summer) and 47.60 µA (relax_core, with its output buffer), 85.64 µA in all. With EN low the macro draws 7.1 nA at tt, 0.54 nA at ss_cold and 5.45 µA at ff_hot, almost all of it in off short-channel PMOS of relax_core and the summer.
+The supply current of each block, and the supply current with EN low, come from `make supply-blocks` and `make supply-off` (extracted core, the circuits of commit a9451bb, before the curvature cell's units were raised), given in the datasheet, sections 4.1 and 4.2. At tt the blocks draw 13.40 µA (bandgap), 7.63 µA (ctat_bias), 1.05 µA (curvature), 15.95 µA (current_summer) and 47.60 µA (relax_core, with its output buffer), 85.64 µA in all. The larger hinge units of commit cbf3b9c raise the total to 86.49 µA (supply bench). With EN low the macro draws 7.1 nA at tt, 0.54 nA at ss_cold and 5.45 µA at ff_hot, almost all of it in off short-channel PMOS of relax_core and the summer.
 
 The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
@@ -133,8 +136,9 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | 9d2b43f | 2026-12-25 | second | 29.2 | 170.8 | PASS | PASS |
 | 9d2b43f | 2026-12-25 | third | 21.4 | 80.0 | PASS | PASS |
 | 5c61bcc | 2026-12-25 | this host | 17.9 | 91.3 | PASS | PASS |
+| 724462a | 2026-12-25 | this host | 14.5 | 78.7 | PASS | PASS |
 
-The run of commit 5c61bcc took 1075.8 s of wall time and 91.25 CPU minutes (user 5404.4 s and system 70.8 s of the run's children). Against the run of commit 9d2b43f on the third host, 14.1% more CPU time, the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). The aim of 90 CPU minutes is missed by 1.3 minutes, and ci_cpu_time stands in signoff/pending. A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
+The run of commit 724462a took 868.3 s of wall time and 78.70 CPU minutes (user 4665.5 s and system 56.4 s of the run's children). The run of commit 5c61bcc before it, on the same host with the same benches but for a curvature cell of fewer units and the curvature bench's transient fallback, which no point of that run needed, took 1075.8 s and 91.25 CPU minutes (user 5404.4 s and system 70.8 s), so runs of nearly the same work on this host moved by 16%. Against the run of commit 9d2b43f on the third host (80.0 CPU minutes), the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
 Earlier savings, still in place, are given in the following table.
 
