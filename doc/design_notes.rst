@@ -242,7 +242,8 @@ VDDA passes about 1.6 V, near the end of the ramp.
 of the clean-clone .ci/run of commit 104c6ea), inside the 2% limit but
 above the 1% stretch goal at ss_cold and ff_hot. Both ends of the
 temperature range lie about 1% low, which is the curvature of VEB and of
-res_high_po left once the slope is nulled.
+res_high_po left once the slope is nulled. The curvature cell of section
+1.9 closes this point.
 
 1.7 Supply sensitivity of the drawn core
 ----------------------------------------
@@ -389,8 +390,7 @@ reads low at code 63, and the model's disagreement there is too large by
 up to about 0.13% where the model lies above, as in the 0.219% sample, and
 too small where it lies below. Every code's disagreement stays within 0.5%
 with that much added. The fit's own core records were not read in this
-way. Longer whole-circuit records, or a figure from the last cycles only,
-are not made yet, and the item stands in signoff/pending.
+way. Section 1.9 gives the fix, figures from two cycles after 1.5 us.
 
 1.9 Curvature correction
 ------------------------
