@@ -618,5 +618,6 @@ every CI run. They are the supply spread at ss_cold (0.25% against an aim
 of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to 7.6 ns
 against about 3 ns in the drift budget), the trim bench's internal 128 MHz
 reference, the settling of the bias in the first cycles of the drift
-bench's records (up to about 0.02% of the drift figures), and the trim of
-the temperature slope, which is later work.
+bench's records (up to about 0.02% of the drift figures), the hot hinge's
+overshoot of up to 0.31 uA while the bandgap starts, and the trim of the
+temperature slope, which is later work.

@@ -68,7 +68,7 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.542 / 0.118 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the curvature cell the drift was 0.995%, 1.128% and 1.094% at the three corners (the clean-clone run of commit 9d2b43f), and the curvature cell added 1.9 µA of supply current and 1.1 µs to the bandgap's start-up at ss_cold (12.42 µs before). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the curvature cell the drift was 0.995%, 1.128% and 1.094% at the three corners (the clean-clone run of commit 9d2b43f), and the curvature cell added 1.9 µA of supply current and 1.1 µs to the bandgap's start-up at ss_cold (12.42 µs before). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
