@@ -14,7 +14,7 @@ figures=(sweep_points boundary_points nearest_share_pct within_1pct_share_pct ne
 # Compile and run
 # ----------------------------------------------------------------------------
 
-# The testbench's reset checks look for unknown outputs, which only a
+# The power-cycle case forces the logic's state unknown, which only a
 # four-state simulator holds, so this bench runs in Icarus.
 if ! iverilog -g2012 -o "$work/denro_trim_tb.vvp" -s denro_trim_tb \
         tb/denro_trim_tb.sv rtl/denro_trim.sv model/denro_osc.sv > "$work/compile.log" 2>&1; then

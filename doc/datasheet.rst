@@ -347,7 +347,8 @@ a9451bb, extracted core).
      - 100
 
 The total agrees with the supply bench on the same circuits (85.63 uA) to
-0.01%. The share of relax_core includes the charge that its output buffer
+0.01%. The larger hinge units of commit cbf3b9c raise the supply bench's
+figure to 86.49 uA (section 4), and this bench was not run on them. The share of relax_core includes the charge that its output buffer
 delivers into the 0.2 pF load, about 1.5 uA at 4.11 MHz. The hinge currents
 that curvature sinks from VTH come from the bandgap's output branch, whose
 current is set by its mirror, so they add no supply current. The trim pins

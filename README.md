@@ -124,7 +124,7 @@ The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim 
 
 ### 2.3 CPU time
 
-The clean-clone runs of .ci/run, each with an empty HOME, are listed in the following table. CPU minutes are user and system time of the run and its children. The runs of 2026-12-25 on two 8-core hosts of the same kind differ by about 1.9 times for the same work (the unchanged osc deck at tt took 30.3 CPU s on one and 57 to 63 on the other, and 34 s on the host of the last run).
+The clean-clone runs of .ci/run, each with an empty HOME, are listed in the following table. CPU minutes are user and system time of the run and its children. The hosts, all 8-core machines of the same kind, differ by about 1.9 times for the same work: the unchanged osc deck at tt took 30.3 CPU s on the first, 57 to 63 on the second and 34 on this host.
 
 | Commit | Date | Host | Wall (min) | CPU (min) | denro | relax_core |
 |---|---|---|---|---|---|---|
