@@ -420,15 +420,17 @@ reference in a 30-sample run of the kit's mismatch models.
 
 **A 32 um NMOS has no model.** The binned nfet_01v8 models stop at a length
 of 20 um, and a 4 um by 32 um mirror device stopped the run. The mirror
-devices are 2.5 um by 20 um, four in parallel (0.6% each).
+devices are 2.5 um by 20 um, four in parallel (about 0.5% each).
 
 **The dac bench's nodeset gave false points in a temperature sweep.** With
 the nodeset of the loop nodes at their tt values and two gmin steps, the
 sweep at ff found points with VTH near 0.95 V and hinge currents of 65 nA
 below 0 C, and at tt it gave 22.3 nA at 125 C where a sweep without the
-nodeset gives 20.6 nA. The curvature bench keeps the two gmin steps and no
-nodeset, which gives the same figures as the default stepping in 27 CPU s
-instead of 95 at ff_hot.
+nodeset gives 20.6 nA. Two gmin steps without the nodeset were right at
+the three corners but let the -40 C point at ss with low passives and
+1.62 V fall onto the zero-current state. The curvature bench therefore has
+neither and runs its sweep as a chain of operating points with the default
+stepping, about 43 CPU s a corner.
 
 **The trapezoidal rule left 2 nA in the hinge ammeters.** After enable the
 transient settled with -1.75 nA and -1.13 nA through the 0 V sources in the
@@ -446,8 +448,9 @@ knees over 54.8 C to 68.3 C and 4.8 C to 18.2 C (3.5 K and 4.2 K, 1 sigma)
 and the hinge currents by 7% and 10%, although the drift of ``make
 drift-mismatch`` stayed within 0.60%. The unit counts were doubled on the
 hot side (10 and 14) and raised to 8 and 8 on the cold side, with the NMOS
-mirrors unchanged, for about 1.1% and 1.3% (PTAT side) and 1.1% and 1.4%
-(CTAT side, with its NMOS mirror). The output mirrors went to one tenth and
+mirrors unchanged, for about 1.1% (10 PTAT units) and 1.3% (14 CTAT units
+and the NMOS mirror) in the hot hinge, and 1.3% (8 CTAT units) and 1.4%
+(8 PTAT units and the NMOS mirror) in the cold one. The output mirrors went to one tenth and
 two elevenths, which keeps the end currents near 20 nA. The same target on
 the larger units (10 samples at each extreme corner) still spreads the
 knees by 3.0 K and 3.9 K at ss_cold and 2.9 K and 3.9 K at ff_hot, and the
@@ -466,7 +469,8 @@ bench's nodeset found the running point. The bench now reads such a point
 at the end of a 25 us transient from EN low at that temperature, and prints
 the count of such points (``transient_points``).
 
-**The first cold hinge left ss_cold at -0.42%.** With the cold output at a
+**The first cold hinge left ss_cold at -0.42%.** In the first cell, with the
+cold output at a
 quarter of the excess, the ss_cold part ran 0.42% low at -40 C and 1.62 V
 while the ff_hot part ran 0.12% high at -40 C. Two sevenths balances the two
 corners (-0.31% and +0.23%).
@@ -515,7 +519,7 @@ transient operating point at 45 C, where both gmin and source stepping
 failed. Without the nodeset the same grid had no such point at ss_cold,
 but at ff_hot it took 185 CPU s instead of 6 s and its 115 C point fell
 back to a transient operating point 0.065% off the curve, while its seeded DAC runs, solved from
-scratch, read a unit spread of 10.6% and 23.6% instead of about 2.5%, so
+scratch, read a unit spread of 10.6% and 23.6% instead of 1.8% to 2.7%, so
 that trim_yield fell to 93.5% at ff_hot. The bench keeps the nodeset and
 now fits the grid with a check: a grid point more than 0.02% off the fitted
 cubic fails the bench, after it has been solved twice more on its own
