@@ -524,7 +524,9 @@ that trim_yield fell to 93.5% at ff_hot. The bench keeps the nodeset and
 now fits the grid with a check: a grid point more than 0.02% off the fitted
 cubic fails the bench, after it has been solved twice more on its own
 without the nodeset. In the clean-clone runs of commits 5c61bcc and
-724462a no point needed that, and the fits left at most 0.005%.
+724462a no point needed that, and the fits left at most 0.005%. In ``make
+model-mismatch`` (commit cbf3b9c) one ss_cold sample had its 65 C point
+7.2% off the curve, and the point solved alone brought the fit to 0.005%.
 
 **The whole circuit's code-63 record is settled.** The model bench's
 whole-circuit figures now come from two cycles after 1.5 us, where the

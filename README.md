@@ -118,7 +118,7 @@ The supply current of each block, and the supply current with EN low, come from 
 
 The osc bench also prints the highest voltage of the start-up nodes of the bandgap and ctat_bias after the first microsecond. They stay at or below 24.5 mV and 13.5 mV at the three corners and in the ten tt samples of the CI run, so neither start-up device pulls on its gate line once the bias has settled.
 
-Three more recorded targets were run on the circuits of commit 104c6ea, before the curvature cell. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core), where the model is fitted to each sample's own blocks, and with the bench's copies of the summer's output stage held at their nominal devices (commit 836a362) gave 0.059% to 0.219% at ss_cold and 0.067% to 0.114% at ff_hot, within the 0.5% of model_agreement, whose locked row runs no samples (design notes, section 1.8). It was not run again on the model with hinge terms. `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
+Three more recorded targets were run on the circuits of commit 104c6ea, before the curvature cell. `make ptat-mismatch` (schematic) ran 30 seeded samples of the bandgap's I_PTAT from -40 C to 125 C at each corner: the amplifier's offset (VA less VB) spreads by 0.84 mV (1 sigma), the hot-to-cold ratio of I_PTAT by 0.85% and that of I_SUM at code 32 by 0.23%, at every corner. `make model-mismatch` ran the model bench on three seeded samples at ss_cold and at ff_hot (extracted core), where the model is fitted to each sample's own blocks, and with the bench's copies of the summer's output stage held at their nominal devices (commit 836a362) gave 0.059% to 0.219% at ss_cold and 0.067% to 0.114% at ff_hot, within the 0.5% of model_agreement, whose locked row runs no samples (design notes, section 1.8). Run again on the model with hinge terms (commit cbf3b9c, extracted core), the same target gave 0.049% to 0.111% at ss_cold and 0.022% to 0.026% at ff_hot, trim_yield 100% in every sample, and model drift of 0.16% to 0.31%. In one ss_cold sample a grid point at 65 C lay 7.2% off the fitted curve and was solved again alone, after which the fit left 0.005%. `make jitter` (schematic) estimates the period jitter from .noise at 263 ps rms at tt, 240 ps at ss_cold and 301 ps at ff_hot (datasheet, section 8), after checking that the kit's poly resistors give 4kTR of noise in ngspice.
 
 The trim reference of the trim bench is a 128 MHz clock made inside the d_cosim logic wrapper, not a source through a real impedance; the reason is in signoff/pending. Two later clean-clone CI runs (commits 754d6f1 and 37dc91a) found code 31 at tt with the same deck and library, because ngspice's Verilator shim runs a `--timing` library on a freed simulation context. That library is now built from a copy of the shim whose context stays alive, and the clean-clone CI run of commit 95aff95, the first with that build, found code 29 at tt again (design notes, section 1.4).
 
