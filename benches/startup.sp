@@ -23,8 +23,12 @@ RT2   0      t2    1k
 RT3   0      t3    1k
 RT4   0      t4    1k
 RT5   vsup   t5    1k
+RS0   0      s0    1k
+RS1   0      s1    1k
+RS2   0      s2    1k
+RS3   vsup   s3    1k
 
-XDUT  vdda 0 en t0 t1 t2 t3 t4 t5 clk_out denro
+XDUT  vdda 0 en t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 clk_out denro
 CLOAD clk_out 0 0.2p
 
 * Held only while the operating point is found, so the later records start

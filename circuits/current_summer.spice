@@ -19,6 +19,23 @@ XSD  DUMP  TRIMQ SEG  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 .ends summer_steer
 
 * ----------------------------------------------------------------------------
+* Slope steering cell
+* ----------------------------------------------------------------------------
+* SLOPE high sends the PTAT segment to SUM and the CTAT segment to DUMP, low
+* the other way round, so SUM always holds one of two equal currents at 25 C.
+
+.subckt summer_slope_steer VDDA VSSA SLOPE SEGP SEGC SUM DUMP
+XN1  SLOPEB SLOPE  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ input inverter
+XP1  SLOPEB SLOPE  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ input inverter
+XN2  SLOPEQ SLOPEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ true-phase buffer
+XP2  SLOPEQ SLOPEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ true-phase buffer
+XPS  SUM    SLOPEB SEGP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the DAC switches
+XPD  DUMP   SLOPEQ SEGP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XPS
+XCS  SUM    SLOPEQ SEGC VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XPS
+XCD  DUMP   SLOPEB SEGC VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XPS
+.ends summer_slope_steer
+
+* ----------------------------------------------------------------------------
 * Cascode gate switch
 * ----------------------------------------------------------------------------
 * PH high passes VCAS to the cascode gate; PH low ties the gate to VDDA.
@@ -35,15 +52,18 @@ XOF  GATE  PH   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * current_summer
 * ----------------------------------------------------------------------------
 
-.subckt current_summer VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PH1 PH2 ISUM1 ISUM2
+.subckt current_summer VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3
++ PH1 PH2 ISUM1 ISUM2
 
-* fixed units, 66 of each kind
+* fixed units, 64 of each kind
+* Two units of each kind make room for the slope units, which add 3.75
+* units at code 8.
 XFP0 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
-XFP1 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
-XFP2 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFP1 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21  $ 21 unit fingers
+XFP2 SUM VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21  $ 21 unit fingers
 XFC0 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
-XFC1 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
-XFC2 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22  $ 22 unit fingers
+XFC1 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21  $ 21 unit fingers
+XFC2 SUM VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21 mult=21  $ 21 unit fingers
 
 * trim DAC, binary
 * Each segment is a kit device with m and mult equal to its unit count. The
@@ -69,6 +89,50 @@ XW2  VDDA VSSA TRIM2 SEG2 SUM DUMP summer_steer
 XW3  VDDA VSSA TRIM3 SEG3 SUM DUMP summer_steer
 XW4  VDDA VSSA TRIM4 SEG4 SUM DUMP summer_steer
 XW5  VDDA VSSA TRIM5 SEG5 SUM DUMP summer_steer
+
+* slope trim, binary
+* A slope unit is four unit lengths in series, a quarter of a unit, and
+* stays in the unit's own model bin so that it tracks the unit over
+* temperature. Moving one from CTAT to PTAT tilts f by about 0.15% from
+* -40 C to 125 C at trim code 32. Segment k of each kind holds 2^k slope
+* units, and m on each device of a stack puts the stacks in parallel.
+XSPA0 SPA0 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSPB0 SPB0 VBP  SPA0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSPC0 SPC0 VBP  SPB0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSPD0 SP0  VBP  SPC0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSCA0 SCA0 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSCB0 SCB0 VBPC SCA0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSCC0 SCC0 VBPC SCB0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSCD0 SC0  VBPC SCC0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
+XSPA1 SPA1 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSPB1 SPB1 VBP  SPA1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSPC1 SPC1 VBP  SPB1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSPD1 SP1  VBP  SPC1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSCA1 SCA1 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSCB1 SCB1 VBPC SCA1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSCC1 SCC1 VBPC SCB1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSCD1 SC1  VBPC SCC1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
+XSPA2 SPA2 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSPB2 SPB2 VBP  SPA2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSPC2 SPC2 VBP  SPB2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSPD2 SP2  VBP  SPC2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSCA2 SCA2 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSCB2 SCB2 VBPC SCA2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSCC2 SCC2 VBPC SCB2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSCD2 SC2  VBPC SCC2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
+XSPA3 SPA3 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSPB3 SPB3 VBP  SPA3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSPC3 SPC3 VBP  SPB3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSPD3 SP3  VBP  SPC3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSCA3 SCA3 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSCB3 SCB3 VBPC SCA3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSCC3 SCC3 VBPC SCB3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+XSCD3 SC3  VBPC SCC3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+
+XS0  VDDA VSSA SLOPE0 SP0 SC0 SUM DUMP summer_slope_steer
+XS1  VDDA VSSA SLOPE1 SP1 SC1 SUM DUMP summer_slope_steer
+XS2  VDDA VSSA SLOPE2 SP2 SC2 SUM DUMP summer_slope_steer
+XS3  VDDA VSSA SLOPE3 SP3 SC3 SUM DUMP summer_slope_steer
 
 * cascode bias
 * Each phase change dumps a cascode gate's charge onto VCAS, so VCAS is

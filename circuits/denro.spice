@@ -4,7 +4,7 @@
 * The leaf blocks come from their own files through the sign-off tool, which
 * lists them as cells. Only the wiring between blocks lives here.
 
-.subckt denro VDDA VSSA EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_OUT
+.subckt denro VDDA VSSA EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3 CLK_OUT
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -13,7 +13,8 @@
 XBG   VDDA VSSA EN VBP VTH                bandgap
 XCT   VDDA VSSA EN VBP VBPC               ctat_bias
 XCV   VDDA VSSA EN VBP VBPC VTH VTH       curvature
-XSUM  VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PH1 PH2 ISUM1 ISUM2 current_summer
+XSUM  VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3
++     PH1 PH2 ISUM1 ISUM2 current_summer
 XCORE VDDA VSSA EN VBP VTH ISUM1 ISUM2 PH1 PH2 CLK_OUT relax_core
 
 * ----------------------------------------------------------------------------

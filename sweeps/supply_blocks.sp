@@ -39,6 +39,13 @@ VACV  vdda   vdda_cv    0
 VASUM vdda   vdda_sum   0
 VACOR vdda   vdda_core  0
 
+* slope pins at the nominal code 8
+VSLOPE s_high 0    {vdd}
+RS0   0      s0    1k
+RS1   0      s1    1k
+RS2   0      s2    1k
+RS3   s_high s3    1k
+
 * ----------------------------------------------------------------------------
 * Blocks and wire loads, as in circuits/denro.spice
 * ----------------------------------------------------------------------------
@@ -46,7 +53,7 @@ VACOR vdda   vdda_core  0
 XBG   vdda_bg   0 en vbp vth       bandgap
 XCT   vdda_ct   0 en vbp vbpc      ctat_bias
 XCV   vdda_cv   0 en vbp vbpc vth vth  curvature
-XSUM  vdda_sum  0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
+XSUM  vdda_sum  0 en vbp vbpc t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 ph1 ph2 isum1 isum2 current_summer
 XCORE vdda_core 0 en vbp vth isum1 isum2 ph1 ph2 clk_out relax_core
 
 CWVBP   vbp    0  66f

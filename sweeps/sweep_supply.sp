@@ -18,11 +18,17 @@ VT4   t4    0     0
 VT5   t5    0     {vdd}
 VIS1  isum1 0     0.4
 VIS2  isum2 0     0.4
+* slope pins at the nominal code 8
+VSLOPE s_high 0    {vdd}
+RS0   0      s0    1k
+RS1   0      s1    1k
+RS2   0      s2    1k
+RS3   s_high s3    1k
 
 XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
 XCV   vdda 0 en vbp vbpc vth vth curvature
-XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 ph1 ph2 isum1 isum2 current_summer
+XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 ph1 ph2 isum1 isum2 current_summer
 
 .control
 set num_threads=1
