@@ -8,7 +8,9 @@ work=${SIGNOFF_DIR:-build/logic_bench}
 mkdir -p "$work"
 
 figures=(sweep_points boundary_points nearest_share_pct within_1pct_share_pct neighbour_picks ties_seen
-         residual_mean_pct residual_max_pct residual_max_steps model_step_max_pct failures)
+         residual_mean_pct residual_max_pct residual_max_steps model_step_max_pct count_error_max
+         slope_points slope_in_range_points slope_nearest_share_pct slope_within_1step_share_pct
+         slope_residual_max_steps slope_residual_max_pct slope_ties_seen failures)
 
 # ----------------------------------------------------------------------------
 # Compile and run

@@ -21,23 +21,25 @@ set_timing_derate -late  1.05
 # Ports
 # ----------------------------------------------------------------------------
 
-set async_inputs [get_ports {rst_n osc_clk start code_stored[*]}]
+set async_inputs [get_ports {rst_n osc_clk start slope_search code_stored[*] slope_stored[*] count_stored[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The asynchronous inputs land on two-flop synchronisers, or reach trim only
-# through its output select. Each gets clk_ref at zero delay so that it has
-# a clock, and a bound on wire and logic delay in place of the clocked
-# budget, with no hold check.
+# The asynchronous inputs land on two-flop synchronisers or reach trim and
+# slope only through their output selects. slope_search and count_stored are
+# steady before start rises and are registered when the synchronised start
+# is seen. Each input gets clk_ref at zero delay so that it has a clock, and
+# a bound on wire and logic delay in place of the clocked budget, with no
+# hold check.
 set_input_delay 0.0 -clock clk_ref $async_inputs
 set_max_delay 3.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# No clock samples trim in the DAC. From the clock edge it is bounded to one
-# reference period, far inside the two oscillator cycles that the search
-# skips after each code change, and it has no hold check.
-set trim_outputs [get_ports {trim[*]}]
+# No clock samples trim or slope in the summer. From the clock edge they are
+# bounded to one reference period, far inside the two oscillator cycles that
+# the search skips after each code change, and have no hold check.
+set trim_outputs [get_ports {trim[*] slope[*]}]
 set_output_delay 0.0 -clock clk_ref $trim_outputs
 set_max_delay $ref_period -to $trim_outputs
 set_false_path -hold -to $trim_outputs
@@ -46,7 +48,8 @@ set_false_path -hold -to $trim_outputs
 # the tester or the consumer.
 set status_outputs {}
 foreach port [all_outputs] {
-    if {![string match {trim\[*} [get_full_name $port]]} {
+    set name [get_full_name $port]
+    if {![string match {trim\[*} $name] && ![string match {slope\[*} $name]} {
         lappend status_outputs $port
     }
 }
