@@ -23,7 +23,9 @@ TRIM_RTL = os.path.join(ROOT, "rtl", "denro_trim.sv")
 # Settings
 # ----------------------------------------------------------------------------
 
-FIXED_UNITS = 66
+# 64 fixed units, and at slope code 8 the PTAT half of slope segment 3 and
+# the CTAT halves of segments 0 to 2: 15 slope units of an eighth of a unit
+FIXED_UNITS = 64 + 15 / 8
 CHECK_CODES = (0, 32, 63)
 BIT_CODES = (0, 1, 2, 4, 8, 16, 32)
 NOM_TEMP = 25.0
@@ -43,9 +45,26 @@ KNEE_FINE_STEP = 0.1
 DEFAULT_KNEES = {"T_HOT_C": 65.0, "T_COLD_C": 15.0}
 
 # The cubic fits leave about 0.005% on a smooth grid. A point that the solver
-# left on a false operating point or a transient one stands out by more.
+# left on a false operating point stands out by more.
 GRID_RESIDUAL_LIMIT = 2e-4
-GRID_RETRIES = 2
+
+# Slope trim: codes 0 and 15 at trim code 32 over a few grid temperatures.
+# Their sum less twice the nominal code's current is minus one step where
+# the segments are binary. Sound points meet that within about 1e-5 of
+# I_SUM, the solver's own tolerance, and a false state misses it by more.
+SLOPE_NOMINAL = 8
+SLOPE_CODES = (0, 15)
+SLOPE_TEMPS = (-40.0, -5.0, 65.0, 125.0)
+SLOPE_POINT_LIMIT = 2e-4
+
+# Production trim: the frequency search at 25 C and 1.8 V, then the slope
+# search at SLOPE_TRIM_TEMP, each sample then judged over the drift grid
+SLOPE_TRIM_TEMP = 125.0
+
+# The tester stores the 25 C count plus this offset, which aims the hot
+# search about two slope steps below the 25 C frequency.
+HOT_OFFSET_COUNTS = 12
+SLOPE_TRIM_BAND = 0.005
 
 # Model drift at the trimmed code
 DRIFT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 5))
@@ -72,17 +91,21 @@ WHOLE_CYCLES = 2
 C_GUESS = {"typ": 1.31e-12, "high": 1.47e-12, "low": 1.16e-12}
 TD_GUESS = 10e-9
 
-# Mismatch runs, each with its own kit seed
+# Mismatch runs, each with its own kit seed. The DAC runs also give the
+# hot-to-cold ratio of I_SUM/VTH at code 32, whose spread is the tilt of a
+# sample. A ratio beyond TILT_LIMIT of the nominal one is a false state.
 DAC_SEEDS = (101, 102, 103, 104, 105, 106)
 CORE_SEEDS = (201, 202, 203)
+TILT_LIMIT = 0.02
 
 # Model samples of the trim search
 SAMPLES = 200
 SAMPLE_SEED = 4000
+SLOPE_SAMPLE_SEED = 4001
 TARGET_HZ = 4.0e6
 YIELD_BAND = 0.01
 REF_PERIOD_NS = 1e3 / 128.0
-SEARCH_LIMIT_US = 600
+SEARCH_LIMIT_US = 1500
 
 
 class BenchError(Exception):
@@ -90,11 +113,11 @@ class BenchError(Exception):
 
 
 class GridOutlier(BenchError):
-    """A point of the temperature grid that lies off the fitted curve."""
+    """DC points that lie off the fitted curve, by name."""
 
-    def __init__(self, message, temp):
+    def __init__(self, message, names):
         super().__init__(message)
-        self.temp = temp
+        self.names = names
 
 
 # ----------------------------------------------------------------------------
@@ -139,11 +162,14 @@ SPICE_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\
                             r"cannot find|unknown subckt|no such vector", re.IGNORECASE | re.MULTILINE)
 
 
+# ngspice writes its notes unbuffered and its echo lines through a buffer.
+# stdbuf makes that line-buffered, so each note in the log follows the line
+# echoed before it.
 def spice(folder, name, text, stage):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(text)
-    log = run(folder, name, ["ngspice", "-b", deck], stage)
+    log = run(folder, name, ["stdbuf", "-oL", "ngspice", "-b", deck], stage)
     failure = SPICE_FAILURES.search(log)
     if failure:
         line = log[log.rfind("\n", 0, failure.start()) + 1:].splitlines()[0]
@@ -220,55 +246,186 @@ def ramp_capacitor(netlist):
 # Summed current and threshold at DC
 # ----------------------------------------------------------------------------
 
+# Each point is (name, trim code, slope code, temperature, supply). Under the
+# sign-off's compatibility mode every operating point is solved from scratch,
+# so the order of the points does not matter, and only a supply change needs
+# a reset.
 def op_lines(name):
-    return ["op",
+    return [f'echo "solving {name}"',
+            "op",
             "let i_sum = vis1#branch",
             "let v_th = v(vth)",
             f'echo "point {name} $&i_sum $&v_th"']
 
 
-CODE_SOLVER = """.options gminsteps=2
-.nodeset v(vbp)=0.750 v(vbpc)=0.757 v(xbg.va)=0.701 v(xbg.vb)=0.701
-+        v(xbg.xamp.v1)=0.722 v(xbg.xamp.d1)=0.725
-+        v(xct.x)=0.684 v(xct.veb)=0.682 v(xct.xota.d1)=0.681"""
-ALONE_SOLVER = ".options gminsteps=2"
-
-
-def summer_runs(corner_temp, corner_vdd, codes, with_sweeps):
-    """Code points, and with the sweeps the MIM capacitance and the supplies."""
+def dc_runs(points, supply):
+    """Control lines for the points, from a deck at the given supply."""
     lines = []
-    for code in codes:
-        lines += [f"alter vcode dc = {code}"] + op_lines(f"code{code}")
-    if not with_sweeps:
-        return lines
+    for name, code, slope, temp, point_supply in points:
+        if abs(point_supply - supply) > 1e-6:
+            lines += [f"alterparam vdd = {point_supply:g}", "reset"]
+            supply = point_supply
+        lines += [f"alter vcode dc = {code}", f"alter vslope dc = {slope}", f"option temp = {temp:g}"]
+        lines += op_lines(name)
+    return lines
 
-    # MIM capacitance of one ramp capacitor, from its kit units at 1 MHz
-    lines += ["ac lin 1 1meg 1meg",
+
+def grid_name(temp, corner_temp):
+    """The point at trim code 32 and the nominal slope, at the corner's supply."""
+    return "code32" if temp == corner_temp else f"temp{temp:g}"
+
+
+def slope_name(slope, temp):
+    return f"slope{slope}_temp{temp:g}"
+
+
+def code_points(corner_temp, corner_vdd, codes):
+    return [(f"code{code}", code, SLOPE_NOMINAL, corner_temp, corner_vdd) for code in codes]
+
+
+def supply_points(corner_temp, corner_vdd):
+    return [(f"vdd{supply:g}", 32, SLOPE_NOMINAL, corner_temp, supply)
+            for supply in SUPPLIES if abs(supply - corner_vdd) > 1e-6]
+
+
+def temperature_points(corner_temp, corner_vdd):
+    """The temperature grid at code 32, and the slope codes at some of its temperatures."""
+    points = [(grid_name(temp, corner_temp), 32, SLOPE_NOMINAL, temp, corner_vdd)
+              for temp in TEMP_GRID if temp != corner_temp]
+    points += [(slope_name(slope, temp), 32, slope, temp, corner_vdd)
+               for temp in SLOPE_TEMPS for slope in SLOPE_CODES]
+    return points
+
+
+# MIM capacitance of one ramp capacitor, from its kit units at 1 MHz
+CMIM_LINES = ["ac lin 1 1meg 1meg",
               "let c_mim = abs(imag(vcm#branch))/(2*pi*1e6)",
               'echo "point cmim $&c_mim"']
 
-    # supply at the corner's temperature
-    for supply in SUPPLIES:
-        if abs(supply - corner_vdd) > 1e-6:
-            lines += [f"alterparam vdd = {supply:g}", "reset", f"option temp = {corner_temp:g}",
-                      "alter vcode dc = 32"] + op_lines(f"vdd{supply:g}")
-    return lines
+# Bias loop nodes at -40 C, 25 C and 125 C at tt. The nodeset at 25 C
+# starts every deck. At ff_hot it solved the points at 125 C four to eight
+# times faster than the tt values at 125 C, because the process moves the
+# loops about as far as the temperature does, and at ss_cold the two were
+# within 12%. A retry may take the nodeset at the point's own temperature.
+NODESET_TEMPS = (-40.0, 25.0, 125.0)
+NODESET_VOLTS = {"vbp":         (0.652, 0.750, 0.899),
+                 "vbpc":        (0.634, 0.757, 0.963),
+                 "xbg.va":      (0.813, 0.701, 0.516),
+                 "xbg.vb":      (0.813, 0.701, 0.516),
+                 "xbg.xamp.v1": (0.616, 0.722, 0.889),
+                 "xbg.xamp.d1": (0.618, 0.725, 0.896),
+                 "xct.x":       (0.800, 0.684, 0.493),
+                 "xct.veb":     (0.799, 0.682, 0.491),
+                 "xct.xota.d1": (0.596, 0.681, 0.829)}
 
 
-def temperature_runs(corner_temp):
-    """Temperature grid at code 32, with no reset between the points.
+def nodeset(temp, shift=0.0):
+    """The bias loop nodeset at a temperature, every node moved by shift."""
+    temp = min(max(temp, NODESET_TEMPS[0]), NODESET_TEMPS[-1])
+    upper = 1 if temp <= NODESET_TEMPS[1] else 2
+    share = (temp - NODESET_TEMPS[upper - 1]) / (NODESET_TEMPS[upper] - NODESET_TEMPS[upper - 1])
+    terms = [f"v({node})={volts[upper - 1] + share * (volts[upper] - volts[upper - 1]) + shift:.3f}"
+             for node, volts in NODESET_VOLTS.items()]
+    return ".nodeset " + "\n+        ".join(" ".join(terms[index:index + 4]) for index in range(0, len(terms), 4))
 
-    A reset would cost a third of each point.
+
+# On the circuits with the slope trim, Newton's path from the nodeset is
+# erratic: a nodeset 0.5 mV away can decide whether a point converges or
+# falls back on the transient operating point, whose I_SUM was up to 0.8%
+# off where it had not settled. A shunt of 1 Tohm on every node (rshunt)
+# moves I_SUM by about 1e-5 and solved all 102 points of a 5 K grid at
+# three slope codes at tt, of which the nodeset alone lost 2, and a code 16
+# point of a seeded ss_cold run that no nodeset or iteration limit solved.
+# It also made a seeded deck at ff_hot 2.5 times faster. A point that still
+# falls back is solved again alone with each retry setting in turn:
+# iteration limit, nodeset at the point's temperature, at 25 C or none, and
+# its shift.
+SHUNT = ".options rshunt=1e12"
+CODE_SOLVER = SHUNT + "\n" + nodeset(NOM_TEMP)
+RETRY_SETTINGS = ((None, "point", 0.0),
+                  (400, "nominal", 0.0),
+                  (None, None, 0.0),
+                  (400, "point", 0.005),
+                  (400, "point", -0.005))
+
+
+def retry_solver(attempt, temp):
+    iterations, where, shift = RETRY_SETTINGS[attempt]
+    lines = [SHUNT + (f" itl1={iterations}" if iterations else "")]
+    if where is not None:
+        lines.append(nodeset(temp if where == "point" else NOM_TEMP, shift))
+    return "\n".join(lines)
+
+
+solved_again = []
+
+
+def dc_results(log):
+    """Values of each point, and the points whose operating point fell back on a transient one.
+
+    ngspice runs with its output line-buffered, so its note of the fallback
+    lands between the point's two echo lines.
     """
-    lines = ["alter vcode dc = 32"]
-    for temp in TEMP_GRID:
-        if temp != corner_temp:
-            lines += [f"option temp = {temp:g}"] + op_lines(f"temp{temp:g}")
-    return lines
+    results, fallen = {}, set()
+    solving = None
+    for line in log.splitlines():
+        if line.startswith("solving "):
+            solving = line.split()[1]
+        elif line.startswith("Note: Transient op started") and solving is not None:
+            fallen.add(solving)
+        elif line.startswith("point "):
+            words = line.split()
+            if words[1] in results:
+                raise BenchError(f"two results for the DC point {words[1]}")
+            try:
+                results[words[1]] = [float(word) for word in words[2:]]
+            except ValueError:
+                raise BenchError(f"DC point {words[1]} holds no numbers: {line!r}") from None
+            solving = None
+    return results, fallen
 
 
-def dc_point(log, name):
-    current, threshold = echoed(log, "point", name)
+def summer_deck(header, netlist, mim, solver, lines):
+    return fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=solver,
+                RUNS="\n".join(lines))
+
+
+def solve_alone(folder, name, header, netlist, mim, points, supply, stage, first=0):
+    """The points solved again, one deck for each temperature, with each retry setting in turn."""
+    results = {}
+    for attempt in range(first, len(RETRY_SETTINGS)):
+        if not points:
+            break
+        solved_again.extend(point[0] for point in points)
+        fallen = set()
+        for index, temp in enumerate(sorted({point[3] for point in points})):
+            group = [point for point in points if point[3] == temp]
+            text = summer_deck(header, netlist, mim, retry_solver(attempt, temp), dc_runs(group, supply))
+            found, group_fallen = dc_results(spice(folder, f"{name}_again{attempt}_{index}", text, stage))
+            results.update((key, value) for key, value in found.items() if key not in group_fallen)
+            fallen |= group_fallen | {point[0] for point in group if point[0] not in found}
+        points = [point for point in points if point[0] in fallen]
+    if points:
+        raise BenchError(f"{name}: no solver setting found an operating point but the transient one "
+                         f"at {', '.join(point[0] for point in points)}")
+    return results
+
+
+def solve_points(folder, name, header, netlist, mim, lines, points, supply, stage):
+    """Every point by name, from one deck and the retries of what fell back."""
+    results, fallen = dc_results(spice(folder, name, summer_deck(header, netlist, mim, CODE_SOLVER, lines), stage))
+    missing = [point[0] for point in points if point[0] not in results]
+    if missing:
+        raise BenchError(f"{name}: no result for the DC points {', '.join(missing)}")
+    results.update(solve_alone(folder, name, header, netlist, mim, [point for point in points if point[0] in fallen],
+                               supply, stage))
+    return results
+
+
+def dc_point(results, name):
+    if name not in results or len(results[name]) != 2:
+        raise BenchError(f"no current and threshold for the DC point {name}")
+    current, threshold = results[name]
     if not (0.5e-6 < current < 50e-6 and 0.5 < threshold < 1.1):
         raise BenchError(f"implausible operating point {name}: I_SUM {current:.4g} A, VTH {threshold:.4g} V")
     return current, threshold
@@ -432,9 +589,9 @@ def charge_terms(fit, temp, supply):
     return threshold_terms(fit, temp) * (1.0 + fit["K_VC"] * dv + fit["K_VC2"] * dv * dv)
 
 
-def fit_summer(log, corner_temp, corner_vdd):
-    current = {code: dc_point(log, f"code{code}")[0] for code in BIT_CODES + (63,)}
-    threshold = dc_point(log, "code32")[1]
+def fit_summer(results, corner_temp, corner_vdd):
+    current = {code: dc_point(results, f"code{code}")[0] for code in BIT_CODES + (63,)}
+    threshold = dc_point(results, "code32")[1]
     for lower, upper in zip(BIT_CODES, BIT_CODES[1:]):
         if current[upper] <= current[lower]:
             raise BenchError(f"I_SUM does not rise from code {lower} to code {upper}")
@@ -443,10 +600,10 @@ def fit_summer(log, corner_temp, corner_vdd):
     by_supply = {corner_vdd: (current[32], threshold)}
     for temp in TEMP_GRID:
         if temp != corner_temp:
-            by_temp[temp] = dc_point(log, f"temp{temp:g}")
+            by_temp[temp] = dc_point(results, grid_name(temp, corner_temp))
     for supply in SUPPLIES:
         if abs(supply - corner_vdd) > 1e-6:
-            by_supply[supply] = dc_point(log, f"vdd{supply:g}")
+            by_supply[supply] = dc_point(results, f"vdd{supply:g}")
 
     # Temperature terms about 25 C over the grid
     temps = sorted(by_temp)
@@ -470,14 +627,52 @@ def fit_summer(log, corner_temp, corner_vdd):
     for name, (residual, temp) in (("current", current_residual), ("threshold", threshold_residual)):
         if residual > GRID_RESIDUAL_LIMIT:
             raise GridOutlier(f"the {name} fit over the temperature grid leaves {100.0 * residual:.3f}% "
-                              f"at {temp:g} C, so that point is off the curve", temp)
+                              f"at {temp:g} C, so that point is off the curve", [grid_name(temp, corner_temp)])
     residuals = {"current": current_residual[0], "threshold": threshold_residual[0]}
     return fit, current, threshold, superposition, residuals
 
 
-def segment_errors(log, fit):
+def fit_slope(fit, results, corner_temp, corner_vdd):
+    """SLOPE_S0 to SLOPE_S2, and the largest residual of the fit in units.
+
+    Codes 0 and 15 lie 15 steps apart, and the step is read in the fitted
+    unit current at each temperature, as the model applies it.
+    """
+    low, high = SLOPE_CODES
+    rows, steps = [], []
+    for temp in SLOPE_TEMPS:
+        names = [grid_name(temp, corner_temp), slope_name(low, temp), slope_name(high, temp)]
+        nominal, lower, upper = (dc_point(results, name)[0] for name in names)
+        unit = fit["I_UNIT_A"] * current_terms(fit, temp, corner_vdd)
+        step = (upper - lower) / (high - low) / unit
+        left = (upper + lower - 2.0 * nominal) / unit - step * (high + low - 2 * SLOPE_NOMINAL)
+        if abs(left) * unit / nominal > SLOPE_POINT_LIMIT:
+            raise GridOutlier(f"slope codes {low} and {high} at {temp:g} C miss the nominal code by "
+                              f"{100.0 * left * unit / nominal:.4f}% of I_SUM, so a point there is off", names)
+        dt = (temp - NOM_TEMP) / 100.0
+        rows.append([1.0, dt, dt * dt])
+        steps.append(step)
+    coefficients, _ = least_squares(rows, steps)
+    fit["SLOPE_S0"] = coefficients[0]
+    fit["SLOPE_S1"] = coefficients[1] / 100.0
+    fit["SLOPE_S2"] = coefficients[2] / 1e4
+    return max(abs(step - sum(c * x for c, x in zip(coefficients, row))) for row, step in zip(rows, steps))
+
+
+def slope_step(fit, temp):
+    dt = temp - NOM_TEMP
+    return fit["SLOPE_S0"] + fit["SLOPE_S1"] * dt + fit["SLOPE_S2"] * dt * dt
+
+
+def hot_to_cold(results, names):
+    """Ratio of I_SUM/VTH at the hot end of the range to that at the cold end."""
+    (cold_current, cold_threshold), (hot_current, hot_threshold) = (dc_point(results, name) for name in names)
+    return (hot_current / hot_threshold) / (cold_current / cold_threshold)
+
+
+def segment_errors(results, fit):
     """Each segment's weight error against the fitted weights, for one seed."""
-    current = {code: dc_point(log, f"code{code}")[0] for code in BIT_CODES}
+    current = {code: dc_point(results, f"code{code}")[0] for code in BIT_CODES}
     unit = current[0] / FIXED_UNITS
     return [(current[1 << bit] - current[0]) / unit / fit[f"SEGMENT_UNITS_{bit}"] - 1.0 for bit in range(6)]
 
@@ -538,7 +733,8 @@ def line_fit(currents, half_periods):
 
 PARAMETER_ORDER = ("T_NOM_C", "V_NOM", "I_UNIT_A", "I_TC1", "I_TC2", "I_TC3", "I_VC", "I_VC2", "FIXED_UNITS",
                    "SEGMENT_UNITS_0", "SEGMENT_UNITS_1", "SEGMENT_UNITS_2", "SEGMENT_UNITS_3",
-                   "SEGMENT_UNITS_4", "SEGMENT_UNITS_5", "K_C", "K_TC1", "K_TC2", "K_TC3", "K_VC", "K_VC2",
+                   "SEGMENT_UNITS_4", "SEGMENT_UNITS_5", "SLOPE_S0", "SLOPE_S1", "SLOPE_S2",
+                   "K_C", "K_TC1", "K_TC2", "K_TC3", "K_VC", "K_VC2",
                    "K_HOT", "T_HOT_C", "K_COLD", "T_COLD_C", "TD_S", "TD_TC1", "TD_VC", "TD_VC2")
 
 
@@ -558,8 +754,8 @@ def period_top(module, fit, points):
         lines += [f"    logic clk{index};",
                   f"    real  temp{index} = {temp:.6f};",
                   f"    real  vdda{index} = {supply:.6f};",
-                  f"    denro_osc #(`MODEL_FIT) osc{index} (.EN(en), .TRIM(6'd{code}), .temp_c(temp{index}), "
-                  f".vdda(vdda{index}), .CLK_OUT(clk{index}));",
+                  f"    denro_osc #(`MODEL_FIT) osc{index} (.EN(en), .TRIM(6'd{code}), .SLOPE(4'd{SLOPE_NOMINAL}), "
+                  f".temp_c(temp{index}), .vdda(vdda{index}), .CLK_OUT(clk{index}));",
                   "",
                   f"    initial begin : measure{index}",
                   "        real first;",
@@ -588,70 +784,153 @@ def model_periods(folder, module, fit, points):
     return {name: echoed(log, "period", name)[0] for name, _, _, _ in points}
 
 
-def yield_top(fit, temp, supply, samples):
-    """Icarus top with the trim search around each model sample."""
+def trim_steps(corner_temp, corner_vdd):
+    """(temperature, supply, slope search) of each search, all samples at once.
+
+    The first search gives the trim yield at the corner's own point, the one
+    point where this bench checks the model against the transistors. The
+    production trim follows: the frequency search at 25 C and 1.8 V, whose
+    code and count are stored, and the slope search with both from the
+    store. At tt the first search is the production one.
+    """
+    steps = [(NOM_TEMP, NOM_VDD, 0), (SLOPE_TRIM_TEMP, NOM_VDD, 1)]
+    if abs(corner_temp - NOM_TEMP) > 1e-6 or abs(corner_vdd - NOM_VDD) > 1e-6:
+        steps.insert(0, (corner_temp, corner_vdd, 0))
+    return steps
+
+
+def yield_top(fit, steps, samples):
+    """Icarus top with the trim searches around each model sample, and each sample's drift."""
+    store_step = len(steps) - 2
+    supplies = ", ".join(f"{supply:.6f}" for supply in SUPPLIES)
     lines = fit_macro(fit) + [
         "module model_yield;",
-        f"    localparam int SAMPLES = {len(samples)};",
+        f"    localparam int  SAMPLES     = {len(samples)};",
+        f"    localparam int  STORE_STEP  = {store_step};",
+        f"    localparam real NOMINAL_T   = {NOM_TEMP:.6f};",
+        f"    localparam real NOMINAL_V   = {NOM_VDD:.6f};",
         "",
         "    logic clk_ref = 1'b0;",
         "    logic rst_n = 1'b0;",
         "    logic en = 1'b0;",
         "    logic start = 1'b0;",
-        f"    real  temp_c = {temp:.6f};",
-        f"    real  vdda = {supply:.6f};",
+        "    logic slope_search = 1'b0;",
+        "    logic evaluate = 1'b0;",
+        f"    real  temp_c = {NOM_TEMP:.6f};",
+        f"    real  vdda = {NOM_VDD:.6f};",
+        "    real  supplies [0:2];",
+        "    int   step_index = 0;",
         "    int   finished = 0;",
         "",
         "    // 128 MHz reference",
         f"    always #({REF_PERIOD_NS / 2:.6f}) clk_ref = ~clk_ref;",
         "",
         "    for (genvar i = 0; i < SAMPLES; i++) begin : sample",
-        "        logic       clk;",
-        "        logic [5:0] trim;",
-        "        logic [5:0] code_found;",
-        "        logic       busy;",
-        "        logic       done;",
-        "        logic       timed_out;",
-        "        logic       out_of_range;",
+        "        logic        clk;",
+        "        logic [5:0]  trim;",
+        "        logic [3:0]  slope;",
+        "        logic [5:0]  code_stored = 6'd0;",
+        "        logic [13:0] count_stored = 14'd0;",
+        "        logic [5:0]  code_found;",
+        "        logic [3:0]  slope_found;",
+        "        logic [13:0] count_found;",
+        "        logic        busy;",
+        "        logic        counting;",
+        "        logic        done;",
+        "        logic        timed_out;",
+        "        logic        out_of_range;",
         "",
-        "        denro_osc #(`MODEL_FIT) osc (.EN(en), .TRIM(trim), .temp_c(temp_c), .vdda(vdda), .CLK_OUT(clk));",
+        "        denro_osc #(`MODEL_FIT) osc (.EN(en), .TRIM(trim), .SLOPE(slope), .temp_c(temp_c), .vdda(vdda),",
+        "                                     .CLK_OUT(clk));",
+        "",
+        "        // blank slope store, so the slope reads code 8 outside the slope search",
         "        denro_trim search (.clk_ref(clk_ref), .rst_n(rst_n), .osc_clk(clk), .start(start),",
-        "                           .code_stored(6'd32), .trim(trim), .code_found(code_found),",
-        "                           .busy(busy), .done(done), .timed_out(timed_out),",
+        "                           .slope_search(slope_search), .code_stored(code_stored), .slope_stored(4'd0),",
+        "                           .count_stored(count_stored), .trim(trim), .slope(slope),",
+        "                           .code_found(code_found), .slope_found(slope_found), .count_found(count_found),",
+        "                           .busy(busy), .counting(counting), .done(done), .timed_out(timed_out),",
         "                           .out_of_range(out_of_range));",
         "",
-        "        // trimmed frequency over four cycles, two cycles after the search",
-        "        initial begin : measure",
-        "            real first;",
-        "            wait (start);",
-        "            wait (done || timed_out);",
-        "            if (timed_out) begin",
-        '                $display("sample %0d timed_out", i);',
-        "            end else begin",
-        "                repeat (3) @(posedge clk);",
-        "                first = $realtime;",
-        "                repeat (4) @(posedge clk);",
-        '                $display("sample %0d %0d %.12e", i, code_found, 4.0e9 / ($realtime - first));',
+        "        function automatic real frequency(input logic [5:0] code, input logic [3:0] slope_code,",
+        "                                          input real t, input real v);",
+        "            return 1.0 / (osc.half_period(0, code, slope_code, t, v)",
+        "                          + osc.half_period(1, code, slope_code, t, v));",
+        "        endfunction",
+        "",
+        "        // Deviation of largest size over the drift grid from 25 C and 1.8 V",
+        "        function automatic real worst_deviation(input logic [5:0] code, input logic [3:0] slope_code);",
+        "            real reference;",
+        "            real deviation;",
+        "            real worst;",
+        "            reference = frequency(code, slope_code, NOMINAL_T, NOMINAL_V);",
+        "            worst = 0.0;",
+        f"            for (int t = {int(DRIFT_TEMPS[0])}; t <= {int(DRIFT_TEMPS[-1])}; "
+        f"t += {int(DRIFT_TEMPS[1] - DRIFT_TEMPS[0])})",
+        "                for (int s = 0; s < 3; s++) begin",
+        "                    deviation = frequency(code, slope_code, real'(t), supplies[s]) / reference - 1.0;",
+        "                    if (deviation * deviation > worst * worst) worst = deviation;",
+        "                end",
+        "            return worst;",
+        "        endfunction",
+        "",
+        "        // Result of each search, read once its outputs have settled. Only",
+        "        // the stored search needs the count of its chosen code, so the",
+        "        // others end when the count begins.",
+        "        always @(posedge start) begin : report",
+        "            wait (busy);",
+        "            wait (!busy || (counting && step_index != STORE_STEP));",
+        "            #1;",
+        '            $display("search %0d %0d %0d %0d %0d %0d %0d %.12e", step_index, i, code_found, count_found,',
+        "                     slope_found, timed_out, out_of_range, frequency(trim, slope, temp_c, vdda));",
+        "            if (step_index == STORE_STEP) begin",
+        "                code_stored  = code_found;",
+        f"                count_stored = count_found + 14'd{HOT_OFFSET_COUNTS};",
         "            end",
         "            finished = finished + 1;",
+        "        end",
+        "",
+        "        // drift after both insertions, and after the 25 C one alone",
+        "        always @(posedge evaluate) begin : drift",
+        '            $display("drift %0d %.9e %.9e", i, worst_deviation(code_stored, slope_found),',
+        f"                     worst_deviation(code_stored, 4'd{SLOPE_NOMINAL}));",
         "        end",
         "    end",
         "",
         "    // mismatch samples",
         "    initial begin"]
-    for index, (segments, halves) in enumerate(samples):
-        for bit, error in enumerate(segments):
+    for index, sample in enumerate(samples):
+        for bit, error in enumerate(sample["segments"]):
             lines.append(f"        sample[{index}].osc.segment_error[{bit}] = {error:.8e};")
-        for phase, error in enumerate(halves):
+        for phase, error in enumerate(sample["halves"]):
             lines.append(f"        sample[{index}].osc.half_error[{phase}] = {error:.8e};")
+        for bit, error in enumerate(sample["slopes"]):
+            lines.append(f"        sample[{index}].osc.slope_error[{bit}] = {error:.8e};")
+        lines.append(f"        sample[{index}].osc.tilt_error = {sample['tilt']:.8e};")
     lines += ["    end",
               "",
-              "    // enable, reset and start",
-              "    initial begin",
-              "        #10 en = 1'b1;",
-              "        #90 rst_n = 1'b1;",
+              "    // One insertion: the part is powered up from its store at the",
+              "    // insertion's temperature and supply, and one search runs.",
+              "    task automatic insertion(input int index, input real t, input real v, input logic slope_mode);",
+              "        rst_n        = 1'b0;",
+              "        step_index   = index;",
+              "        temp_c       = t;",
+              "        vdda         = v;",
+              "        slope_search = slope_mode;",
+              "        finished     = 0;",
+              "        #100 rst_n = 1'b1;",
               "        #1900 start = 1'b1;",
               "        wait (finished == SAMPLES);",
+              "        start = 1'b0;",
+              "        #100;",
+              "    endtask",
+              "",
+              "    initial begin",
+              f"        supplies = '{{{supplies}}};",
+              "        #10 en = 1'b1;"]
+    for index, (temp, supply, slope_mode) in enumerate(steps):
+        lines.append(f"        insertion({index}, {temp:.6f}, {supply:.6f}, 1'b{slope_mode});")
+    lines += ["        evaluate = 1'b1;",
+              "        #1;",
               "        $finish;",
               "    end",
               "",
@@ -663,6 +942,31 @@ def yield_top(fit, temp, supply, samples):
               "endmodule",
               ""]
     return "\n".join(lines)
+
+
+def trim_results(log, step_count):
+    """Each search's outputs by (step, sample), and each sample's drift after one and both insertions."""
+    searches, drifts = {}, {}
+    for match in re.finditer(r"^search (\d+) (\d+) (\d+) (\d+) (\d+) ([01]) ([01]) (\S+)$", log, re.MULTILINE):
+        key = (int(match[1]), int(match[2]))
+        if key in searches:
+            raise BenchError(f"two results for search {key[0]} of sample {key[1]}")
+        searches[key] = {"code": int(match[3]), "count": int(match[4]), "slope": int(match[5]),
+                         "timed_out": match[6] == "1", "out_of_range": match[7] == "1",
+                         "frequency": float(match[8])}
+    for match in re.finditer(r"^drift (\d+) (\S+) (\S+)$", log, re.MULTILINE):
+        index = int(match[1])
+        if index in drifts:
+            raise BenchError(f"two drift results for sample {index}")
+        drifts[index] = {"slope": float(match[2]), "single": float(match[3])}
+    for step in range(step_count):
+        for index in range(SAMPLES):
+            if (step, index) not in searches:
+                raise BenchError(f"no result of search {step} for sample {index}")
+    missing = [index for index in range(SAMPLES) if index not in drifts]
+    if missing:
+        raise BenchError(f"no drift result for sample {missing[0]}")
+    return searches, drifts
 
 
 def icarus(folder, top, sources, stage):
@@ -686,35 +990,38 @@ def bench():
     figures = []
 
     # ------------------------------------------------------------------------
-    # 1. Summer and bias at DC: I_UNIT, segment weights, T and V terms
+    # 1. Summer and bias at DC: I_UNIT, segment weights, slope, T and V terms
     # ------------------------------------------------------------------------
     mim = ramp_capacitor(netlist)
-    text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=CODE_SOLVER,
-                RUNS="\n".join(summer_runs(corner_temp, corner_vdd, BIT_CODES + (63,), True)))
-    log = spice(folder, "summer", text, "summer_dc")
-    text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=CODE_SOLVER,
-                RUNS="\n".join(temperature_runs(corner_temp)))
-    log += spice(folder, "summer_temp", text, "summer_dc")
+    points = code_points(corner_temp, corner_vdd, BIT_CODES + (63,))
+    extra = supply_points(corner_temp, corner_vdd)
+    lines = dc_runs(points, corner_vdd) + CMIM_LINES + dc_runs(extra, corner_vdd)
+    results = solve_points(folder, "summer", header, netlist, mim, lines, points + extra, corner_vdd, "summer_dc")
+    grid = temperature_points(corner_temp, corner_vdd)
+    results.update(solve_points(folder, "summer_temp", header, netlist, mim, dc_runs(grid, corner_vdd), grid,
+                                corner_vdd, "summer_dc"))
+    by_name = {point[0]: point for point in points + extra + grid}
 
-    # A grid point on which the solver fell back to a transient operating
-    # point, or found a false one from the nodeset, lies off the curve. Such
-    # a point is solved again on its own without the nodeset.
-    for attempt in range(GRID_RETRIES + 1):
+    # A point that the solver left on a false operating point lies off the
+    # curve, and is solved again alone with the next retry setting.
+    for attempt in range(len(RETRY_SETTINGS) + 1):
         try:
-            fit, isum, vth, superposition, dc_residuals = fit_summer(log, corner_temp, corner_vdd)
+            fit, isum, vth, superposition, dc_residuals = fit_summer(results, corner_temp, corner_vdd)
+            slope_residual = fit_slope(fit, results, corner_temp, corner_vdd)
             break
         except GridOutlier as outlier:
-            if attempt == GRID_RETRIES:
+            if attempt == len(RETRY_SETTINGS):
                 raise
             print(f"model_bench: {outlier}; solving it again on its own", file=sys.stderr)
-            name = f"temp{outlier.temp:g}"
-            text = fill("summer.sp", HEADER=header, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=ALONE_SOLVER,
-                        RUNS="\n".join(["alter vcode dc = 32", f"option temp = {outlier.temp:g}"] + op_lines(name)))
-            again = spice(folder, f"summer_temp_again{attempt}", text, "summer_dc")
-            log = re.sub(rf"^point {re.escape(name)} .*\n", "", log, flags=re.MULTILINE) + again
-    c_mim = echoed(log, "point", "cmim")[0]
+            results.update(solve_alone(folder, f"summer_outlier{attempt}", header, netlist, mim,
+                                       [by_name[name] for name in outlier.names], corner_vdd, "summer_dc", attempt))
+    if "cmim" not in results:
+        raise BenchError("no MIM capacitance in the summer run")
+    c_mim = results["cmim"][0]
     if not 0.5e-12 < c_mim < 3e-12:
         raise BenchError(f"implausible MIM capacitance {c_mim:.4g} F")
+    tilt_names = [grid_name(temp, corner_temp) for temp in (TEMPS[0], TEMPS[-1])]
+    nominal_tilt = hot_to_cold(results, tilt_names)
 
     # ------------------------------------------------------------------------
     # 2. Core on the real bias at the currents of codes 0, 32 and 63
@@ -826,16 +1133,46 @@ def bench():
     # ------------------------------------------------------------------------
     # DAC segments: each segment's spread is taken as a unit's spread over
     # the square root of its unit count, pooled over segments and seeds.
-    pooled = []
+    # Tilt: each seed's hot-to-cold ratio of I_SUM/VTH at code 32 against the
+    # nominal one, taken as a linear term of I_SUM over the range. It holds
+    # the offsets of the bias loops, the VTH divider, the hinges and the
+    # balance of PTAT and CTAT devices in the summer.
+    pooled, tilts = [], []
+    span = TEMPS[-1] - TEMPS[0]
     for seed in DAC_SEEDS:
         seeded = seeded_header(folder, header, seed)
-        text = fill("summer.sp", HEADER=seeded, NETLIST=netlist, MID=MID_V, MIM=mim, SOLVER=CODE_SOLVER,
-                    RUNS="\n".join(summer_runs(corner_temp, corner_vdd, BIT_CODES, False)))
-        log = spice(folder, f"summer_seed{seed}", text, "dac_mismatch")
-        pooled += [error * error * (1 << bit) for bit, error in enumerate(segment_errors(log, fit))]
+        points = code_points(corner_temp, corner_vdd, BIT_CODES)
+        points += [(f"tilt_temp{temp:g}", 32, SLOPE_NOMINAL, temp, corner_vdd)
+                   for temp in (TEMPS[0], TEMPS[-1]) if temp != corner_temp]
+        names = ["code32" if temp == corner_temp else f"tilt_temp{temp:g}" for temp in (TEMPS[0], TEMPS[-1])]
+        seed_results = solve_points(folder, f"summer_seed{seed}", seeded, netlist, mim, dc_runs(points, corner_vdd),
+                                    points, corner_vdd, "dac_mismatch")
+        change = hot_to_cold(seed_results, names) / nominal_tilt - 1.0
+        if abs(change) > TILT_LIMIT:
+            print(f"model_bench: seed {seed}: hot-to-cold ratio {100.0 * change:.2f}% off the nominal one; "
+                  "solving its ends again on their own", file=sys.stderr)
+            seed_results.update(solve_alone(folder, f"summer_seed{seed}_ends", seeded, netlist, mim,
+                                            [point for point in points if point[0] in names], corner_vdd,
+                                            "dac_mismatch"))
+            change = hot_to_cold(seed_results, names) / nominal_tilt - 1.0
+            if abs(change) > TILT_LIMIT:
+                raise BenchError(f"seed {seed}: the hot-to-cold ratio of I_SUM/VTH lies {100.0 * change:.2f}% "
+                                 "off the nominal one, beyond any mismatch, so an end is on a false state")
+        pooled += [error * error * (1 << bit) for bit, error in enumerate(segment_errors(seed_results, fit))]
+        tilts.append(change / span)
     unit_sigma = math.sqrt(sum(pooled) / len(pooled))
-    if unit_sigma < 1e-5:
+    tilt_sigma = math.sqrt(sum(tilt * tilt for tilt in tilts) / len(tilts))
+    if unit_sigma < 1e-5 or tilt_sigma < 1e-8:
         raise BenchError("the seeded DC runs repeat the nominal weights, so the kit's mismatch is not on")
+
+    # Slope segments: a DAC unit is a PTAT and a CTAT device in parallel, so
+    # one device spreads by sqrt(2) times the unit. A slope unit is four such
+    # devices in series, with half a device's spread, and segment k holds 2^k
+    # of each kind. The PTAT and CTAT halves change by about as much per
+    # kelvin, so the step's slope spreads by the mean of their two errors:
+    # unit_sigma/(2*sqrt(2^k)). The halves also differ at 25 C, by about
+    # 0.01% of I_SUM at 1 sigma, which the model leaves out.
+    slope_sigmas = [unit_sigma / (2.0 * math.sqrt(1 << bit)) for bit in range(4)]
 
     # Half periods: the core at the code-32 current. The bench's charging
     # source is held free of mismatch (benches/model/core.sp), so the spread
@@ -860,38 +1197,64 @@ def bench():
         raise BenchError("the seeded core runs repeat the nominal half periods, so the kit's mismatch is not on")
 
     # ------------------------------------------------------------------------
-    # 7. Trim search over the model samples
+    # 7. Trim searches over the model samples
     # ------------------------------------------------------------------------
-    # The search runs at the corner's own temperature and supply, the one
-    # point where this bench checks the model against the transistors. At tt
-    # that is the production trim point of 25 C and 1.8 V.
+    # The slope errors and tilts come from a generator of their own, so the
+    # other draws of each sample stay as they were before the slope trim.
     draw = random.Random(SAMPLE_SEED)
+    slope_draw = random.Random(SLOPE_SAMPLE_SEED)
     samples = []
     for _ in range(SAMPLES):
         segments = [draw.gauss(0.0, unit_sigma / math.sqrt(1 << bit)) for bit in range(6)]
         shared = draw.gauss(0.0, common_sigma)
         split = draw.gauss(0.0, differential_sigma)
-        samples.append((segments, (shared + 0.5 * split, shared - 0.5 * split)))
+        samples.append({"segments": segments,
+                        "halves": (shared + 0.5 * split, shared - 0.5 * split),
+                        "slopes": [slope_draw.gauss(0.0, sigma) for sigma in slope_sigmas],
+                        "tilt": slope_draw.gauss(0.0, tilt_sigma)})
+    steps = trim_steps(corner_temp, corner_vdd)
     with open(os.path.join(folder, "model_yield.sv"), "w", encoding="utf-8") as handle:
-        handle.write(yield_top(fit, corner_temp, corner_vdd, samples))
+        handle.write(yield_top(fit, steps, samples))
     log = icarus(folder, "model_yield", ["model_yield.sv", MODEL, TRIM_RTL], "icarus")
     if "search_limit reached" in log:
-        raise BenchError(f"the trim search did not end within {SEARCH_LIMIT_US} us")
+        raise BenchError(f"the trim searches did not end within {SEARCH_LIMIT_US} us")
+    searches, drifts = trim_results(log, len(steps))
+
+    # Trim yield at the first search
     trimmed = 0
     codes = []
     worst = 0.0
     for index in range(SAMPLES):
-        found = re.findall(rf"^sample {index} (.+)$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"sample {index}: expected one result line, found {len(found)}")
-        if found[0].strip() == "timed_out":
+        search = searches[(0, index)]
+        if search["timed_out"]:
             continue
-        code, frequency = found[0].split()
-        codes.append(int(code))
-        deviation = abs(float(frequency) / TARGET_HZ - 1.0)
+        codes.append(search["code"])
+        deviation = abs(search["frequency"] / TARGET_HZ - 1.0)
         worst = max(worst, deviation)
         if deviation <= YIELD_BAND:
             trimmed += 1
+
+    # Production trim: a flag on either search is a miss, and a sample whose
+    # search ended on a flag has no drift figure.
+    store_step, slope_step_index = len(steps) - 2, len(steps) - 1
+    flagged = 0
+    within = {"single": 0, "slope": 0}
+    worst_drift = {"single": 0.0, "slope": 0.0}
+    slope_codes = []
+    for index in range(SAMPLES):
+        first, second = searches[(store_step, index)], searches[(slope_step_index, index)]
+        single_clear = not (first["timed_out"] or first["out_of_range"])
+        slope_clear = single_clear and not (second["timed_out"] or second["out_of_range"])
+        if not slope_clear:
+            flagged += 1
+        for name, clear in (("single", single_clear), ("slope", slope_clear)):
+            if clear:
+                deviation = abs(drifts[index][name])
+                worst_drift[name] = max(worst_drift[name], deviation)
+                if deviation <= SLOPE_TRIM_BAND:
+                    within[name] += 1
+        if slope_clear:
+            slope_codes.append(second["slope"])
 
     # ------------------------------------------------------------------------
     # Figures
@@ -916,6 +1279,18 @@ def bench():
                 ("trim_error_max_pct", 100.0 * worst, "{:.4f}"),
                 ("trim_code_min", min(codes) if codes else -1, "{}"),
                 ("trim_code_max", max(codes) if codes else -1, "{}"),
+                ("slope_trim_share_pct", 100.0 * within["slope"] / SAMPLES, "{:.2f}"),
+                ("single_trim_share_pct", 100.0 * within["single"] / SAMPLES, "{:.2f}"),
+                ("slope_trim_worst_pct", 100.0 * worst_drift["slope"], "{:.4f}"),
+                ("single_trim_worst_pct", 100.0 * worst_drift["single"], "{:.4f}"),
+                ("slope_code_min", min(slope_codes) if slope_codes else -1, "{}"),
+                ("slope_code_max", max(slope_codes) if slope_codes else -1, "{}"),
+                ("search_flag_count", flagged, "{}"),
+                ("slope_tilt_step_pct", 100.0 * (slope_step(fit, TEMPS[-1]) - slope_step(fit, TEMPS[0]))
+                 / (FIXED_UNITS + fit["SEGMENT_UNITS_5"]), "{:.4f}"),
+                ("slope_fit_residual_pct", 100.0 * slope_residual / (FIXED_UNITS + fit["SEGMENT_UNITS_5"]), "{:.5f}"),
+                ("tilt_sigma_pct", 100.0 * tilt_sigma * span, "{:.4f}"),
+                ("dc_points_solved_again", len(solved_again), "{}"),
                 ("k_pc", 1e12 * charge, "{:.6f}"),
                 ("c_eff_ratio", charge / vth / c_mim, "{:.5f}"),
                 ("vth_v", vth, "{:.6f}"),

@@ -5,7 +5,7 @@
 `timescale 1ns / 1fs
 
 // The defaults below come from the model bench at tt (25 C, 1.8 V), on the
-// circuits with the curvature cell. The bench fits them again at each corner
+// circuits with the slope trim. The bench fits them again at each corner
 // and passes them per instance.
 module denro_osc #(
     // ------------------------------------------------------------------------
@@ -17,21 +17,28 @@ module denro_osc #(
     // ------------------------------------------------------------------------
     // Summed current
     // ------------------------------------------------------------------------
-    // I_SUM = I_UNIT_A * (1 + I_TC1*dT + I_TC2*dT^2 + I_TC3*dT^3) * (1 + I_VC*dV + I_VC2*dV^2)
-    //         * (FIXED_UNITS + sum of the selected segments)
-    parameter real I_UNIT_A         = 9.50242e-8,
-    parameter real I_TC1            = 2.56280e-5,      // 1/K
-    parameter real I_TC2            = -1.85684e-6,     // 1/K^2
-    parameter real I_TC3            = 1.84841e-9,      // 1/K^3
-    parameter real I_VC             = -0.0066777,      // 1/V
-    parameter real I_VC2            = -0.0028359,      // 1/V^2
-    parameter real FIXED_UNITS      = 66.0,
-    parameter real SEGMENT_UNITS_0  = 0.99869,
-    parameter real SEGMENT_UNITS_1  = 1.9975,
-    parameter real SEGMENT_UNITS_2  = 3.9947,
-    parameter real SEGMENT_UNITS_3  = 7.9884,
-    parameter real SEGMENT_UNITS_4  = 15.973,
-    parameter real SEGMENT_UNITS_5  = 31.927,
+    // I_SUM = I_UNIT_A * (1 + I_TC1*dT + I_TC2*dT^2 + I_TC3*dT^3 + tilt_error*dT) * (1 + I_VC*dV + I_VC2*dV^2)
+    //         * (FIXED_UNITS + sum of the selected segments + slope step * (SLOPE - SLOPE_NOMINAL))
+    parameter real I_UNIT_A         = 9.51285e-8,
+    parameter real I_TC1            = 3.44340e-5,      // 1/K
+    parameter real I_TC2            = -1.87630e-6,     // 1/K^2
+    parameter real I_TC3            = 1.79220e-9,      // 1/K^3
+    parameter real I_VC             = -0.0066782,      // 1/V
+    parameter real I_VC2            = -0.0028208,      // 1/V^2
+    parameter real FIXED_UNITS      = 65.875,
+    parameter real SEGMENT_UNITS_0  = 0.99760,
+    parameter real SEGMENT_UNITS_1  = 1.9953,
+    parameter real SEGMENT_UNITS_2  = 3.9904,
+    parameter real SEGMENT_UNITS_3  = 7.9797,
+    parameter real SEGMENT_UNITS_4  = 15.955,
+    parameter real SEGMENT_UNITS_5  = 31.893,
+
+    // Slope trim: each step from code 8 moves a slope unit from CTAT to PTAT
+    // and adds SLOPE_S0 + SLOPE_S1*dT + SLOPE_S2*dT^2 fixed units
+    parameter real SLOPE_S0         = 1.15079e-2,
+    parameter real SLOPE_S1         = 7.12805e-4,      // 1/K
+    parameter real SLOPE_S2         = -7.49280e-8,     // 1/K^2
+    parameter int  SLOPE_NOMINAL    = 8,
 
     // ------------------------------------------------------------------------
     // Charge to threshold
@@ -39,33 +46,34 @@ module denro_osc #(
     // K = C_eff * VTH_eff in coulombs, with the threshold's own terms
     // K = K_C * (1 + K_TC1*dT + K_TC2*dT^2 + K_TC3*dT^3) * (1 + K_VC*dV + K_VC2*dV^2)
     //         * (1 - K_HOT*max(0, T - T_HOT_C) - K_COLD*max(0, T_COLD_C - T))
-    parameter real K_C              = 1.08339e-12,
-    parameter real K_TC1            = 1.05186e-5,      // 1/K
-    parameter real K_TC2            = -6.54276e-7,     // 1/K^2
-    parameter real K_TC3            = 7.18740e-10,     // 1/K^3
-    parameter real K_VC             = 4.14834e-4,      // 1/V
-    parameter real K_VC2            = -4.99337e-4,     // 1/V^2
+    parameter real K_C              = 1.08338e-12,
+    parameter real K_TC1            = 1.04588e-5,      // 1/K
+    parameter real K_TC2            = -6.52133e-7,     // 1/K^2
+    parameter real K_TC3            = 7.04627e-10,     // 1/K^3
+    parameter real K_VC             = 4.14835e-4,      // 1/V
+    parameter real K_VC2            = -4.99338e-4,     // 1/V^2
 
     // Curvature cell: hinge currents sunk from VTH beyond each knee
-    parameter real K_HOT            = 1.42178e-4,      // 1/K
+    parameter real K_HOT            = 1.42227e-4,      // 1/K
     parameter real T_HOT_C          = 62.9,
-    parameter real K_COLD           = 1.75513e-4,      // 1/K
+    parameter real K_COLD           = 1.75748e-4,      // 1/K
     parameter real T_COLD_C         = 10.5,
 
     // ------------------------------------------------------------------------
     // Comparator and latch delay
     // ------------------------------------------------------------------------
     // t_d = TD_S * (1 + TD_TC1*dT) * (1 + TD_VC*dV + TD_VC2*dV^2), the same at every current
-    parameter real TD_S             = 5.18226e-9,
-    parameter real TD_TC1           = -6.03030e-5,     // 1/K
-    parameter real TD_VC            = -0.15967,        // 1/V
-    parameter real TD_VC2           = 0.25164,         // 1/V^2
+    parameter real TD_S             = 5.18216e-9,
+    parameter real TD_TC1           = -6.01909e-5,     // 1/K
+    parameter real TD_VC            = -0.15983,        // 1/V
+    parameter real TD_VC2           = 0.25232,         // 1/V^2
 
     // First edge after EN rises
     parameter real START_DELAY_S    = 1.0e-6
 ) (
     input  logic       EN,
     input  logic [5:0] TRIM,
+    input  logic [3:0] SLOPE,
     input  real        temp_c,
     input  real        vdda,
     output logic       CLK_OUT
@@ -80,38 +88,45 @@ module denro_osc #(
     // and rc_scale takes its value before any initial block runs.
     real rc_scale = 1.0;
     real segment_error [0:5];   // fractional weight error of DAC segment k
+    real slope_error   [0:3];   // fractional weight error of slope segment k
+    real tilt_error = 0.0;      // extra linear temperature term of I_SUM, 1/K
     real half_error    [0:1];   // phase 0 holds CLK_OUT high, phase 1 low
 
     // ------------------------------------------------------------------------
     // Equations
     // ------------------------------------------------------------------------
 
-    function automatic real segment_units(input int k);
-        case (k)
-            0:       return SEGMENT_UNITS_0;
-            1:       return SEGMENT_UNITS_1;
-            2:       return SEGMENT_UNITS_2;
-            3:       return SEGMENT_UNITS_3;
-            4:       return SEGMENT_UNITS_4;
-            default: return SEGMENT_UNITS_5;
-        endcase
-    endfunction
-
+    // Sums are written out, because as loops they took a quarter of the CPU
+    // time of 200 instances under the trim logic in Icarus.
     function automatic real summed_units(input logic [5:0] code);
-        real units;
-        units = FIXED_UNITS;
-        for (int k = 0; k < 6; k++)
-            if (code[k]) units = units + segment_units(k) * (1.0 + segment_error[k]);
-        return units;
+        return FIXED_UNITS
+               + (code[0] ? SEGMENT_UNITS_0 * (1.0 + segment_error[0]) : 0.0)
+               + (code[1] ? SEGMENT_UNITS_1 * (1.0 + segment_error[1]) : 0.0)
+               + (code[2] ? SEGMENT_UNITS_2 * (1.0 + segment_error[2]) : 0.0)
+               + (code[3] ? SEGMENT_UNITS_3 * (1.0 + segment_error[3]) : 0.0)
+               + (code[4] ? SEGMENT_UNITS_4 * (1.0 + segment_error[4]) : 0.0)
+               + (code[5] ? SEGMENT_UNITS_5 * (1.0 + segment_error[5]) : 0.0);
     endfunction
 
-    function automatic real summed_current(input logic [5:0] code, input real t, input real v);
+    // Slope steps from the nominal code, each segment with its own error
+    function automatic real slope_steps(input logic [3:0] code);
+        return -real'(SLOPE_NOMINAL)
+               + (code[0] ? 1.0 * (1.0 + slope_error[0]) : 0.0)
+               + (code[1] ? 2.0 * (1.0 + slope_error[1]) : 0.0)
+               + (code[2] ? 4.0 * (1.0 + slope_error[2]) : 0.0)
+               + (code[3] ? 8.0 * (1.0 + slope_error[3]) : 0.0);
+    endfunction
+
+    function automatic real summed_current(input logic [5:0] code, input logic [3:0] slope,
+                                           input real t, input real v);
         real dt;
         real dv;
+        real step;
         dt = t - T_NOM_C;
         dv = v - V_NOM;
-        return I_UNIT_A * (1.0 + I_TC1 * dt + I_TC2 * dt * dt + I_TC3 * dt * dt * dt)
-               * (1.0 + I_VC * dv + I_VC2 * dv * dv) * summed_units(code);
+        step = SLOPE_S0 + SLOPE_S1 * dt + SLOPE_S2 * dt * dt;
+        return I_UNIT_A * (1.0 + I_TC1 * dt + I_TC2 * dt * dt + I_TC3 * dt * dt * dt + tilt_error * dt)
+               * (1.0 + I_VC * dv + I_VC2 * dv * dv) * (summed_units(code) + step * slope_steps(slope));
     endfunction
 
     function automatic real hinge(input real excess);
@@ -135,15 +150,57 @@ module denro_osc #(
     endfunction
 
     // Half period of phase p in s
-    function automatic real half_period(input int p, input logic [5:0] code, input real t, input real v);
-        return rc_scale * charge_constant(t, v) * (1.0 + half_error[p]) / summed_current(code, t, v) + delay(t, v);
+    function automatic real half_period(input int p, input logic [5:0] code, input logic [3:0] slope,
+                                        input real t, input real v);
+        return rc_scale * charge_constant(t, v) * (1.0 + half_error[p]) / summed_current(code, slope, t, v)
+               + delay(t, v);
     endfunction
 
     // ------------------------------------------------------------------------
     // Clock
     // ------------------------------------------------------------------------
 
-    // An unknown trim code has no summed current, so the clock holds its
+    // Inputs of the half periods last computed. The half periods are
+    // computed again only when one of them has changed, because computing
+    // them at every edge took a fifth of the CPU time of 200 instances
+    // under the trim logic in Icarus.
+    logic [5:0] held_trim;
+    logic [3:0] held_slope;
+    real        held_temp;
+    real        held_vdda;
+    real        held_scale;
+    real        held_tilt;
+    real        held_segment     [0:5];
+    real        held_slope_error [0:3];
+    real        held_half_error  [0:1];
+    real        held_period      [0:1];
+    logic       held = 1'b0;
+
+    function automatic real current_half_period(input int p);
+        if (!held || TRIM !== held_trim || SLOPE !== held_slope || temp_c != held_temp || vdda != held_vdda
+            || rc_scale != held_scale || tilt_error != held_tilt
+            || segment_error[0] != held_segment[0] || segment_error[1] != held_segment[1]
+            || segment_error[2] != held_segment[2] || segment_error[3] != held_segment[3]
+            || segment_error[4] != held_segment[4] || segment_error[5] != held_segment[5]
+            || slope_error[0] != held_slope_error[0] || slope_error[1] != held_slope_error[1]
+            || slope_error[2] != held_slope_error[2] || slope_error[3] != held_slope_error[3]
+            || half_error[0] != held_half_error[0] || half_error[1] != held_half_error[1]) begin
+            held_trim  = TRIM;
+            held_slope = SLOPE;
+            held_temp  = temp_c;
+            held_vdda  = vdda;
+            held_scale = rc_scale;
+            held_tilt  = tilt_error;
+            for (int k = 0; k < 6; k++) held_segment[k] = segment_error[k];
+            for (int k = 0; k < 4; k++) held_slope_error[k] = slope_error[k];
+            for (int k = 0; k < 2; k++) held_half_error[k] = half_error[k];
+            for (int k = 0; k < 2; k++) held_period[k] = half_period(k, TRIM, SLOPE, temp_c, vdda);
+            held = 1'b1;
+        end
+        return held_period[p];
+    endfunction
+
+    // An unknown trim or slope code has no summed current, so the clock holds its
     // level until the code is known (a stored code still being read at
     // power-up) and then runs on. A two-state simulator never sees an
     // unknown code, and the computed delays keep the default scheduling
@@ -153,12 +210,12 @@ module denro_osc #(
     task automatic run_clock;
         #(START_DELAY_S * 1.0e9);
         forever begin
-            wait (!$isunknown(TRIM));
+            wait (!$isunknown(TRIM) && !$isunknown(SLOPE));
             CLK_OUT = 1'b1;
-            #(half_period(0, TRIM, temp_c, vdda) * 1.0e9);
-            wait (!$isunknown(TRIM));
+            #(current_half_period(0) * 1.0e9);
+            wait (!$isunknown(TRIM) && !$isunknown(SLOPE));
             CLK_OUT = 1'b0;
-            #(half_period(1, TRIM, temp_c, vdda) * 1.0e9);
+            #(current_half_period(1) * 1.0e9);
         end
     endtask
     /* verilator lint_on ZERODLY */

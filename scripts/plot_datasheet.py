@@ -121,7 +121,7 @@ module code_sweep;
     real        temp_c = {temp};
     real        vdda = {vdd};
 
-    denro_osc #(`MODEL_FIT) oscillator (.EN(en), .TRIM(code), .temp_c(temp_c), .vdda(vdda), .CLK_OUT(clk));
+    denro_osc #(`MODEL_FIT) oscillator (.EN(en), .TRIM(code), .SLOPE(4'd8), .temp_c(temp_c), .vdda(vdda), .CLK_OUT(clk));
 
     initial begin
         realtime first;

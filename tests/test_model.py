@@ -12,7 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = "denro_osc_check_tb"
 SOURCES = [str(ROOT / "tb" / f"{TOP}.sv"), str(ROOT / "model" / "denro_osc.sv")]
-CASES = ("enable_low", "start_delay", "frequency", "enable_fall", "re_enable", "unknown_trim")
+CASES = ("enable_low", "start_delay", "frequency", "slope", "slope_tilt", "enable_fall", "re_enable", "unknown_code")
 
 
 # ----------------------------------------------------------------------------
@@ -50,9 +50,9 @@ def build_verilator(folder):
 
 # Verilator holds no unknown values, so its run reports the unknown-code case
 # as two-state and Icarus alone checks it.
-@pytest.mark.parametrize("build, unknown_trim", [(build_icarus, "pass"), (build_verilator, "two-state")],
+@pytest.mark.parametrize("build, unknown_code", [(build_icarus, "pass"), (build_verilator, "two-state")],
                          ids=["icarus", "verilator"])
-def test_model_clock(build, unknown_trim, tmp_path):
+def test_model_clock(build, unknown_code, tmp_path):
     log = run(build(tmp_path), tmp_path, "simulation")
 
     misses = [line for line in log.splitlines() if line.startswith("miss: ")]
@@ -60,6 +60,6 @@ def test_model_clock(build, unknown_trim, tmp_path):
 
     verdicts = dict(re.findall(r"^case (\S+) +(\S+)$", log, re.MULTILINE))
     expected = {name: "pass" for name in CASES}
-    expected["unknown_trim"] = unknown_trim
+    expected["unknown_code"] = unknown_code
     assert verdicts == expected, log
     assert re.findall(r"^failures = (\d+)$", log, re.MULTILINE) == ["0"], log

@@ -21,6 +21,13 @@ VEN   en_src 0      {vdd}
 REN   en_src en     1k
 VTRM  trim   0      0
 
+* slope pins at the nominal code 8
+VSLOPE s_high 0    {vdd}
+RS0   0      s0    1k
+RS1   0      s1    1k
+RS2   0      s2    1k
+RS3   s_high s3    1k
+
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
@@ -28,7 +35,7 @@ VTRM  trim   0      0
 XBG   vdda 0 en vbp vth bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
 XCV   vdda 0 en vbp vbpc vth vth curvature
-XSUM  vdda 0 en vbp vbpc trim trim trim trim trim trim ph1 ph2 held1 held2 current_summer
+XSUM  vdda 0 en vbp vbpc trim trim trim trim trim trim s0 s1 s2 s3 ph1 ph2 held1 held2 current_summer
 XCORE vdda 0 en vbp vth isum1 isum2 ph1 ph2 clk_out relax_core
 CLOAD clk_out 0 0.2p
 

@@ -30,11 +30,18 @@ RT3   t3_src t3    1k
 RT4   t4_src t4    1k
 RT5   t5_src t5    1k
 
+* slope pins at the nominal code 8
+VSLOPE s_high 0    {vdd}
+RS0   0      s0    1k
+RS1   0      s1    1k
+RS2   0      s2    1k
+RS3   s_high s3    1k
+
 * ----------------------------------------------------------------------------
 * Macro and load
 * ----------------------------------------------------------------------------
 
-XDUT  vdda 0 en t0 t1 t2 t3 t4 t5 clk_out denro
+XDUT  vdda 0 en t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 clk_out denro
 CLOAD clk_out 0 0.2p
 
 * The running core has no operating point with a resolved latch, so the
