@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch curvature-mismatch crossings supply-blocks supply-off cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch curvature-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -36,9 +36,18 @@ build: cosim layout
 #   denro_trim_cosim_ref.so  clk_ref generated inside the model
 cosim: $(COSIM_DIR)/denro_trim_cosim.so $(COSIM_DIR)/denro_trim_cosim_ref.so
 
+# Both libraries are built from a copy of ngspice's Verilator shim that
+# shifts a 64-bit one to reach each bit of a vector, because the stock
+# shim's int shift reads the output bits from 31 up (count_found) wrong.
+# vlnggen takes the shim from its working folder first.
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
+
 $(COSIM_DIR)/denro_trim_cosim.so: $(TRIM_RTL)
 	rm -rf $(COSIM_DIR)/pin
 	mkdir -p $(COSIM_DIR)/pin
+	cp -r $(NGSPICE_SRC)/verilator_shim.cpp $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice $(COSIM_DIR)/pin/
+	sed -i -e 's/(1 << /((uint64_t)1 << /g' $(COSIM_DIR)/pin/verilator_shim.cpp
+	! grep -q '(1 << ' $(COSIM_DIR)/pin/verilator_shim.cpp
 	cd $(COSIM_DIR)/pin && $(NGSPICE) vlnggen -- --no-timing --timescale 1ns/1fs \
 		--top-module denro_trim_cosim $(addprefix ../../../,$(TRIM_RTL)) > vlnggen.log 2>&1
 	mv $(COSIM_DIR)/pin/.so $@
@@ -50,7 +59,6 @@ $(COSIM_DIR)/denro_trim_cosim.so: $(TRIM_RTL)
 # context lives as long as the model. vlnggen takes the shim from its working
 # folder first. An earlier library is removed first, so that a failed build
 # leaves none behind for the final test to find.
-NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
 
 $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
 	rm -f $@
@@ -59,9 +67,11 @@ $(COSIM_DIR)/denro_trim_cosim_ref.so: $(TRIM_RTL)
 	work=$$(mktemp -d) && \
 	cp -r $(NGSPICE_SRC)/verilator_shim.cpp $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice $$work/ && \
 	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
-		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $$work/verilator_shim.cpp && \
+		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+		-e 's/(1 << /((uint64_t)1 << /g' $$work/verilator_shim.cpp && \
 	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $$work/verilator_shim.cpp && \
 	grep -q 'new Vlng{contextp}' $$work/verilator_shim.cpp && \
+	! grep -q '(1 << ' $$work/verilator_shim.cpp && \
 	sources=$$(for file in $(TRIM_RTL); do realpath --relative-to=$$work $$file; done) && \
 	(cd $$work && $(NGSPICE) vlnggen -- --timing --timescale 1ns/1fs \
 		--top-module denro_trim_cosim_ref $$sources > vlnggen.log 2>&1) ; \
@@ -143,6 +153,21 @@ curvature-mismatch: build
 		signoff sim signoff/denro.toml curvature --corner $$corner --samples 10 -j 4 \
 			--out $(BUILD)/sweeps/curvature_mismatch_$$corner || exit 1; \
 	done
+
+# Drift after both production trims, the 25 C trim and the slope search at
+# 125 C, with ten seeded mismatch samples at the two extreme corners. Each
+# sample runs its own search.
+slope-drift: build
+	for corner in ss_cold ff_hot; do \
+		signoff sim sweeps/slope.toml slope_drift --corner $$corner --samples 10 -j 4 \
+			--out $(BUILD)/sweeps/slope_drift_$$corner || exit 1; \
+	done
+
+# Both searches of the trim logic in d_cosim around the whole circuit at tt,
+# the 25 C trim and the slope search at 125 C, then drift at the codes found
+slope-search: build
+	signoff sim sweeps/slope.toml slope_search --corner tt --samples 0 \
+		--out $(BUILD)/sweeps/slope_search_tt
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # with drift and trim reach where the passives cross the transistors.
