@@ -17,7 +17,10 @@ currents from VTH, one above about 62 C and one below about 11 C, each about
 20 nA at its end of the range, and lowers VTH there by about 0.9%. A 6-bit
 DAC in the summer trims the process spread of R and C at production test,
 and the synthesised trim logic denro_trim finds the code by a
-successive-approximation search against a 128 MHz tester reference.
+successive-approximation search against a 128 MHz tester reference. A
+4-bit slope trim moves current between PTAT-only and CTAT-only units of
+the summer, which tilts f about 25 C, and a second search at a hot
+insertion sets it for parts that are tested at two temperatures.
 
 The signal flow is shown below.
 
@@ -29,10 +32,16 @@ The signal flow is shown below.
              └─ VTH (0.8 V) ─────────────────────────────────────────────────► relax_core
                    ▲
     curvature ─────┘ IHOT, ICOLD (VBP and VBPC in)
-    denro_trim ── TRIM0..5 ──► current_summer ◄── PH1, PH2 ── relax_core
+    denro_trim ── TRIM0..5, SLOPE0..3 ──► current_summer ◄── PH1, PH2 ── relax_core
 
-The summer holds 66 fixed units and a binary DAC of 1 to 32 units, so
-I_SUM = I_UNIT·(66 + code). Two switched output cascodes steer I_SUM into one
+The summer holds 64 fixed units of each kind, a binary DAC of 1 to 32 units
+and a binary slope trim of 1 to 8 slope units of each kind, so
+I_SUM = I_UNIT·(65.875 + code) at slope code 8. A slope unit is a quarter
+of a unit. Slope bit k sends the PTAT half of its segment to the output and
+the CTAT half to the dump node when high, and the other way round when low,
+so each slope step moves a quarter unit from CTAT to PTAT. The two currents
+are nearly equal at 25 C, so the step tilts f by about 0.12% from -40 C to
+125 C and moves it at 25 C by about 0.012%. Two switched output cascodes steer I_SUM into one
 of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
 a NAND latch that sequences the switches and drives CLK_OUT.
 
@@ -69,6 +78,10 @@ The pins of the macro are listed in the following table.
    * - TRIM0 to TRIM5
      - input
      - trim code, TRIM5 is the MSB; buffered inside the summer
+   * - SLOPE0 to SLOPE3
+     - input
+     - slope code, SLOPE3 is the MSB; code 8 is the nominal slope, and a
+       higher code raises f when hot and lowers it when cold
    * - CLK_OUT
      - output
      - clock, rail to rail into 0.2 pF
@@ -76,7 +89,7 @@ The pins of the macro are listed in the following table.
 The trim logic denro_trim is a separate synthesised block in
 sky130_fd_sc_hd on the same 1.8 V supply. Its ports are listed in the
 following table. Every output is driven by a register of clk_ref except
-trim, which is a one-level select.
+trim and slope, which are one-level selects.
 
 .. list-table::
    :header-rows: 1
@@ -97,30 +110,62 @@ trim, which is a one-level select.
    * - start
      - input
      - a rising edge starts a search; ignored while busy
+   * - slope_search
+     - input
+     - sampled with start: low for the frequency search at 25 C, high for
+       the slope search at the hot insertion
    * - code_stored[5:0]
      - input
-     - code from the SoC's non-volatile store, static
+     - trim code from the SoC's non-volatile store, static
+   * - slope_stored[3:0]
+     - input
+     - slope code from the store with its MSB inverted, so a blank store
+       (0000) gives slope code 8; static
+   * - count_stored[13:0]
+     - input
+     - 256-cycle count of the 25 C insertion from the store; read by the
+       slope search only
    * - trim[5:0]
      - output
-     - to TRIM5..TRIM0; the trial code while busy, code_found after a good
-       search, code_stored otherwise
+     - to TRIM5..TRIM0; the trial code while a frequency search runs,
+       code_found after a good one, code_stored otherwise
+   * - slope[3:0]
+     - output
+     - to SLOPE3..SLOPE0; the trial code while a slope search runs,
+       slope_found after a good one, the decoded slope_stored otherwise
    * - code_found[5:0]
      - output
-     - result of the last search, valid only while done is high
+     - result of the last frequency search, valid while counting or done is
+       high
+   * - count_found[13:0]
+     - output
+     - reference cycles in 256 oscillator cycles at code_found, 8192 at
+       4.00 MHz, valid with done after a frequency search
+   * - slope_found[3:0]
+     - output
+     - result of the last slope search as a code, valid with done; the
+       store keeps it with the MSB inverted
    * - busy
      - output
-     - a search is running
+     - a search or its count is running
+   * - counting
+     - output
+     - the 256-cycle count of code_found is running; trim already holds
+       code_found
    * - done
      - output
-     - the last search ended with a code
+     - the last search ended with a result
    * - timed_out
      - output
-     - the last search ended because the oscillator stopped (a reference
-       count of 4095 in one window); trim is on code_stored
+     - the last search ended because the oscillator stopped (a count of
+       4095 in a 32-cycle window or 16383 in a 256-cycle window); trim and
+       slope return to the stored codes
    * - out_of_range
      - output
-     - with done: the nearest code is more than 10 counts (1%) from 1024,
-       so the part cannot be trimmed into the specification
+     - with done: the nearest count lies more than 1% from its target, 10
+       counts from 1024 in the frequency search (the part cannot be
+       trimmed into the specification) or 82 counts from count_stored in
+       the slope search (the slope lies beyond the range of SLOPE)
 
 3. Operating conditions
 =======================
@@ -221,6 +266,24 @@ column for each corner.
      - 0.780 / 1.513
      - 0.777 / 1.511
      - 0.781 / 1.514
+     - schematic
+   * - Slope step, change of f(125 C)/f(-40 C), smallest / largest (%)
+     - 0.08 to 0.18
+     - 0.119 / 0.120
+     - 0.120 / 0.121
+     - 0.118 / 0.121
+     - schematic
+   * - Slope range, code 0 to 15 (%)
+     - at least 1.5
+     - 1.815
+     - 1.818
+     - 1.808
+     - schematic
+   * - Largest change of I_SUM at 25 C over the slope codes (%)
+     - at most 0.15
+     - 0.094
+     - 0.093
+     - 0.095
      - schematic
    * - Duty cycle into 0.2 pF (%)
      - 45 to 55
@@ -444,18 +507,33 @@ end, between the two comparators.
 =============
 
 denro_trim synchronises CLK_OUT into the clk_ref domain and counts
-reference cycles over 32 oscillator cycles, which gives 1024 at 4.00 MHz.
-After each code change it skips two oscillator cycles. It runs a 6-bit
-successive approximation that keeps a bit while the count is at least 1024,
-then measures the result and the next code up and keeps the code whose
-count lies nearer 1024, the lower one on a tie. A search takes seven
-windows of 35 oscillator cycles at most.
+reference cycles over a window of oscillator cycles. After each code change
+it skips two oscillator cycles. Both searches are successive
+approximations that keep a bit while the count is at least the target, then
+measure the result and the next code up and keep the code whose count lies
+nearer the target, the lower one on a tie. The nearer code is chosen one
+reference cycle after the last window closes.
 
-A window whose count reaches 4095 (32 us) ends the search with timed_out,
-and trim returns to code_stored. A result more than 10 counts from 1024
-sets out_of_range. Whenever no search runs
-and no valid result exists, including straight after reset with clk_ref
-stopped, trim is code_stored.
+The frequency search (slope_search low) runs over TRIM with 32-cycle
+windows against 1024 counts, which is 4.00 MHz. It takes seven windows of
+35 oscillator cycles at most. The chosen code is then counted once more
+over a 256-cycle window, with counting high, and that count (8192 at
+4.00 MHz) is given on count_found with done. The slope pins hold the stored
+slope code throughout.
+
+The slope search (slope_search high) runs over SLOPE from the MSB with
+256-cycle windows against count_stored, the part's own count from the 25 C
+insertion, while TRIM holds code_stored. One count is 0.012%, a tenth of a
+slope step. A higher slope code raises f when hot, so a count at or above
+count_stored keeps the bit. The search takes five windows of 259
+oscillator cycles, about 324 us at 4.00 MHz.
+
+A window whose count saturates (4095 in a 32-cycle window, 16383 in a
+256-cycle window) ends the search with timed_out, and both pins return to
+the stored codes. A result more than 1% from its target sets
+out_of_range. Whenever no search runs and no valid result exists,
+including straight after reset with clk_ref stopped, trim is code_stored
+and slope is the decoded slope_stored.
 
 The block was taken through OpenROAD-flow-scripts on sky130_fd_sc_hd at
 128 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
@@ -496,43 +574,69 @@ input inverters and no register.
 7. Production trim procedure
 ============================
 
-The part is trimmed once, at 25 C and 1.8 V, against the tester's 128 MHz
-reference. The tester uses the pins rst_n, start, clk_ref, busy, done,
-timed_out, out_of_range and code_found of denro_trim, with EN of the macro
-and CLK_OUT routed to osc_clk. The steps are:
+The part is trimmed at 25 C and 1.8 V against the tester's 128 MHz
+reference, and a part that must hold about 0.5% over temperature is tested
+a second time at 125 C, where the slope is trimmed. The tester uses the
+pins rst_n, start, slope_search, clk_ref, busy, counting, done, timed_out,
+out_of_range, code_found, count_found and slope_found of denro_trim, with
+EN of the macro and CLK_OUT routed to osc_clk, and it writes three words to
+the SoC's non-volatile store: the trim code (6 bits), the 25 C count
+(14 bits) and the slope code with its MSB inverted (4 bits).
 
-1. Raise VDDA and EN, and wait 25 us. The bandgap settles within 15 us
-   (section 4) and the frequency is within 0.02% of its settled value 20 us
-   after enable.
+The steps of the first insertion, at 25 C and 1.8 V, are:
+
+1. Raise VDDA and EN with a blank slope store, and wait 25 us. The bandgap
+   settles within 15 us (section 4) and the frequency is within 0.02% of
+   its settled value 20 us after enable.
 2. Run clk_ref at 128 MHz, hold rst_n low for at least two reference
-   cycles, then release it. Hold start low through the release.
+   cycles, then release it. Hold start low through the release, and hold
+   slope_search low.
 3. Raise start for at least four reference cycles. busy rises within four.
-4. Wait for busy to fall. The search takes 62.8 us at tt,
-   64.0 us at ss_cold and 57.9 us at ff_hot (trim bench,
-   extracted, 25 C and 1.8 V), and at most seven windows of 35 oscillator
-   cycles. A part whose busy is still high after 300 us fails, and the
-   logic must be reset before anything else, because a search that lost
-   clk_ref stays on its trial code.
-5. Read the flags. done high and out_of_range low is a good trim: read
-   code_found and write it to the SoC's non-volatile store. timed_out high
-   (a stopped oscillator) or out_of_range high rejects the part.
-   code_found is valid only while done is high.
-6. Optionally measure CLK_OUT, which runs at code_found until reset.
+4. Wait for busy to fall. The search takes 62.8 us at tt, 64.0 us at
+   ss_cold and 57.9 us at ff_hot (trim bench, extracted, 25 C and 1.8 V),
+   and the count of the chosen code about 65 us more. A part whose busy is
+   still high after 400 us fails, and the logic must be reset before
+   anything else, because a search that lost clk_ref stays on its trial
+   code.
+5. Read the flags. done high and out_of_range low is a good trim: write
+   code_found and count_found to the store. timed_out high (a stopped
+   oscillator) or out_of_range high rejects the part.
 
-The test time is about 25 us of settling plus the search, under 120 us at
-every corner. At every power-up the SoC resets denro_trim and presents the
-stored code on code_stored, which trim passes to the macro without clk_ref
-running. An unprogrammed part runs at code 0 if its store reads 0.
+The test time is about 25 us of settling, the search and the count, under
+160 us at every corner. A part tested only here keeps the blank slope store,
+which reads as the nominal slope code 8, the configuration that the drift
+rows of section 4 sign off.
 
-The residual error after trim has three parts. A code step moves the
-frequency by up to 1.47% (model at tt), so the nearest code lies within
-half a step. The
-count is resolved to one reference cycle (0.1%) and a tie goes to the lower
-code, so the search can pick the neighbour near a boundary. Over 212
-process offsets across the trim range and 63 boundary points the logic
-bench found the trimmed frequency within 0.725% of 4.00 MHz, with a
-mean of 0.25% (model with its tt defaults, in the same sign-off run). The drift from the trimmed value
-comes on top (section 4).
+The steps of the second insertion, at 125 C and 1.8 V, are:
+
+1. Raise VDDA and EN with the trim code and the count in the store and the
+   slope store still blank, and wait 25 us.
+2. Reset the logic as in the first insertion, with slope_search high.
+3. Raise start, and wait for busy to fall, about 330 us at 4.00 MHz. trim
+   holds the stored code throughout.
+4. done high and out_of_range low is a good slope trim: write slope_found
+   with its MSB inverted to the slope store. out_of_range high means that
+   the slope lies beyond the range of SLOPE, and the part keeps code 8.
+
+At every power-up the SoC resets denro_trim and presents the stored words
+on code_stored, slope_stored and count_stored, which pass to the macro's
+TRIM and SLOPE pins without clk_ref running. An unprogrammed part runs at
+trim code 0 and slope code 8 if its store reads 0.
+
+The residual error after the first insertion has three parts. A code step
+moves the frequency by up to 1.47% (model at tt), so the nearest code lies
+within half a step. The count is resolved to one reference cycle (0.1%)
+and a tie goes to the lower code, so the search can pick the neighbour near
+a boundary. Over 212 process offsets across the trim range and 63 boundary
+points the logic bench found the trimmed frequency within 0.715% of
+4.00 MHz, with a mean of 0.25% (model with its tt defaults, in the same
+sign-off run). The drift from the trimmed value comes on top (section 4).
+The second insertion rotates the curve about 25 C, which leaves the 25 C
+frequency in place to about 0.012% a slope step. Over a sweep of slope
+errors the logic bench found the slope code within 0.48 of a step of the
+code that brings the 125 C count nearest the stored count (0.059% of f).
+The share of mismatch samples within 0.5% over temperature and supply
+after one and after both insertions is given in section 9.
 
 8. Period jitter
 ================

@@ -160,7 +160,8 @@ that the miss is gone for good; the cause that was found is removed.
 
 **A missing d_cosim library runs on.** ngspice prints only that the library
 failed to load and continues with the logic outputs at 0. The ``trim`` bench
-measures the time of ``done``, which then fails and voids the run.
+measures the time at which ``counting`` rises, which then fails and voids
+the run.
 
 **The CI run took twice the CPU time on a slower host.** The clean-clone CI
 run of commit 1c03be9 took 152.1 CPU minutes and 27.0 minutes of wall time,
@@ -544,3 +545,58 @@ the full supply across them, about 170 nA per um of width at 125 C and
 the CLK_OUT buffer the largest, because CLK_OUT is held low while EN is
 low, and about 6 um is in the summer's trim and phase buffers. No limit
 applies to the idle current, and nothing was changed.
+
+1.10 Slope trim
+---------------
+
+The summer's slope trim holds binary segments of 1, 2, 4 and 8 slope
+units of each kind. A slope unit is four 1 um by 8 um devices in series, a
+quarter of a unit in the unit's own model bin, so the PTAT and CTAT slope
+units track the fixed units over temperature. Each slope bit sends one kind
+of its segment to SUM and the other to DUMP through one buffer and four
+switches. Two fixed units of each kind were taken out to make room for the
+3.75 units that the slope trim adds at code 8. One step tilts
+f(125 C)/f(-40 C) by 0.118% to 0.121% at trim code 32 and moves I_SUM at
+25 C by about 0.012%, 0.094% at most over the 16 codes (``slope`` bench,
+schematic, tt, ss_cold and ff_hot). The sixteen codes span 1.81%, about
+3.9 sigma each way of the 0.23% hot-to-cold spread that the bandgap's
+offset leaves. The step is a little finer than the 0.15% of the plan, which
+halves the rounding residual and still covers the spread.
+
+**DC sweeps read false states and sized the first slope units wrong.**
+Under the sign-off's compatibility mode every point of a DC sweep is
+solved from scratch. A sweep of the slope code at 125 C found points with
+28% more current than a start-up transient at the same temperature, with
+VTH in place, so the tilts it gave were wrong by several times. From them a
+third of a unit seemed to give 0.07% a step and two thirds 0.4%, and the
+first cells used those sizes. A nodeset taken from a start-up transient at
+each temperature, with two gmin steps, was right at ss_cold but at tt the
+-40 C points failed every stepping method and fell back to transient
+operating points of minutes each. The ``slope`` bench is therefore a
+transient: at each temperature the bias starts from EN low and the code
+steps from 0 to 15 at 2 us a code from 30 us, which takes about 8 CPU s a
+corner. The quarter unit was sized from that bench.
+
+**The trapezoidal rule kept I_SUM ringing.** At ff and 125 C the first
+hold of the ``slope`` bench rang by 0.05% with a period near 1 us and did
+not decay, while every later code was still. Gear integration reads the
+same current to 10 ppm, so the bench uses it, as the curvature bench does.
+
+**The registered target missed setup.** The first slope search subtracted
+count_stored and compared the two distances in the cycle in which the last
+window closed, and the routed block missed setup at the slow corner by
+2.03 ns. The distances are now registered and the nearer code is chosen
+one reference cycle later, which leaves 0.634 ns of setup slack (``flow``
+bench) and delays every result by 7.8 ns.
+
+**The Verilator shim reads output bits from 31 up wrong.** ngspice's shim
+tests each output bit with a shift of an int, so bits 31 to 38 of the
+logic's output vector, which carry count_found[13:6], read as other bits.
+A test deck with a 250.5 ns clock read a count of 16336 for 8208. Both
+d_cosim libraries are now built from a copy of the shim that shifts a
+64-bit one, and the same deck reads 8208.
+
+**Icarus reads a concatenation as unknown.** In Icarus 13.0
+``$isunknown({TRIM, SLOPE})`` returns 1 for two known vectors, so the
+model's clock never started and the logic bench stopped at its time limit.
+The model tests each vector alone.

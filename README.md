@@ -1,6 +1,6 @@
 # DENRO
 
-DENRO is a trimmed 4 MHz RC relaxation oscillator hard macro on SKY130. It is the housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off or starting. A PTAT current from the bandgap and a CTAT current from a VEB-over-R bias are weighted and summed, and the sum charges two MIM capacitors in turn to a threshold taken from the bandgap, so the frequency f = I_SUM/(2·VTH·C) stays flat over temperature and supply. Two hinge currents, one above 62 C and one below 11 C, pull VTH down at both ends of the range and take out the curvature that the sum leaves. A 6-bit DAC in the summer trims the process spread of R and C, and a successive-approximation search in synthesisable SystemVerilog finds the code against a 128 MHz tester reference.
+DENRO is a trimmed 4 MHz RC relaxation oscillator hard macro on SKY130. It is the housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off or starting. A PTAT current from the bandgap and a CTAT current from a VEB-over-R bias are weighted and summed, and the sum charges two MIM capacitors in turn to a threshold taken from the bandgap, so the frequency f = I_SUM/(2·VTH·C) stays flat over temperature and supply. Two hinge currents, one above 62 C and one below 11 C, pull VTH down at both ends of the range and take out the curvature that the sum leaves. A 6-bit DAC in the summer trims the process spread of R and C, and a successive-approximation search in synthesisable SystemVerilog finds the code against a 128 MHz tester reference. A 4-bit slope trim moves current between PTAT-only and CTAT-only units of the summer, and the same logic sets it at a second, hot test insertion for parts that are tested at two temperatures.
 
 ## 1. Block diagram
 
@@ -12,7 +12,7 @@ The signal flow is shown below.
              └─ VTH (0.8 V) ─────────────────────────────────────────────────► relax_core
                    ▲
     curvature ─────┘ IHOT, ICOLD (VBP and VBPC in)
-    denro_trim (SAR) ── TRIM0..5 ──► current_summer ◄── PH1, PH2 ── relax_core
+    denro_trim (SAR) ── TRIM0..5, SLOPE0..3 ──► current_summer ◄── PH1, PH2 ── relax_core
 
 Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.spice, connects them and carries the estimated wire loads between blocks. relax_core is drawn by a klayout.db script and is simulated from its extracted layout in every whole-circuit bench.
 
@@ -21,9 +21,9 @@ Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.s
 | bandgap | pnp_05v5 core with a two-stage Miller op-amp, start-up, PTAT gate line VBP and VTH from a divider |
 | ctat_bias | OTA and PMOS pass device forcing VEB4 across R3, CTAT gate line VBPC |
 | curvature | two rectified differences of PTAT and CTAT units, each about 20 nA at its end of the range, sunk from VTH |
-| current_summer | 66 fixed units and a binary DAC of 63 units, each unit a PTAT and a CTAT PMOS, steered into two switched output cascodes |
+| current_summer | 64 fixed units and a binary DAC of 63 units, each unit a PTAT and a CTAT PMOS, and a binary slope trim of 15 quarter units of each kind that sends either the PTAT or the CTAT half of each segment to the output, steered into two switched output cascodes |
 | relax_core | two MIM capacitors of four units each (1.22 pF), two comparators, NAND latch, switch sequencer, lock-up guard and output buffer; drawn (layout/relax_core.py) |
-| denro_trim | two-flip-flop synchroniser, 32-cycle reference count, 6-bit search and rounding, stored-code path (rtl/) |
+| denro_trim | two-flip-flop synchroniser, 32-cycle and 256-cycle reference counts, 6-bit frequency search and 4-bit slope search with rounding, stored-code paths (rtl/) |
 
 The pins of the macro are listed in the following table.
 
@@ -33,6 +33,7 @@ The pins of the macro are listed in the following table.
 | VSSA | ground | substrate and pnp collectors |
 | EN | input | enable, active high |
 | TRIM0 to TRIM5 | input | trim code, TRIM5 is the MSB |
+| SLOPE0 to SLOPE3 | input | slope code, SLOPE3 is the MSB, code 8 nominal |
 | CLK_OUT | output | 4 MHz clock into 0.2 pF |
 
 ## 2. Results
@@ -171,6 +172,8 @@ The make targets are listed in the following table.
 | `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
 | `make curvature-mismatch` | runs the curvature bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
+| `make slope-drift` | runs the drift bench after both production trims, each sample with its own slope search at 125 C, with 10 seeded mismatch samples at ss_cold and at ff_hot (sweeps/slope.toml) |
+| `make slope-search` | runs both searches of the trim logic in d_cosim around the whole circuit at tt, then the drift at the codes found (sweeps/slope.toml) |
 | `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
 | `make supply-blocks` | records the supply current of each block at tt, oscillating, on the extracted core |
 | `make supply-off` | records the supply current of each block with EN low at each corner |
