@@ -46,7 +46,7 @@ of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
 a NAND latch that sequences the switches and drives CLK_OUT.
 
 The figures of this datasheet come from one ``signoff run`` of
-signoff/denro.toml in .ci/run on a clean clone of commit 724462a
+signoff/denro.toml in .ci/run on a clean clone of commit 48787e1
 (2026-12-25), except where a row names a recorded make target. Each figure
 names its source. Extracted means the drawn relax_core with its Magic
 capacitance and the schematics of bandgap, ctat_bias, curvature and
@@ -220,52 +220,59 @@ column for each corner.
      - Source
    * - Frequency after trim, 25 C and 1.8 V (MHz), chosen code
      - 3.96 to 4.04
-     - 3.9922 (29)
-     - 3.9863 (55)
-     - 3.9972 (6)
+     - 3.9899 (29)
+     - 3.9849 (55)
+     - 3.9932 (6)
      - extracted
    * - Drift from the trimmed value, -40 C to 125 C, 1.62 V to 1.98 V (%)
      - at most 2.0 (1.0 goal)
-     - 0.118
-     - 0.292
-     - 0.252
+     - 0.085
+     - 0.347
+     - 0.158
      - extracted
    * - Drift under mismatch, 5 samples at tt (%)
      - at most 2.0
-     - 0.096 to 0.292
+     - 0.112 to 0.304
      - 
      - 
      - extracted
    * - Drift under mismatch, 10 samples at each extreme corner (%),
-       ``make drift-mismatch``
+       ``make drift-mismatch`` on commit cbf3b9c, before the slope trim
      - 
      - 
      - 0.18 to 0.57
      - 0.17 to 0.46
      - extracted
+   * - Drift after both insertions, 10 samples at each extreme corner
+       (%), ``make slope-drift``
+     - 
+     - 
+     - 0.13 to 0.46
+     - 0.22 to 0.44 (8 samples)
+     - extracted
    * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
      - 
-     - 0.089
-     - 0.254
-     - 0.144
+     - 0.086
+     - 0.256
+     - 0.143
      - extracted
    * - Free-running frequency, code 32 (MHz)
      - 3.1 to 5.7
-     - 4.112
-     - 3.259
-     - 5.367
+     - 4.109
+     - 3.255
+     - 5.366
      - extracted
    * - Frequency at code 0 / code 63 (MHz)
      - 
-     - 2.811 / 5.339
-     - 2.233 / 4.218
-     - 3.667 / 6.972
+     - 2.808 / 5.336
+     - 2.229 / 4.214
+     - 3.666 / 6.971
      - extracted
    * - Smallest / largest DAC step of I_SUM (%)
      - 0.2 to 2.0
-     - 0.780 / 1.513
-     - 0.777 / 1.511
-     - 0.781 / 1.514
+     - 0.780 / 1.515
+     - 0.777 / 1.514
+     - 0.781 / 1.515
      - schematic
    * - Slope step, change of f(125 C)/f(-40 C), smallest / largest (%)
      - 0.08 to 0.18
@@ -293,15 +300,15 @@ column for each corner.
      - extracted
    * - Frequency error 20 us after EN rises (%)
      - at most 1.0
-     - 0.0098
-     - 0.0132
-     - 0.0041
+     - 0.0130
+     - 0.0181
+     - 0.0054
      - extracted
    * - Frequency error 20 us after a 10 us supply ramp starts (%)
      - at most 1.0
-     - 0.0102
-     - 0.0135
-     - 0.0040
+     - 0.0129
+     - 0.0188
+     - 0.0054
      - extracted
    * - Bandgap output within 1% after a ramp or enable (us)
      - at most 15
@@ -329,9 +336,9 @@ column for each corner.
      - schematic
    * - Hinge currents settled after EN rises (us)
      - at most 10
-     - 5.37
-     - 5.57
-     - 3.92
+     - 5.50
+     - 5.98
+     - 4.03
      - schematic
    * - Current of the hinge that is off, far end of the range (nA)
      - at most 1.0
@@ -341,7 +348,7 @@ column for each corner.
      - schematic
    * - Supply current, oscillating (uA)
      - at most 160
-     - 86.5
+     - 86.7
      - 
      - 
      - extracted
@@ -353,9 +360,9 @@ column for each corner.
      - estimate, schematic
    * - Model against transistors, codes 0, 32, 63 (%)
      - at most 0.5
-     - 0.019
-     - 0.075
-     - 0.025
+     - 0.010
+     - 0.073
+     - 0.018
      - model
    * - Mismatch samples trimmed within 1% (%), 200 samples
      - at least 99 (goal)
@@ -365,7 +372,8 @@ column for each corner.
      - model
 
 The drift and its 1% goal are met at every corner and in every mismatch
-sample. Without the curvature cell both ends of the temperature range lay
+sample at the nominal slope code 8, which is what a part tested at one
+temperature keeps. Without the curvature cell both ends of the temperature range lay
 about 1% low at every corner, the curvature of VEB and of res_high_po left
 once the slope is nulled. The cell lengthens the bandgap's settling after a
 supply ramp at ss_cold from 12.42 us to 13.50 us. The bg_start bench
@@ -549,27 +557,27 @@ following table.
      - Routed
    * - Setup slack, slow corner (ns)
      - at least 0
-     - 0.482
+     - 0.634
    * - Hold slack, slow corner (ns)
      - at least 0
-     - 0.322
+     - 0.295
    * - Setup slack, fast corner (ns)
      - at least 0
-     - 2.542
+     - 2.325
    * - Hold slack, fast corner (ns)
      - at least 0
-     - 0.118
+     - 0.104
    * - Routing and antenna violations
      - 0
      - 0
    * - Die (um), standard cells
      - 
-     - 101 by 101, 702 cells and 67 flip-flops
+     - 123.4 by 123.4, 933 cells and 121 flip-flops
 
-The asynchronous inputs (rst_n, osc_clk, start, code_stored) land on
-synchronisers or are static, and carry a 3 ns bound with no hold check.
-trim is bounded to one reference period, because it drives the DAC's
-input inverters and no register.
+The asynchronous inputs (rst_n, osc_clk, start, slope_search and the
+stored words) land on synchronisers or are static, and carry a 3 ns bound
+with no hold check. trim and slope are bounded to one reference period,
+because they drive the summer's input inverters and no register.
 
 7. Production trim procedure
 ============================
@@ -581,7 +589,7 @@ pins rst_n, start, slope_search, clk_ref, busy, counting, done, timed_out,
 out_of_range, code_found, count_found and slope_found of denro_trim, with
 EN of the macro and CLK_OUT routed to osc_clk, and it writes three words to
 the SoC's non-volatile store: the trim code (6 bits), the 25 C count
-(14 bits) and the slope code with its MSB inverted (4 bits).
+plus 12 (14 bits) and the slope code with its MSB inverted (4 bits).
 
 The steps of the first insertion, at 25 C and 1.8 V, are:
 
@@ -599,7 +607,7 @@ The steps of the first insertion, at 25 C and 1.8 V, are:
    anything else, because a search that lost clk_ref stays on its trial
    code.
 5. Read the flags. done high and out_of_range low is a good trim: write
-   code_found and count_found to the store. timed_out high (a stopped
+   code_found, and count_found plus 12, to the store. timed_out high (a stopped
    oscillator) or out_of_range high rejects the part.
 
 The test time is about 25 us of settling, the search and the count, under
@@ -633,8 +641,13 @@ points the logic bench found the trimmed frequency within 0.715% of
 sign-off run). The drift from the trimmed value comes on top (section 4).
 The second insertion rotates the curve about 25 C, which leaves the 25 C
 frequency in place to about 0.012% a slope step. Over a sweep of slope
-errors the logic bench found the slope code within 0.48 of a step of the
-code that brings the 125 C count nearest the stored count (0.059% of f).
+errors the logic bench found the slope code within 0.47 of a step of the
+code that brings the 125 C count nearest the stored count (0.054% of f).
+The tester stores the count plus 12, which aims the search about two
+steps (0.15% of f) below the 25 C frequency on purpose, because the cold
+end of the curve lies low at ss and the best code there lies one to four
+steps below the one that matches 125 C to 25 C (design notes, section
+1.10).
 The share of mismatch samples within 0.5% over temperature and supply
 after one and after both insertions is given in section 9.
 
@@ -686,20 +699,22 @@ noise of the summer's mirror devices.
 9. Real-number model
 ====================
 
-model/denro_osc.sv gives CLK_OUT against EN, TRIM, temperature and supply
-for the SoC's chip simulations. Its ports are the macro's EN, TRIM[5:0] and
-CLK_OUT, plus the real inputs temp_c and vdda. It computes
+model/denro_osc.sv gives CLK_OUT against EN, TRIM, SLOPE, temperature and
+supply for the SoC's chip simulations. Its ports are the macro's EN,
+TRIM[5:0], SLOPE[3:0] and CLK_OUT, plus the real inputs temp_c and vdda. It
+computes
 
-    I_SUM = I_UNIT(T, V)·(66 + Σ w_k·TRIM[k])
+    I_SUM = I_UNIT(T, V)·(65.875 + Σ w_k·TRIM[k] + (SLOPE - 8)·s(T))
 
     half period = K(T, V)/I_SUM + t_d(T, V)
 
 with K = C_eff·VTH_eff and the segment weights w_k. I_SUM has cubic
 temperature and quadratic supply terms. K has the same forms, times
 (1 - K_HOT·max(0, T - T_HOT) - K_COLD·max(0, T_COLD - T)), the two hinges
-of the curvature cell. t_d has a linear temperature and a quadratic supply
-term. The first edge comes 1 us after EN rises, EN low stops the clock at
-once, and the clock holds while TRIM is unknown. The model runs in Icarus
+of the curvature cell. The slope step s(T) is quadratic in temperature
+and nearly zero at 25 C. t_d has a linear temperature and a quadratic
+supply term. The first edge comes 1 us after EN rises, EN low stops the
+clock at once, and the clock holds while TRIM or SLOPE is unknown. The model runs in Icarus
 and in Verilator with ``--timing``, and ``make test`` checks its frequency,
 enable and unknown-code behaviour in both.
 
@@ -710,19 +725,74 @@ at the currents of codes 0, 32 and 63, and then compares the model with the
 whole circuit at those codes. The defaults in the file are the tt fit. The
 model is checked against the transistors only at each corner's own
 temperature and supply. Its drift over the range at the code nearest
-4.00 MHz, read on a 5 K grid at the three supplies, is 0.23% at tt, 0.24% at
-ss_cold and 0.27% at ff_hot (model bench figure ``drift_pct``, in the same
-sign-off run), against 0.12%, 0.29% and 0.25% from the drift bench on the
+4.00 MHz, read on a 5 K grid at the three supplies, is 0.17% at tt, 0.25% at
+ss_cold and 0.21% at ff_hot (model bench figure ``drift_pct``, in the same
+sign-off run), against 0.08%, 0.35% and 0.16% from the drift bench on the
 transistors, so the model's drift is good to about 0.1%.
+
+The bench's 200 mismatch samples draw the DAC and slope segment errors,
+the half periods and a tilt of I_SUM over temperature, whose spread (0.18%
+hot to cold, 1 sigma) comes from the seeded DC runs of the bias at -40 C
+and 125 C. They carry no spread of the hinge knees and no change of the
+supply term, so they read lower than the transistors after the 25 C
+insertion alone. Each sample is
+trimmed as in production, the frequency search at 25 C and 1.8 V and then
+the slope search at 125 C against the stored count plus 12, both by
+denro_trim in Icarus, and its worst deviation over the 5 K grid at the
+three supplies is read at its own codes and at slope code 8. The results
+are listed in the following table (model bench, in the same sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Samples within 0.5% after both insertions (%)
+     - 100
+     - 100
+     - 100
+   * - Worst sample after both insertions (%)
+     - 0.304
+     - 0.329
+     - 0.359
+   * - Samples within 0.5% after the 25 C insertion alone (%)
+     - 100
+     - 100
+     - 100
+   * - Worst sample after the 25 C insertion alone (%)
+     - 0.407
+     - 0.458
+     - 0.455
+   * - Slope codes found
+     - 3 to 11
+     - 0 to 8
+     - 4 to 10
+
+On the transistors, ``make slope-drift`` ran both insertions on ten seeded
+samples at ss_cold and at ff_hot, each with its own slope search (the
+search carried out in the deck's control script with short records, the
+drift bench's points at the codes found). The ss_cold samples drifted by
+0.13% to 0.46% and the ff_hot samples by 0.22% to 0.44%, with slope codes 0
+to 8 and 5 to 8. Two ff_hot samples failed an operating point and are void
+(section 10). Without the slope insertion the same kind of samples drifted
+by 0.18% to 0.57% at ss_cold and 0.17% to 0.46% at ff_hot (``make
+drift-mismatch``, before the slope trim). ``make slope-search`` ran both
+searches of denro_trim in d_cosim around the whole circuit at tt, given in
+the README.
 
 10. Open items
 ==============
 
 The items that are not met are listed in signoff/pending and printed by
-every CI run. They are the supply spread at ss_cold (0.25% against an aim
+every CI run. They are the supply spread at ss_cold (0.26% against an aim
 of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to 7.6 ns
 against about 3 ns in the drift budget), the trim bench's internal 128 MHz
 reference, the settling of the bias in the first cycles of the drift
 bench's records (up to about 0.02% of the drift figures), the hot hinge's
-overshoot of up to 0.31 uA while the bandgap starts, and the trim of the
-temperature slope, which is later work.
+overshoot of up to 0.31 uA while the bandgap starts, the whole-circuit run
+of both searches, which is a recorded make target and not part of CI
+because of its CPU time, and two ff_hot samples of ``make slope-drift``
+whose operating point failed.

@@ -600,3 +600,53 @@ d_cosim libraries are now built from a copy of the shim that shifts a
 ``$isunknown({TRIM, SLOPE})`` returns 1 for two known vectors, so the
 model's clock never started and the logic bench stopped at its time limit.
 The model tests each vector alone.
+
+**The dac bench's DC sweep failed on the new summer.** With the slope units
+in the summer, the dac bench's nodeset and two gmin steps let 55 of its 64
+points at ss_cold fall back to transient operating points, and one landed
+on the zero-current state, so its smallest step read -99.99%. A shunt of
+1 TOhm on every node solved every point at tt but not at ss_cold. The dac
+bench is now a transient like the slope bench: the code steps from 0 to 63
+at 2 us a code from 30 us, which takes about 11 CPU s at ss_cold and reads
+the same steps as before to 0.001% (0.777% and 1.514% at ss_cold, 0.564%
+and 1.730% over the 20 tt samples). The planted DAC fault still reads
+-0.051% at ss_cold.
+
+**The model bench's grid points fell back silently.** With the slope units
+in the summer the model bench stopped at tt on a temperature-grid point
+0.31% off its curve, and the point solved alone gave the same value.
+ngspice's operating point often failed and fell back on its transient
+operating point, which had not settled and read I_SUM 0.2% to 0.8% off,
+and a nodeset 0.5 mV different decided whether a point converged. Each
+operating point of the bench now echoes its name first and ngspice runs
+line-buffered, so a fallback is tied to its point. A point that falls back
+or lies off the curve is solved again alone with up to five other solver
+settings, and the bench stops if none solves it. Every deck of the bench
+carries a 1 TOhm shunt on every node (``rshunt``), which moves I_SUM by
+about 1e-5 and solved all 102 points of a test grid at tt. The summer deck
+holds the core's first ramp at 1.2 V, above VTH, so that its latch has one
+DC state, because two -40 C points at ff_hot found no solution with both
+ramps discharged.
+
+**Aiming the hot search at the 25 C count left the cold end low at
+ss_cold.** In ``make slope-drift`` with the hot search aimed at the stored
+count itself (recorded in build/sweeps/slope_drift_offset0_*), the ten
+ss_cold samples drifted by 0.17% to 0.53% and one lay beyond 0.5% at -40 C
+and 1.62 V. After the search the 125 C points lay within 0.08% of 25 C at
+every sample, and what was left was the cold end of the curvature, which
+the rotation about 25 C does not reach, and the supply spread at -40 C.
+Read against the slope step at each temperature, every ss_cold sample had
+its best code one to four steps below the one found. The tester now stores
+the 25 C count plus 12 counts, which aims the hot search about two steps
+(0.15% of f) below the 25 C frequency. The same target took the ss_cold
+samples to 0.13% to 0.46% and moved the ff_hot samples from 0.11% to
+0.32% up to 0.22% to 0.44%, every sample within 0.5%.
+
+**The slope units' stacks cost a third of every whole-circuit run.** The
+clean-clone CI run of commit 48787e1 took 124.4 CPU minutes against 78.7
+before the slope trim. The osc bench at tt took 37.0 CPU s on the circuits
+before and 49.3 s on the new ones, and a one-off variant with two 1 um by
+16 um devices in each slope unit, one inner node a stack instead of three,
+took 40.2 s and read f 0.05% apart; it is not kept, because every recorded
+run of the slope trim is on the four-device stacks. The figure stands in
+signoff/pending (ci_cpu_time).

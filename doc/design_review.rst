@@ -407,9 +407,14 @@ before the plan was changed. The cases are listed in the following table.
      - The 25 C count of the chosen code is stored with TRIM, the hot
        search aims at that count over 256-cycle windows, and SLOPE is
        stored with its MSB inverted so that a blank store reads code 8.
-     - Not built yet. It is part of the slope trim, which stands in
-       signoff/pending as ``slope_trim`` and comes with its own logic
-       bench cases and whole-circuit slope bench.
+     - ``logic_bench`` cases ``slope_nominal_keeps_code_8`` (a part
+       whose slope needs no change keeps code 8 within one step),
+       ``slope_blank_store_code_8`` and ``slope_sweep_within_1step``, the
+       planted fault tests/faults/slope_aims_1024.patch, which aims the
+       hot search at a fixed 8192 and fails ``logic_bench``, and ``make
+       slope-search`` on the whole circuit (README, section 2.2). The
+       tester stores the count plus 12, which aims the search about two
+       steps low on purpose (design notes, section 1.10).
    * - DR11
      - VTH sees RB in parallel with RA, R2 and Q3 in series, about
        0.34 MOhm, not 1.1 MOhm. Hinge currents of 5 to 7 nA would correct

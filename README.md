@@ -38,44 +38,49 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 724462a (the curvature correction), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 48787e1 (the slope trim), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt. Every drift row is signed off at the nominal slope code 8, which a part tested at one temperature keeps.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9922 (29) | 3.9863 (55) | 3.9972 (6) | met |
-| drift (%) | at most 2.0 | 0.118 | 0.292 | 0.252 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 0.096 to 0.292 | | | met |
-| drift_stretch (%) | at most 1.0 | 0.118 | 0.292 | 0.252 | met, a stretch goal |
-| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.513 | 0.777 / 1.511 | 0.781 / 1.514 | met |
-| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.562 / 1.729 (worst) | | | met |
-| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.112 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.112 | 3.259 | 5.367 | met |
+| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9899 (29) | 3.9849 (55) | 3.9932 (6) | met |
+| drift (%) | at most 2.0 | 0.085 | 0.347 | 0.158 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.112 to 0.304 | | | met |
+| drift_stretch (%) | at most 1.0 | 0.085 | 0.347 | 0.158 | met, a stretch goal |
+| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.515 | 0.777 / 1.514 | 0.781 / 1.515 | met |
+| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.564 / 1.730 (worst) | | | met |
+| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.109 | | | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.109 | 3.255 | 5.366 | met |
 | duty (%) | 45 to 55 | 49.99 | 49.95 | 50.00 | met |
-| duty_mismatch (%) | 45 to 55 | 49.15 to 50.63 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0098 | 0.0132 | 0.0041 | met |
-| startup_ramp (%) | at most 1.0 | 0.0102 | 0.0135 | 0.0040 | met |
-| supply_current (µA) | at most 160 | 86.5 | | | met |
+| duty_mismatch (%) | 45 to 55 | 49.65 to 50.48 | | | met |
+| startup_enable (%) | at most 1.0 | 0.0130 | 0.0181 | 0.0054 | met |
+| startup_ramp (%) | at most 1.0 | 0.0129 | 0.0188 | 0.0054 | met |
+| supply_current (µA) | at most 160 | 86.7 | | | met |
 | bandgap_phase_margin (deg) | at least 45 | 60.2 | 64.1 | 55.8 | met |
 | ctat_phase_margin (deg) | at least 45 | 71.8 | 68.3 | 62.8 | met |
 | bandgap_startup (µs) | at most 15 | 10.81 | 13.50 | 11.17 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 5.37 | 5.57 | 3.92 | met |
+| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 5.50 | 5.98 | 4.03 | met |
 | curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.043 | 0.038 | 0.052 | met |
-| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.019 | 0.075 | 0.025 | met |
+| slope_step_min / slope_step_max (%, project rows), change of f(125 C)/f(-40 C) for one slope step at trim code 32 | at least 0.08 / at most 0.18 | 0.119 / 0.120 | 0.120 / 0.121 | 0.118 / 0.121 | met |
+| slope_range (%, project row), slope code 0 to 15 | at least 1.5 | 1.815 | 1.818 | 1.808 | met |
+| slope_isum25 (%, project row), largest change of I_SUM at 25 C over the slope codes | at most 0.15 | 0.094 | 0.093 | 0.095 | met |
+| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.010 | 0.073 | 0.018 | met |
 | trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
-| logic_bench (failures), 13 cases around the model, no analog corner | 0 | 0 | | | met |
-| logic_reset (unknown output bits at 17 checkpoints, Icarus) | 0 | 0 | | | met |
-| flow_setup_slow / flow_hold_slow (ns), routed, 5% derate | at least 0 | 0.482 / 0.322 | | | met |
-| flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.542 / 0.118 | | | met |
+| slope_trim_share (%, project row), 200 model samples within 0.5% over temperature and supply after both insertions | at least 99 (stretch) | 100 | 100 | 100 | met |
+| logic_bench (failures), 20 cases around the model, no analog corner | 0 | 0 | | | met |
+| logic_reset (unknown output bits at 25 checkpoints, Icarus) | 0 | 0 | | | met |
+| flow_setup_slow / flow_hold_slow (ns), routed, 5% derate | at least 0 | 0.634 / 0.295 | | | met |
+| flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.325 / 0.104 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (101 µm by 101 µm, 702 cells). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the curvature cell the drift was 0.995%, 1.128% and 1.094% at the three corners (the clean-clone run of commit 9d2b43f), and the curvature cell added 1.9 µA of supply current and 1.1 µs to the bandgap's start-up at ss_cold (12.42 µs before). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up), the trim bench's internal reference and the later slope trim. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the slope trim the drift was 0.118%, 0.292% and 0.252% at the three corners (the clean-clone run of commit 724462a). The slope units and the two fixed units of each kind that made room for them moved I_SUM by -0.06% and the nominal slope by about half a step. After both insertions the model's 200 samples lie within 0.30%, 0.33% and 0.36% at the three corners, against 0.41%, 0.46% and 0.45% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees, and on transistors the 25 C insertion alone left up to 0.57% at ss_cold (section 2.2). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up, CI's CPU time), the trim bench's internal reference, the whole-circuit slope search, which runs outside CI, and two void samples of the recorded slope drift. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
 | the DAC's MSB segment one unit short (tests/faults/dac_msb_short.patch) | dac_step_min, -0.05% at ss_cold |
-| the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 281 failures |
-| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.6% to 18.5% over the corners |
+| the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 645 failures |
+| the hot slope search aimed at a fixed 8192 counts instead of the stored count (tests/faults/slope_aims_1024.patch) | logic_bench, 18 failures |
+| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.5% to 17.9% over the corners |
 | the second comparator's inputs swapped in the layout (signoff/relax_core.toml) | LVS |
 
 ### 2.1 The drawn core
@@ -113,6 +118,18 @@ The figures of the recorded make targets `make drift-mismatch`, `make curvature-
 
 Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.037% of each other, which is the settling listed in signoff/pending (drift_record_settling).
 
+The slope trim's recorded targets ran on the circuits and logic of commit 45ee861 to c8078e8 (extracted core, 2026-12-25), with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
+
+| Run | Figure | Result |
+|---|---|---|
+| `make slope-drift`, 10 samples at ss_cold | drift after both insertions (%), slope codes | 0.13 to 0.46, codes 0 to 8, every sample within 0.5 |
+| `make slope-drift`, 10 samples at ff_hot | drift after both insertions (%), slope codes | 0.22 to 0.44 in 8 samples, codes 5 to 8; samples 1 and 3 void, their operating point at 25 C failed |
+| `make slope-drift`, both corners | supply spread (%) | 0.11 to 0.35 |
+| `make slope-search`, tt | codes and count found by denro_trim in d_cosim | trim code 29, count 8213 stored as 8225, slope code 6, no flag; 127.7 µs for the 25 C insertion and 324.9 µs for the 125 C one |
+| `make slope-search`, tt | f at -40 C and 125 C against 25 C, 1.8 V, after both insertions, read with both codes from the store at power-up (%) | +0.154 and -0.129 (row slope_search_drift, at most 0.5, met) |
+
+A first run of `make slope-drift` with the hot search aimed at the stored count itself, before the offset was added to the deck, gave 0.17% to 0.53% at ss_cold, one sample beyond 0.5% at -40 C and 1.62 V, and 0.11% to 0.32% at ff_hot, with the same two ff_hot samples void (design notes, section 1.10).
+
 The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
 
 The supply current of each block, and the supply current with EN low, come from `make supply-blocks` and `make supply-off` (extracted core, the circuits of commit a9451bb, before the curvature cell's units were raised), given in the datasheet, sections 4.1 and 4.2. At tt the blocks draw 13.40 µA (bandgap), 7.63 µA (ctat_bias), 1.05 µA (curvature), 15.95 µA (current_summer) and 47.60 µA (relax_core, with its output buffer), 85.64 µA in all. The larger hinge units of commit cbf3b9c raise the total to 86.49 µA (supply bench). With EN low the macro draws 7.1 nA at tt, 0.54 nA at ss_cold and 5.45 µA at ff_hot, almost all of it in off short-channel PMOS of relax_core and the summer.
@@ -138,6 +155,9 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | 9d2b43f | 2026-12-25 | third | 21.4 | 80.0 | PASS | PASS |
 | 5c61bcc | 2026-12-25 | this host | 17.9 | 91.3 | PASS | PASS |
 | 724462a | 2026-12-25 | this host | 14.5 | 78.7 | PASS | PASS |
+| 48787e1 | 2026-12-25 | this host | 26.3 | 124.4 | PASS | PASS |
+
+The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. Most of the increase is in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
 
 The run of commit 724462a took 868.3 s of wall time and 78.70 CPU minutes (user 4665.5 s and system 56.4 s of the run's children). The run of commit 5c61bcc before it, on the same host with the same benches but for a curvature cell of fewer units and the curvature bench's transient fallback, which no point of that run needed, took 1075.8 s and 91.25 CPU minutes (user 5404.4 s and system 70.8 s), so runs of nearly the same work on this host moved by 16%. Against the run of commit 9d2b43f on the third host (80.0 CPU minutes), the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
