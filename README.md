@@ -180,7 +180,7 @@ The make targets are listed in the following table.
 | `make` | builds the trim logic for d_cosim and the core's layout, and runs the oscillator bench at tt |
 | `make layout` | draws relax_core into build/layout/relax_core.gds |
 | `make layout-png` | redraws doc/relax_core_layout.png from that GDS |
-| `make test` | runs the tests of the clock and curvature measurements, and the model's check in Icarus and in Verilator |
+| `make test` | runs the tests of the clock, curvature and slope measurements, and the model's check in Icarus and in Verilator |
 | `make logic` | runs the trim logic's testbench and reset test in Icarus |
 | `make flow` | takes denro_trim through OpenROAD-flow-scripts into build/flow/work |
 | `make plots` | redraws the datasheet's curves from build/signoff/denro, the output of the last `signoff run` |
