@@ -650,3 +650,12 @@ before and 49.3 s on the new ones, and a one-off variant with two 1 um by
 took 40.2 s and read f 0.05% apart; it is not kept, because every recorded
 run of the slope trim is on the four-device stacks. The figure stands in
 signoff/pending (ci_cpu_time).
+
+**The logic kept its first run's stored code.** The first ``make
+slope-search`` read trim code 0 in the 125 C insertion and at power-up,
+found slope code 15 with out_of_range, and read 2.80 MHz at 25 C. d_cosim
+passes an input to the logic only when it changes, and the logic keeps its
+state across the runs of one deck, so the stored words that the script
+loaded from DC sources never reached it. The deck now presents every
+stored bit inverted until 10 ns and then true, as a store read after
+power-up, and the same run found slope code 6 with no flag.
