@@ -640,7 +640,16 @@ its best code one to four steps below the one found. The tester now stores
 the 25 C count plus 12 counts, which aims the hot search about two steps
 (0.15% of f) below the 25 C frequency. The same target took the ss_cold
 samples to 0.13% to 0.46% and moved the ff_hot samples from 0.11% to
-0.32% up to 0.22% to 0.44%, every sample within 0.5%.
+0.32% up to 0.16% to 0.43%, every sample within 0.5%.
+
+**Two ff_hot samples lost their operating point.** In both runs of ``make
+slope-drift`` above, ff_hot samples 1 and 3 failed gmin and source stepping
+(sample 1 at 25 C and trim code 0, sample 3 at -40 C), and their transient
+operating points ran past the 30-minute limit. With a 1 TOhm shunt on every
+node, as in the model bench, all ten ff_hot samples ran. One -40 C point
+in each of samples 1, 3, 9 and 10 still started from a transient operating
+point, and those records step by at most 0.076% from cycle to cycle, as
+the others do. The ff_hot figures are from that run.
 
 **The slope units' stacks cost a third of every whole-circuit run.** The
 clean-clone CI run of commit 48787e1 took 124.4 CPU minutes against 78.7

@@ -58,6 +58,9 @@ CLOAD clk_out 0 0.2p
 
 * The running core has no operating point with a resolved latch, so the
 * latch and both ramps are held during the operating point and let go at 0.
+* A 1 TOhm shunt on every node, as in the model bench, because two ff_hot
+* samples lost their operating point without it.
+.options rshunt=1e12
 .ic v(xdut.xcore.q1)={vdd} v(xdut.xcore.q2)=0 v(xdut.isum1)=0 v(xdut.isum2)=0
 
 .control
