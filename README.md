@@ -118,7 +118,7 @@ The figures of the recorded make targets `make drift-mismatch`, `make curvature-
 
 Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.037% of each other, which is the settling listed in signoff/pending (drift_record_settling).
 
-The slope trim's recorded targets ran on the circuits and logic of commit 45ee861 to c8078e8 (extracted core, 2026-12-25), with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
+The slope trim's recorded targets ran on the circuits and logic of commits 45ee861 to c8078e8 (extracted core, 2026-12-25), the ff_hot run of `make slope-drift` with the shunt of commit 72803b0, with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
 
 | Run | Figure | Result |
 |---|---|---|
