@@ -247,7 +247,7 @@ column for each corner.
        (%), ``make slope-drift``
      - 
      - 
-     - 0.13 to 0.46
+     - 0.13 to 0.50
      - 0.16 to 0.43
      - extracted
    * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
@@ -775,8 +775,10 @@ On the transistors, ``make slope-drift`` ran both insertions on ten seeded
 samples at ss_cold and at ff_hot, each with its own slope search (the
 search carried out in the deck's control script with short records, the
 drift bench's points at the codes found). The ss_cold samples drifted by
-0.13% to 0.46% and the ff_hot samples by 0.16% to 0.43%, with slope codes 0
-to 8 and 5 to 8. Without the slope insertion the same kind of samples drifted
+0.13% to 0.50% and the ff_hot samples by 0.16% to 0.43%, with slope codes 0
+to 8 and 5 to 8. One ss_cold sample reads 0.501% at -40 C and 1.62 V, just
+beyond 0.5%, and 0.456% in a run without the deck's 1 TOhm shunt
+(section 10). Without the slope insertion the same kind of samples drifted
 by 0.18% to 0.57% at ss_cold and 0.17% to 0.46% at ff_hot (``make
 drift-mismatch``, before the slope trim). ``make slope-search`` ran both
 searches of denro_trim in d_cosim around the whole circuit at tt, given in
@@ -793,5 +795,5 @@ reference, the settling of the bias in the first cycles of the drift
 bench's records (up to about 0.02% of the drift figures), the hot hinge's
 overshoot of up to 0.31 uA while the bandgap starts, the whole-circuit run
 of both searches, which is a recorded make target and not part of CI
-because of its CPU time, and the CPU time of CI, which the slope trim
-raised by 58%.
+because of its CPU time, one ss_cold sample of ``make slope-drift`` at
+0.501%, and the CPU time of CI, which the slope trim raised by 58%.

@@ -649,7 +649,13 @@ operating points ran past the 30-minute limit. With a 1 TOhm shunt on every
 node, as in the model bench, all ten ff_hot samples ran. One -40 C point
 in each of samples 1, 3, 9 and 10 still started from a transient operating
 point, and those records step by at most 0.076% from cycle to cycle, as
-the others do. The ff_hot figures are from that run.
+the others do. The ss_cold samples run again with the shunt moved only
+their -40 C points at 1.62 V and 1.98 V, each of which starts from a new
+operating point after the supply changes, by up to 0.05%, and sample 5
+went from 0.456% to 0.501% at -40 C and 1.62 V. The records are read from
+0.3 us, while the bias still settles (signoff/pending,
+drift_record_settling), so two starting points give two readings. The
+figures of the README and the datasheet are from the runs with the shunt.
 
 **The slope units' stacks cost a third of every whole-circuit run.** The
 clean-clone CI run of commit 48787e1 took 124.4 CPU minutes against 78.7

@@ -118,18 +118,18 @@ The figures of the recorded make targets `make drift-mismatch`, `make curvature-
 
 Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.037% of each other, which is the settling listed in signoff/pending (drift_record_settling).
 
-The slope trim's recorded targets ran on the circuits and logic of commits 45ee861 to c8078e8 (extracted core, 2026-12-25), the ff_hot run of `make slope-drift` with the shunt of commit 72803b0, with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
+The slope trim's recorded targets ran on the circuits and logic of commits 45ee861 to c8078e8 (extracted core, 2026-12-25), the runs of `make slope-drift` with the shunt of commit 72803b0, with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
 
 | Run | Figure | Result |
 |---|---|---|
-| `make slope-drift`, 10 samples at ss_cold | drift after both insertions (%), slope codes | 0.13 to 0.46, codes 0 to 8, every sample within 0.5 |
+| `make slope-drift`, 10 samples at ss_cold | drift after both insertions (%), slope codes | 0.13 to 0.50, codes 0 to 8; sample 5 reads 0.501 at -40 C and 1.62 V, a miss, and read 0.456 in the same run without the shunt |
 | `make slope-drift`, 10 samples at ff_hot | drift after both insertions (%), slope codes | 0.16 to 0.43, codes 5 to 8, every sample within 0.5 |
 | `make slope-drift`, both corners | supply spread (%) | 0.11 to 0.35 |
 | `make slope-drift`, ff_hot | points started from a transient operating point | one -40 C point in each of samples 1, 3, 9 and 10, whose records step by at most 0.076% from cycle to cycle, as the others do |
 | `make slope-search`, tt | codes and count found by denro_trim in d_cosim | trim code 29, count 8213 stored as 8225, slope code 6, no flag; 127.7 µs for the 25 C insertion and 324.9 µs for the 125 C one |
 | `make slope-search`, tt | f at -40 C and 125 C against 25 C, 1.8 V, after both insertions, read with both codes from the store at power-up (%) | +0.154 and -0.129 (row slope_search_drift, at most 0.5, met) |
 
-A first run of `make slope-drift` with the hot search aimed at the stored count itself, before the offset was added to the deck, gave 0.17% to 0.53% at ss_cold, one sample beyond 0.5% at -40 C and 1.62 V, and 0.11% to 0.32% at ff_hot. In that run and in the first one with the offset, ff_hot samples 1 and 3 lost their operating point and ran past the 30-minute limit. The deck now puts a 1 TOhm shunt on every node, as the model bench does, and the ff_hot rows above come from a run of that corner with it (design notes, section 1.10).
+A first run of `make slope-drift` with the hot search aimed at the stored count itself, before the offset was added to the deck, gave 0.17% to 0.53% at ss_cold, one sample beyond 0.5% at -40 C and 1.62 V, and 0.11% to 0.32% at ff_hot. In that run and in the first one with the offset, ff_hot samples 1 and 3 lost their operating point and ran past the 30-minute limit. The deck now puts a 1 TOhm shunt on every node, as the model bench does, and the rows above come from runs with it (design notes, section 1.10). Without the shunt the ss_cold samples read 0.13% to 0.46%. The shunt moved only the -40 C points at 1.62 V and 1.98 V, by up to 0.05%, which start from a new operating point after the supply changes, and took sample 5 over 0.5%. That miss stands in signoff/pending (slope_drift_mismatch).
 
 The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
 
