@@ -4,11 +4,11 @@ DENRO summed current over the trim codes
 * ----------------------------------------------------------------------------
 * The bias starts from EN low, and the code then steps from 0 to 63 with
 * ISUM1 held at the ramp's mid voltage, on the real bandgap, ctat_bias and
-* current_summer. relax_core is left out. It
-* reaches VBP and VTH only through MOS gates, and the kit's MOS models carry
-* no gate current (igcmod = igbmod = 0), so at DC it loads neither line.
-* With it in, each of the 64 points took twice the CPU time for the same
-* figures.
+* current_summer. relax_core is left out. It reaches VBP and VTH only
+* through MOS gates, and the kit's MOS models carry no gate current
+* (igcmod = igbmod = 0), so once a code has settled it loads neither line.
+* In the bench's earlier DC sweep, each of the 64 points took twice the CPU
+* time with it in, for the same figures.
 
 * ----------------------------------------------------------------------------
 * Supply and controls

@@ -22,7 +22,8 @@ XSD  DUMP  TRIMQ SEG  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * Slope steering cell
 * ----------------------------------------------------------------------------
 * SLOPE high sends the PTAT segment to SUM and the CTAT segment to DUMP, low
-* the other way round, so SUM always holds one of two equal currents at 25 C.
+* the other way round, so SUM always holds one of two currents that are
+* nearly equal at 25 C.
 
 .subckt summer_slope_steer VDDA VSSA SLOPE SEGP SEGC SUM DUMP
 XN1  SLOPEB SLOPE  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ input inverter
@@ -93,7 +94,7 @@ XW5  VDDA VSSA TRIM5 SEG5 SUM DUMP summer_steer
 * slope trim, binary
 * A slope unit is four unit lengths in series, a quarter of a unit, and
 * stays in the unit's own model bin so that it tracks the unit over
-* temperature. Moving one from CTAT to PTAT tilts f by about 0.15% from
+* temperature. Moving one from CTAT to PTAT tilts f by about 0.12% from
 * -40 C to 125 C at trim code 32. Segment k of each kind holds 2^k slope
 * units, and m on each device of a stack puts the stacks in parallel.
 XSPA0 SPA0 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
