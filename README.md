@@ -157,8 +157,9 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | 5c61bcc | 2026-12-25 | this host | 17.9 | 91.3 | PASS | PASS |
 | 724462a | 2026-12-25 | this host | 14.5 | 78.7 | PASS | PASS |
 | 48787e1 | 2026-12-25 | this host | 26.3 | 124.4 | PASS | PASS |
+| 73bebf9 | 2026-12-25 | this host | 25.1 | 127.5 | PASS | PASS |
 
-The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. Most of the increase is in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
+The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase is in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
 
 The run of commit 724462a took 868.3 s of wall time and 78.70 CPU minutes (user 4665.5 s and system 56.4 s of the run's children). The run of commit 5c61bcc before it, on the same host with the same benches but for a curvature cell of fewer units and the curvature bench's transient fallback, which no point of that run needed, took 1075.8 s and 91.25 CPU minutes (user 5404.4 s and system 70.8 s), so runs of nearly the same work on this host moved by 16%. Against the run of commit 9d2b43f on the third host (80.0 CPU minutes), the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
