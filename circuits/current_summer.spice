@@ -92,43 +92,28 @@ XW4  VDDA VSSA TRIM4 SEG4 SUM DUMP summer_steer
 XW5  VDDA VSSA TRIM5 SEG5 SUM DUMP summer_steer
 
 * slope trim, binary
-* A slope unit is four unit lengths in series, a quarter of a unit, and
-* stays in the unit's own model bin so that it tracks the unit over
-* temperature. Moving one from CTAT to PTAT tilts f by about 0.12% from
-* -40 C to 125 C at trim code 32. Segment k of each kind holds 2^k slope
-* units, and m on each device of a stack puts the stacks in parallel.
-XSPA0 SPA0 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSPB0 SPB0 VBP  SPA0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSPC0 SPC0 VBP  SPB0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSPD0 SP0  VBP  SPC0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSCA0 SCA0 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSCB0 SCB0 VBPC SCA0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSCC0 SCC0 VBPC SCB0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSCD0 SC0  VBPC SCC0 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1  $ LSB
-XSPA1 SPA1 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSPB1 SPB1 VBP  SPA1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSPC1 SPC1 VBP  SPB1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSPD1 SP1  VBP  SPC1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSCA1 SCA1 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSCB1 SCB1 VBPC SCA1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSCC1 SCC1 VBPC SCB1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSCD1 SC1  VBPC SCC1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ 2 stacks
-XSPA2 SPA2 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSPB2 SPB2 VBP  SPA2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSPC2 SPC2 VBP  SPB2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSPD2 SP2  VBP  SPC2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSCA2 SCA2 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSCB2 SCB2 VBPC SCA2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSCC2 SCC2 VBPC SCB2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSCD2 SC2  VBPC SCC2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 stacks
-XSPA3 SPA3 VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSPB3 SPB3 VBP  SPA3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSPC3 SPC3 VBP  SPB3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSPD3 SP3  VBP  SPC3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSCA3 SCA3 VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSCB3 SCB3 VBPC SCA3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSCC3 SCC3 VBPC SCB3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
-XSCD3 SC3  VBPC SCC3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 stacks
+* A slope unit is a quarter of a unit: two devices of twice the unit's
+* length in series. The upper device of each kind is shared by the kind's
+* four segments, 15 slope units in parallel, and each segment's lower
+* device, 2^k of them in parallel, takes its binary share of that current,
+* as every segment's drain sits at SUM or at DUMP, which the replica holds
+* together. Moving one slope unit from CTAT to PTAT tilts f by about 0.12%
+* from -40 C to 125 C at trim code 32. At 16 um the devices fall in the
+* kit's next length bin from the 8 um units; the slope bench measures the
+* step at every corner. Four 8 um devices in series for each segment, in
+* the unit's own bin, gave the same step within 0.002% but took 32 devices
+* where these take 10, and made every whole-circuit transient about a
+* third slower.
+XSPT SPT  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ shared upper half, 15 slope units
+XSP0 SP0  VBP  SPT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  mult=1   $ LSB
+XSP1 SP1  VBP  SPT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  mult=2   $ 2 slope units
+XSP2 SP2  VBP  SPT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  mult=4   $ 4 slope units
+XSP3 SP3  VBP  SPT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  mult=8   $ 8 slope units
+XSCT SCT  VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ shared upper half, 15 slope units
+XSC0 SC0  VBPC SCT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  mult=1   $ LSB
+XSC1 SC1  VBPC SCT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  mult=2   $ 2 slope units
+XSC2 SC2  VBPC SCT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  mult=4   $ 4 slope units
+XSC3 SC3  VBPC SCT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  mult=8   $ 8 slope units
 
 XS0  VDDA VSSA SLOPE0 SP0 SC0 SUM DUMP summer_slope_steer
 XS1  VDDA VSSA SLOPE1 SP1 SC1 SUM DUMP summer_slope_steer
