@@ -1166,13 +1166,16 @@ def bench():
         raise BenchError("the seeded DC runs repeat the nominal weights, so the kit's mismatch is not on")
 
     # Slope segments: a DAC unit is a PTAT and a CTAT device in parallel, so
-    # one device spreads by sqrt(2) times the unit. A slope unit is four such
-    # devices in series, with half a device's spread, and segment k holds 2^k
-    # of each kind. The PTAT and CTAT halves change by about as much per
-    # kelvin, so the step's slope spreads by the mean of their two errors:
-    # unit_sigma/(2*sqrt(2^k)). The halves also differ at 25 C, by about
-    # 0.01% of I_SUM at 1 sigma, which the model leaves out.
-    slope_sigmas = [unit_sigma / (2.0 * math.sqrt(1 << bit)) for bit in range(4)]
+    # one 1 um by 8 um device spreads by sqrt(2) times the unit. A slope
+    # unit's share is set by its lower 1 um by 16 um device, of twice the
+    # area, which spreads as the unit does; the upper device shared by the
+    # four segments of a kind moves them together, a gain of the step that
+    # the slope search takes up. Segment k holds 2^k slope units of each
+    # kind. The PTAT and CTAT halves change by about as much per kelvin, so
+    # the step's slope spreads by the mean of their two errors:
+    # unit_sigma/(sqrt(2)*sqrt(2^k)). The halves also differ at 25 C, by
+    # about 0.01% of I_SUM at 1 sigma, which the model leaves out.
+    slope_sigmas = [unit_sigma / math.sqrt(2.0 * (1 << bit)) for bit in range(4)]
 
     # Half periods: the core at the code-32 current. The bench's charging
     # source is held free of mismatch (benches/model/core.sp), so the spread
