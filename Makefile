@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch curvature-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch curvature-mismatch corner-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -152,6 +152,15 @@ curvature-mismatch: build
 	for corner in ss_cold ff_hot; do \
 		signoff sim signoff/denro.toml curvature --corner $$corner --samples 10 -j 4 \
 			--out $(BUILD)/sweeps/curvature_mismatch_$$corner || exit 1; \
+	done
+
+# The oscillator and the DAC with ten seeded mismatch samples at the two
+# extreme corners, which the locked duty and DAC-step mismatch rows, run at
+# tt only, do not reach.
+corner-mismatch: build
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/denro.toml osc dac --corner $$corner --samples 10 -j 4 \
+			--out $(BUILD)/sweeps/corner_mismatch_$$corner || exit 1; \
 	done
 
 # Drift after both production trims, the 25 C trim and the slope search at
