@@ -156,12 +156,10 @@ curvature-mismatch: build
 
 # The oscillator and the DAC with ten seeded mismatch samples at the two
 # extreme corners, which the locked duty and DAC-step mismatch rows, run at
-# tt only, do not reach.
+# tt only, do not reach (sweeps/mismatch.toml, rows at the same limits)
 corner-mismatch: build
-	for corner in ss_cold ff_hot; do \
-		signoff sim signoff/denro.toml osc dac --corner $$corner --samples 10 -j 4 \
-			--out $(BUILD)/sweeps/corner_mismatch_$$corner || exit 1; \
-	done
+	signoff sim sweeps/mismatch.toml osc_mismatch dac_mismatch --samples 10 -j 4 \
+		--out $(BUILD)/sweeps/corner_mismatch
 
 # Drift after both production trims, the 25 C trim and the slope search at
 # 125 C, with ten seeded mismatch samples at the two extreme corners. Each
