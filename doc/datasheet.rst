@@ -37,7 +37,8 @@ The signal flow is shown below.
 The summer holds 64 fixed units of each kind, a binary DAC of 1 to 32 units
 and a binary slope trim of 1 to 8 slope units of each kind, so
 I_SUM = I_UNIT·(65.875 + code) at slope code 8. A slope unit is a quarter
-of a unit. Slope bit k sends the PTAT half of its segment to the output and
+of a unit, two devices of twice the unit's length in series, the upper one
+shared by the four segments of its kind. Slope bit k sends the PTAT half of its segment to the output and
 the CTAT half to the dump node when high, and the other way round when low,
 so each slope step moves a quarter unit from CTAT to PTAT. The two currents
 are nearly equal at 25 C, so the step tilts f by about 0.12% from -40 C to
@@ -46,7 +47,7 @@ of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
 a NAND latch that sequences the switches and drives CLK_OUT.
 
 The figures of this datasheet come from one ``signoff run`` of
-signoff/denro.toml in .ci/run on a clean clone of commit 48787e1
+signoff/denro.toml in .ci/run on a clean clone of commit c8c53fe
 (2026-12-25), except where a row names a recorded make target. Each figure
 names its source. Extracted means the drawn relax_core with its Magic
 capacitance and the schematics of bandgap, ctat_bias, curvature and
@@ -220,77 +221,84 @@ column for each corner.
      - Source
    * - Frequency after trim, 25 C and 1.8 V (MHz), chosen code
      - 3.96 to 4.04
-     - 3.9899 (29)
-     - 3.9849 (55)
-     - 3.9932 (6)
+     - 3.9880 (29)
+     - 4.0147 (56)
+     - 3.9909 (6)
      - extracted
    * - Drift from the trimmed value, -40 C to 125 C, 1.62 V to 1.98 V (%)
      - at most 2.0 (1.0 goal)
-     - 0.085
-     - 0.347
-     - 0.158
+     - 0.082
+     - 0.334
+     - 0.182
      - extracted
    * - Drift under mismatch, 5 samples at tt (%)
      - at most 2.0
-     - 0.112 to 0.304
+     - 0.105 to 0.307
      - 
      - 
      - extracted
    * - Drift under mismatch, 10 samples at each extreme corner (%),
-       ``make drift-mismatch`` on commit cbf3b9c, before the slope trim
+       ``make drift-mismatch`` on commit 67198eb, slope code 8
+     - at most 2.0
      - 
-     - 
-     - 0.18 to 0.57
-     - 0.17 to 0.46
+     - 0.14 to 0.48
+     - 0.10 to 0.37
      - extracted
    * - Drift after both insertions, 10 samples at each extreme corner
        (%), ``make slope-drift``
      - 
      - 
-     - 0.13 to 0.50
-     - 0.16 to 0.43
+     - 0.15 to 0.32
+     - 0.19 to 0.37
      - extracted
    * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
      - 
      - 0.086
      - 0.256
-     - 0.143
+     - 0.144
      - extracted
    * - Free-running frequency, code 32 (MHz)
      - 3.1 to 5.7
-     - 4.109
-     - 3.255
-     - 5.366
+     - 4.108
+     - 3.254
+     - 5.363
      - extracted
    * - Frequency at code 0 / code 63 (MHz)
      - 
-     - 2.808 / 5.336
-     - 2.229 / 4.214
-     - 3.666 / 6.971
+     - 2.806 / 5.335
+     - 2.228 / 4.213
+     - 3.663 / 6.969
      - extracted
    * - Smallest / largest DAC step of I_SUM (%)
      - 0.2 to 2.0
      - 0.780 / 1.515
-     - 0.777 / 1.514
-     - 0.781 / 1.515
+     - 0.777 / 1.513
+     - 0.781 / 1.516
+     - schematic
+   * - Smallest / largest DAC step under mismatch (%), 20 samples at tt,
+       10 at each extreme corner (``make corner-mismatch``, commit 67198eb)
+     - 0.2 to 2.0
+     - 0.564 / 1.731
+     - 0.299 / 1.782
+     - 0.740 / 1.676
      - schematic
    * - Slope step, change of f(125 C)/f(-40 C), smallest / largest (%)
      - 0.08 to 0.18
-     - 0.119 / 0.120
-     - 0.120 / 0.121
-     - 0.118 / 0.121
+     - 0.121 / 0.122
+     - 0.121 / 0.123
+     - 0.120 / 0.123
      - schematic
    * - Slope range, code 0 to 15 (%)
      - at least 1.5
-     - 1.815
-     - 1.818
-     - 1.808
+     - 1.843
+     - 1.847
+     - 1.838
      - schematic
    * - Largest change of I_SUM at 25 C over the slope codes (%)
      - at most 0.15
-     - 0.094
-     - 0.093
+     - 0.096
      - 0.095
+     - 0.097
      - schematic
    * - Duty cycle into 0.2 pF (%)
      - 45 to 55
@@ -298,16 +306,23 @@ column for each corner.
      - 49.95
      - 50.00
      - extracted
+   * - Duty cycle under mismatch (%), 10 samples at each corner
+       (extreme corners: ``make corner-mismatch``, commit 67198eb)
+     - 45 to 55
+     - 49.66 to 50.62
+     - 49.60 to 50.59
+     - 49.67 to 50.65
+     - extracted
    * - Frequency error 20 us after EN rises (%)
      - at most 1.0
-     - 0.0130
-     - 0.0181
-     - 0.0054
+     - 0.0131
+     - 0.0192
+     - 0.0053
      - extracted
    * - Frequency error 20 us after a 10 us supply ramp starts (%)
      - at most 1.0
-     - 0.0129
-     - 0.0188
+     - 0.0131
+     - 0.0202
      - 0.0054
      - extracted
    * - Bandgap output within 1% after a ramp or enable (us)
@@ -336,9 +351,9 @@ column for each corner.
      - schematic
    * - Hinge currents settled after EN rises (us)
      - at most 10
-     - 5.50
+     - 5.55
      - 5.98
-     - 4.03
+     - 4.05
      - schematic
    * - Current of the hinge that is off, far end of the range (nA)
      - at most 1.0
@@ -360,9 +375,9 @@ column for each corner.
      - estimate, schematic
    * - Model against transistors, codes 0, 32, 63 (%)
      - at most 0.5
-     - 0.010
-     - 0.073
-     - 0.018
+     - 0.009
+     - 0.076
+     - 0.017
      - model
    * - Mismatch samples trimmed within 1% (%), 200 samples
      - at least 99 (goal)
@@ -636,12 +651,12 @@ moves the frequency by up to 1.47% (model at tt), so the nearest code lies
 within half a step. The count is resolved to one reference cycle (0.1%)
 and a tie goes to the lower code, so the search can pick the neighbour near
 a boundary. Over 212 process offsets across the trim range and 63 boundary
-points the logic bench found the trimmed frequency within 0.715% of
-4.00 MHz, with a mean of 0.25% (model with its tt defaults, in the same
+points the logic bench found the trimmed frequency within 0.726% of
+4.00 MHz, with a mean of 0.26% (model with its tt defaults, in the same
 sign-off run). The drift from the trimmed value comes on top (section 4).
 The second insertion rotates the curve about 25 C, which leaves the 25 C
 frequency in place to about 0.012% a slope step. Over a sweep of slope
-errors the logic bench found the slope code within 0.47 of a step of the
+errors the logic bench found the slope code within 0.46 of a step of the
 code that brings the 125 C count nearest the stored count (0.054% of f).
 The tester stores the count plus 12, which aims the search about two
 steps (0.15% of f) below the 25 C frequency on purpose, because the cold
@@ -725,9 +740,9 @@ at the currents of codes 0, 32 and 63, and then compares the model with the
 whole circuit at those codes. The defaults in the file are the tt fit. The
 model is checked against the transistors only at each corner's own
 temperature and supply. Its drift over the range at the code nearest
-4.00 MHz, read on a 5 K grid at the three supplies, is 0.17% at tt, 0.25% at
-ss_cold and 0.21% at ff_hot (model bench figure ``drift_pct``, in the same
-sign-off run), against 0.08%, 0.35% and 0.16% from the drift bench on the
+4.00 MHz, read on a 5 K grid at the three supplies, is 0.19% at tt, 0.24% at
+ss_cold and 0.22% at ff_hot (model bench figure ``drift_pct``, in the same
+sign-off run), against 0.08%, 0.33% and 0.18% from the drift bench on the
 transistors, so the model's drift is good to about 0.1%.
 
 The bench's 200 mismatch samples draw the DAC and slope segment errors,
@@ -755,34 +770,36 @@ are listed in the following table (model bench, in the same sign-off run).
      - 100
      - 100
    * - Worst sample after both insertions (%)
-     - 0.304
-     - 0.329
-     - 0.359
+     - 0.320
+     - 0.307
+     - 0.369
    * - Samples within 0.5% after the 25 C insertion alone (%)
      - 100
      - 100
      - 100
    * - Worst sample after the 25 C insertion alone (%)
-     - 0.407
-     - 0.458
-     - 0.455
+     - 0.430
+     - 0.456
+     - 0.473
    * - Slope codes found
      - 3 to 11
-     - 0 to 8
+     - 0 to 9
      - 4 to 10
 
 On the transistors, ``make slope-drift`` ran both insertions on ten seeded
 samples at ss_cold and at ff_hot, each with its own slope search (the
 search carried out in the deck's control script with short records, the
-drift bench's points at the codes found). The ss_cold samples drifted by
-0.13% to 0.50% and the ff_hot samples by 0.16% to 0.43%, with slope codes 0
-to 8 and 5 to 8. One ss_cold sample reads 0.501% at -40 C and 1.62 V, just
-beyond 0.5%, and 0.456% in a run without the deck's 1 TOhm shunt
-(section 10). Without the slope insertion the same kind of samples drifted
-by 0.18% to 0.57% at ss_cold and 0.17% to 0.46% at ff_hot (``make
-drift-mismatch``, before the slope trim). ``make slope-search`` ran both
-searches of denro_trim in d_cosim around the whole circuit at tt, given in
-the README.
+drift bench's points at the codes found; commit 689163d). The ss_cold
+samples drifted by 0.15% to 0.32% and the ff_hot samples by 0.19% to
+0.37%, with slope codes 0 to 7 and 5 to 8, every sample within 0.5%. On
+the first slope units, stacks of four devices, the same target gave 0.13%
+to 0.50% at ss_cold, one sample at 0.501%, and 0.16% to 0.43% at ff_hot;
+the seeded samples of the two circuits are not the same parts, so the
+worst of ten moves between them. Without the slope insertion the same kind
+of samples drifted by 0.18% to 0.57% at ss_cold and 0.17% to 0.46% at
+ff_hot (``make drift-mismatch``, before the slope trim). ``make
+slope-search`` ran both searches of denro_trim in d_cosim around the whole
+circuit at tt, given in the README.
 
 10. Open items
 ==============
@@ -795,5 +812,5 @@ reference, the settling of the bias in the first cycles of the drift
 bench's records (up to about 0.02% of the drift figures), the hot hinge's
 overshoot of up to 0.31 uA while the bandgap starts, the whole-circuit run
 of both searches, which is a recorded make target and not part of CI
-because of its CPU time, one ss_cold sample of ``make slope-drift`` at
-0.501%, and the CPU time of CI, which the slope trim raised by 58%.
+because of its CPU time, and the CPU time of CI, which the slope trim
+raised by 43%.

@@ -550,18 +550,20 @@ applies to the idle current, and nothing was changed.
 ---------------
 
 The summer's slope trim holds binary segments of 1, 2, 4 and 8 slope
-units of each kind. A slope unit is four 1 um by 8 um devices in series, a
-quarter of a unit in the unit's own model bin, so the PTAT and CTAT slope
-units track the fixed units over temperature. Each slope bit sends one kind
-of its segment to SUM and the other to DUMP through one buffer and four
-switches. Two fixed units of each kind were taken out to make room for the
-3.75 units that the slope trim adds at code 8. One step tilts
-f(125 C)/f(-40 C) by 0.118% to 0.121% at trim code 32 and moves I_SUM at
-25 C by about 0.012%, 0.094% at most over the 16 codes (``slope`` bench,
-schematic, tt, ss_cold and ff_hot). The sixteen codes span 1.81%, about
-3.9 sigma each way of the 0.23% hot-to-cold spread that the bandgap's
-offset leaves. The step is a little finer than the 0.15% of the plan, which
-halves the rounding residual and still covers the spread.
+units of each kind. A slope unit is a quarter of a unit: two 1 um by 16 um
+devices in series. The upper device of each kind is shared by the kind's
+four segments, and each segment's lower device takes its binary share,
+because every segment's drain sits at SUM or at DUMP, which the replica
+holds together. Each slope bit sends one kind of its segment to SUM and the
+other to DUMP through one buffer and four switches. Two fixed units of each
+kind were taken out to make room for the 3.75 units that the slope trim adds
+at code 8. One step tilts f(125 C)/f(-40 C) by 0.120% to 0.123% at trim
+code 32 and moves I_SUM at 25 C by about 0.012%, 0.097% at most over the 16
+codes (``slope`` bench, schematic, tt, ss_cold and ff_hot). The sixteen
+codes span 1.84%, about 4 sigma each way of the 0.23% hot-to-cold spread
+that the bandgap's offset leaves. The step is a little finer than the 0.15%
+of the plan, which halves the rounding residual and still covers the
+spread.
 
 **DC sweeps read false states and sized the first slope units wrong.**
 Under the sign-off's compatibility mode every point of a DC sweep is
@@ -604,13 +606,22 @@ The model tests each vector alone.
 **The dac bench's DC sweep failed on the new summer.** With the slope units
 in the summer, the dac bench's nodeset and two gmin steps let 55 of its 64
 points at ss_cold fall back to transient operating points, and one landed
-on the zero-current state, so its smallest step read -99.99%. A shunt of
-1 TOhm on every node solved every point at tt but not at ss_cold. The dac
-bench is now a transient like the slope bench: the code steps from 0 to 63
-at 2 us a code from 30 us, which takes about 11 CPU s at ss_cold and reads
-the same steps as before to 0.001% (0.777% and 1.514% at ss_cold, 0.564%
-and 1.730% over the 20 tt samples). The planted DAC fault still reads
--0.051% at ss_cold.
+on the zero-current state, so its smallest step read -99.99%. A shunt of 1
+TOhm on every node solved every point at tt but not at ss_cold. The dac
+bench is now a transient like the slope bench, and reads the same steps as
+the DC sweep did to 0.001% (0.777% and 1.514% at ss_cold, 0.564% and 1.730%
+over the 20 tt samples); the planted DAC fault read -0.051% at ss_cold, and
+reads -0.048% with the shorter holds described next (clean-clone CI run of
+commit c8c53fe). The code first stepped at 2 us a code from 30 us, which
+took 11 to 14 CPU s a run against 2 to 3 s for the DC sweep at tt. Each
+code change costs about 100 time points whatever the hold, so 1 us holds
+from 24 us, from pulse sources, save only about a tenth of that, with the
+same steps within 0.001 percentage points. The DC sweep with the shunt,
+tried again on the redrawn slope units, took 1.5 CPU s at tt and ff_hot but
+20 s at ss_cold, where every point failed gmin stepping and was solved by
+source stepping. It is not kept: each of its points is still solved from
+scratch and may land on a false state, as one did on the first slope
+units, where the transient reads every code from the running bias.
 
 **The model bench's grid points fell back silently.** With the slope units
 in the summer the model bench stopped at tt on a temperature-grid point
@@ -654,17 +665,52 @@ their -40 C points at 1.62 V and 1.98 V, each of which starts from a new
 operating point after the supply changes, by up to 0.05%, and sample 5
 went from 0.456% to 0.501% at -40 C and 1.62 V. The records are read from
 0.3 us, while the bias still settles (signoff/pending,
-drift_record_settling), so two starting points give two readings. The
-figures of the README and the datasheet are from the runs with the shunt.
+drift_record_settling), so two starting points give two readings. On the
+redrawn slope units below, ``make slope-drift`` with the shunt gave 0.15%
+to 0.32% at ss_cold and 0.19% to 0.37% at ff_hot, every sample within
+0.5% and no point started from a transient operating point (README,
+section 2.2). Its seeded samples are not the same parts as before: a
+sample's period at code 63 moved by up to 1%, against 0.05% without
+mismatch.
 
 **The slope units' stacks cost a third of every whole-circuit run.** The
 clean-clone CI run of commit 48787e1 took 124.4 CPU minutes against 78.7
-before the slope trim. The osc bench at tt took 37.0 CPU s on the circuits
-before and 49.3 s on the new ones, and a one-off variant with two 1 um by
-16 um devices in each slope unit, one inner node a stack instead of three,
-took 40.2 s and read f 0.05% apart; it is not kept, because every recorded
-run of the slope trim is on the four-device stacks. The figure stands in
-signoff/pending (ci_cpu_time).
+before the slope trim. The first slope units were stacks of four 1 um by
+8 um devices, in the unit's own model bin, one stack a segment. ngspice's
+own counts on the osc bench at tt gave the same time points and iterations
+within 2% with and without them, but every iteration evaluates every
+device, and the slope trim had added 64 devices to the 225 of the
+circuits, 32 in the stacks and 32 in the four steering cells. The slope
+units are now two 1 um by 16 um devices in series, the upper one shared by
+the four segments of a kind: 10 devices in place of 32. In one
+side-by-side run at tt on this host the osc bench took 30.2 CPU s on the
+circuits before the slope trim and 34.6 s on the new ones; in another,
+31.9 s before and 41.8 s with the stacks. The new units fall in the kit's next
+length bin; the step went from 0.118%–0.121% to 0.120%–0.123%, and f at
+code 32 and tt moved by -0.046%. Three other ways were tried and not kept:
+
+- One 0.5 um by 16 um device a segment, 8 devices in all. Such narrow
+  devices fall in another width bin of the kit and carried about 1.75
+  times a quarter unit, which moved f at code 32 and tt by +1.4%.
+- Switching each segment on and off, with two switches a bit in place of
+  four and no path to DUMP. The gate charge of the segments that turned on
+  kicked VBP and VBPC at each code change, and I_SUM still moved by 0.11%
+  to 0.26% between 1.0 us and 1.9 us into a hold (``slope`` bench at tt,
+  ss_cold and ff_hot), where the steered segments keep their operating
+  point and settle within 11 ppm.
+- ngspice's device bypass (``bypass=1``), which saved nothing on the osc
+  bench.
+
+What is left of the CPU growth stands in signoff/pending (ci_cpu_time).
+
+**The model bench's two insertions cost about 50 CPU s a corner in
+Icarus.** The run of the trim logic around the 200 model samples took
+about 10 CPU s a corner with the 25 C search alone, and 55 s to 63 s with
+the count and the slope search, which take its record from about 60 us
+to about 450 us of the 128 MHz reference. Verilator built the same top,
+with the calls into each sample's model taken out since it cannot resolve
+them, in 126 CPU s, more than the whole Icarus run, so the bench stays in
+Icarus.
 
 **The logic kept its first run's stored code.** The first ``make
 slope-search`` read trim code 0 in the 125 C insertion and at power-up,

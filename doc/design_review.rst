@@ -321,8 +321,9 @@ following table.
      - Low
      - None in the logic. The residual error after trim is stated in the
        datasheet from the bench's sweep.
-     - ``logic_bench`` figures ``residual_max_pct`` (0.725%) and
-       ``residual_mean_pct`` (0.25%) over 212 process offsets and 63
+     - ``logic_bench`` figures ``residual_max_pct`` (0.726%) and
+       ``residual_mean_pct`` (0.26%, clean-clone run of commit c8c53fe)
+       over 212 process offsets and 63
        boundary points, and the case ``tie_to_lower_code``.
    * - L3
      - A part far outside the trim range (R·C 1.9 or 0.5 times its
@@ -451,7 +452,8 @@ before the plan was changed. The cases are listed in the following table.
        (extracted core, the circuits of commit cbf3b9c): drift 0.18% to
        0.57% at ss_cold and 0.17% to 0.46% at ff_hot, and 0.096% to 0.292%
        in the ``drift_mismatch`` row's 5 samples at tt (clean-clone run of
-       commit 724462a).
+       commit 724462a). On commit 67198eb, with the slope units at code 8,
+       the same target gave 0.14% to 0.48% and 0.10% to 0.37%.
    * - DR14
      - The clean-clone CI was already over 30 minutes on the slower host
        before the new benches.
@@ -462,4 +464,8 @@ before the plan was changed. The cases are listed in the following table.
      - The CPU minutes of each clean-clone run in the README (section 2.3).
        The run of commit 724462a took 78.7 CPU minutes and 14.5 minutes
        of wall time, and the run of commit 5c61bcc, nearly the same work,
-       91.3 and 17.9, against 80.0 and 21.4 for commit 9d2b43f.
+       91.3 and 17.9, against 80.0 and 21.4 for commit 9d2b43f. The slope
+       trim adds 43% (111.0 CPU minutes for commit c8c53fe against 77.4
+       for commit b7337a2, run on one host on one day), after its slope
+       units were redrawn from 32 devices to 10; it stands in
+       signoff/pending (ci_cpu_time) with three recorded attempts.

@@ -38,33 +38,33 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 48787e1 (the slope trim), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt. Every drift row is signed off at the nominal slope code 8, which a part tested at one temperature keeps.
+The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit c8c53fe (the slope trim with its redrawn slope units), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt. Every drift row is signed off at the nominal slope code 8, which a part tested at one temperature keeps.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9899 (29) | 3.9849 (55) | 3.9932 (6) | met |
-| drift (%) | at most 2.0 | 0.085 | 0.347 | 0.158 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 0.112 to 0.304 | | | met |
-| drift_stretch (%) | at most 1.0 | 0.085 | 0.347 | 0.158 | met, a stretch goal |
-| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.515 | 0.777 / 1.514 | 0.781 / 1.515 | met |
-| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.564 / 1.730 (worst) | | | met |
-| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.109 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.109 | 3.255 | 5.366 | met |
+| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9880 (29) | 4.0147 (56) | 3.9909 (6) | met |
+| drift (%) | at most 2.0 | 0.082 | 0.334 | 0.182 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.105 to 0.307 | | | met |
+| drift_stretch (%) | at most 1.0 | 0.082 | 0.334 | 0.182 | met, a stretch goal |
+| dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.515 | 0.777 / 1.513 | 0.781 / 1.516 | met |
+| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.564 / 1.731 (worst) | | | met |
+| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.108 | | | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.108 | 3.254 | 5.363 | met |
 | duty (%) | 45 to 55 | 49.99 | 49.95 | 50.00 | met |
-| duty_mismatch (%) | 45 to 55 | 49.65 to 50.48 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0130 | 0.0181 | 0.0054 | met |
-| startup_ramp (%) | at most 1.0 | 0.0129 | 0.0188 | 0.0054 | met |
+| duty_mismatch (%) | 45 to 55 | 49.66 to 50.62 | | | met |
+| startup_enable (%) | at most 1.0 | 0.0131 | 0.0192 | 0.0053 | met |
+| startup_ramp (%) | at most 1.0 | 0.0131 | 0.0202 | 0.0054 | met |
 | supply_current (µA) | at most 160 | 86.7 | | | met |
 | bandgap_phase_margin (deg) | at least 45 | 60.2 | 64.1 | 55.8 | met |
 | ctat_phase_margin (deg) | at least 45 | 71.8 | 68.3 | 62.8 | met |
 | bandgap_startup (µs) | at most 15 | 10.81 | 13.50 | 11.17 | met |
 | lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 5.50 | 5.98 | 4.03 | met |
+| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 5.55 | 5.98 | 4.05 | met |
 | curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.043 | 0.038 | 0.052 | met |
-| slope_step_min / slope_step_max (%, project rows), change of f(125 C)/f(-40 C) for one slope step at trim code 32 | at least 0.08 / at most 0.18 | 0.119 / 0.120 | 0.120 / 0.121 | 0.118 / 0.121 | met |
-| slope_range (%, project row), slope code 0 to 15 | at least 1.5 | 1.815 | 1.818 | 1.808 | met |
-| slope_isum25 (%, project row), largest change of I_SUM at 25 C over the slope codes | at most 0.15 | 0.094 | 0.093 | 0.095 | met |
-| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.010 | 0.073 | 0.018 | met |
+| slope_step_min / slope_step_max (%, project rows), change of f(125 C)/f(-40 C) for one slope step at trim code 32 | at least 0.08 / at most 0.18 | 0.121 / 0.122 | 0.121 / 0.123 | 0.120 / 0.123 | met |
+| slope_range (%, project row), slope code 0 to 15 | at least 1.5 | 1.843 | 1.847 | 1.838 | met |
+| slope_isum25 (%, project row), largest change of I_SUM at 25 C over the slope codes | at most 0.15 | 0.096 | 0.095 | 0.097 | met |
+| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.009 | 0.076 | 0.017 | met |
 | trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
 | slope_trim_share (%, project row), 200 model samples within 0.5% over temperature and supply after both insertions | at least 99 (stretch) | 100 | 100 | 100 | met |
 | logic_bench (failures), 20 cases around the model, no analog corner | 0 | 0 | | | met |
@@ -73,14 +73,14 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.325 / 0.104 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the slope trim the drift was 0.118%, 0.292% and 0.252% at the three corners (the clean-clone run of commit 724462a). The slope units and the two fixed units of each kind that made room for them moved I_SUM by -0.06% and the nominal slope by about half a step. After both insertions the model's 200 samples lie within 0.30%, 0.33% and 0.36% at the three corners, against 0.41%, 0.46% and 0.45% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees, and on transistors the 25 C insertion alone left up to 0.57% at ss_cold (section 2.2). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up, CI's CPU time), the trim bench's internal reference, and the whole-circuit slope search, which runs outside CI. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the slope trim the drift was 0.118%, 0.292% and 0.252% at the three corners (the clean-clone run of commit 724462a). The slope units and the two fixed units of each kind that made room for them moved f at code 32 by -0.11% at tt (osc bench) and f(125 C)/f(-40 C) at the trim code and 1.8 V by +0.11% at tt (drift bench), about one slope step. After both insertions the model's 200 samples lie within 0.32%, 0.31% and 0.37% at the three corners, against 0.43%, 0.46% and 0.47% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees, and on transistors the 25 C insertion alone left up to 0.57% at ss_cold (section 2.2). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up, CI's CPU time), the trim bench's internal reference, and the whole-circuit slope search, which runs outside CI. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
 | the DAC's MSB segment one unit short (tests/faults/dac_msb_short.patch) | dac_step_min, -0.05% at ss_cold |
 | the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 645 failures |
 | the hot slope search aimed at a fixed 8192 counts instead of the stored count (tests/faults/slope_aims_1024.patch) | logic_bench, 18 failures |
-| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.5% to 17.9% over the corners |
+| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.5% to 17.8% over the corners |
 | the second comparator's inputs swapped in the layout (signoff/relax_core.toml) | LVS |
 
 ### 2.1 The drawn core
@@ -95,12 +95,24 @@ Magic finds 49 fF and 52 fF of wiring on the two ramps. The drawn delay is still
 
 ### 2.2 Recorded runs outside sign-off
 
-The figures of the recorded make targets `make drift-mismatch`, `make curvature-mismatch` and `make crossings`, run on the circuits and benches of commit cbf3b9c (extracted core, 2026-12-25), are given in the following table.
+`make drift-mismatch` and `make corner-mismatch` ran on the circuits and benches of commit 67198eb, with the redrawn slope units at the nominal slope code 8 (extracted core, 2026-12-25), and their figures are given in the following table.
 
 | Run | Figure | Result |
 |---|---|---|
-| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 0.18 to 0.57, every sample within 1 |
-| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.17 to 0.46, every sample within 1 |
+| `make drift-mismatch`, 10 samples at ss_cold | drift (%) | 0.14 to 0.48, every sample within 1 |
+| `make drift-mismatch`, 10 samples at ff_hot | drift (%) | 0.10 to 0.37, every sample within 1 |
+| `make drift-mismatch`, both corners | trim codes, supply spread (%) | 54 to 56 and 5 to 7, 0.12 to 0.28 |
+| `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%), points started from a transient operating point | at most 0.142, none |
+| `make corner-mismatch`, 10 samples at ss_cold and at ff_hot | duty (%), row duty_corner_mismatch | 49.60 to 50.65 (limit 45 to 55), met |
+| `make corner-mismatch`, both corners | smallest / largest DAC step (%), rows dac_step_min_corner_mismatch and dac_step_max_corner_mismatch | 0.299 to 0.779 / 1.497 to 1.782 (limits at least 0.2 / at most 2.0), met |
+| `make corner-mismatch`, both corners | f at code 32 (MHz), largest cycle-to-cycle change of the period (%), DAC settling within a hold (ppm) | 3.24 to 3.31 and 5.34 to 5.44, at most 0.102, at most 67 |
+
+The smallest DAC step under mismatch, 0.299% in ss_cold sample 10, lies well below the 0.564% of the 20 tt samples of the sign-off run; the deck prints the smallest step and not its code, so the code was not read. The figures of `make drift-mismatch` before the slope trim, `make curvature-mismatch` and `make crossings`, run on the circuits and benches of commit cbf3b9c (extracted core, 2026-12-25), are given in the following table.
+
+| Run | Figure | Result |
+|---|---|---|
+| `make drift-mismatch` before the slope trim, 10 samples at ss_cold | drift (%) | 0.18 to 0.57, every sample within 1 |
+| `make drift-mismatch` before the slope trim, 10 samples at ff_hot | drift (%) | 0.17 to 0.46, every sample within 1 |
 | `make drift-mismatch`, both corners | trim codes, supply spread (%) | 55 to 56 and 6 to 7, 0.12 to 0.31 |
 | `make drift-mismatch`, both corners | largest cycle-to-cycle change of the period (%) | at most 0.139 |
 | `make curvature-mismatch`, 10 samples at ss_cold and at ff_hot | knees, hot and cold (C, 1 sigma) | 55.3 to 67.3 (3.0 K) and 4.3 to 16.6 (3.9 K) |
@@ -118,18 +130,18 @@ The figures of the recorded make targets `make drift-mismatch`, `make curvature-
 
 Without the curvature cell the same targets gave 1.00% to 1.44% at ss_cold and 0.92% to 1.19% at ff_hot (commit b28f0f0). All 330 records of the twenty samples were read cycle by cycle. The first cycle lies up to 0.20% below its record's mean and the last four cycles of every record stay within 0.037% of each other, which is the settling listed in signoff/pending (drift_record_settling).
 
-The slope trim's recorded targets ran on the circuits and logic of commits 45ee861 to c8078e8 (extracted core, 2026-12-25), the runs of `make slope-drift` with the shunt of commit 72803b0, with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
+The slope trim's recorded targets ran on the circuits and logic of commit 689163d (extracted core, 2026-12-25), with the tester storing the 25 C count plus 12 counts, and are given in the following table. `make slope-drift` carries out the logic's slope search in the deck's control script with 2.4 µs records at 125 C, each count taken from the record's frequency, and then runs the drift bench's points at each sample's own codes.
 
 | Run | Figure | Result |
 |---|---|---|
-| `make slope-drift`, 10 samples at ss_cold | drift after both insertions (%), slope codes | 0.13 to 0.50, codes 0 to 8; sample 5 reads 0.501 at -40 C and 1.62 V, a miss, and read 0.456 in the same run without the shunt |
-| `make slope-drift`, 10 samples at ff_hot | drift after both insertions (%), slope codes | 0.16 to 0.43, codes 5 to 8, every sample within 0.5 |
-| `make slope-drift`, both corners | supply spread (%) | 0.11 to 0.35 |
-| `make slope-drift`, ff_hot | points started from a transient operating point | one -40 C point in each of samples 1, 3, 9 and 10, whose records step by at most 0.076% from cycle to cycle, as the others do |
-| `make slope-search`, tt | codes and count found by denro_trim in d_cosim | trim code 29, count 8213 stored as 8225, slope code 6, no flag; 127.7 µs for the 25 C insertion and 324.9 µs for the 125 C one |
-| `make slope-search`, tt | f at -40 C and 125 C against 25 C, 1.8 V, after both insertions, read with both codes from the store at power-up (%) | +0.154 and -0.129 (row slope_search_drift, at most 0.5, met) |
+| `make slope-drift`, 10 samples at ss_cold | drift after both insertions (%), slope codes | 0.15 to 0.32, codes 0 to 7, every sample within 0.5 |
+| `make slope-drift`, 10 samples at ff_hot | drift after both insertions (%), slope codes | 0.19 to 0.37, codes 5 to 8, every sample within 0.5 |
+| `make slope-drift`, both corners | supply spread (%) | 0.12 to 0.28 |
+| `make slope-drift`, both corners | largest cycle-to-cycle change of the period (%), points started from a transient operating point | at most 0.141, none |
+| `make slope-search`, tt | codes and count found by denro_trim in d_cosim | trim code 29, count 8217 stored as 8229, slope code 6, no flag; 127.8 µs for the 25 C insertion and 325.1 µs for the 125 C one |
+| `make slope-search`, tt | f at -40 C and 125 C against 25 C, 1.8 V, after both insertions, read with both codes from the store at power-up (%) | +0.176 and -0.139 (row slope_search_drift, at most 0.5, met) |
 
-A first run of `make slope-drift` with the hot search aimed at the stored count itself, before the offset was added to the deck, gave 0.17% to 0.53% at ss_cold, one sample beyond 0.5% at -40 C and 1.62 V, and 0.11% to 0.32% at ff_hot. In that run and in the first one with the offset, ff_hot samples 1 and 3 lost their operating point and ran past the 30-minute limit. The deck now puts a 1 TOhm shunt on every node, as the model bench does, and the rows above come from runs with it (design notes, section 1.10). Without the shunt the ss_cold samples read 0.13% to 0.46%. The shunt moved only the -40 C points at 1.62 V and 1.98 V, by up to 0.05%, which start from a new operating point after the supply changes, and took sample 5 over 0.5%. That miss stands in signoff/pending (slope_drift_mismatch).
+The same targets on the first slope units, stacks of four 1 µm by 8 µm devices (commits 45ee861 to c8078e8, `make slope-drift` with the shunt of commit 72803b0), gave 0.13% to 0.50% at ss_cold, where sample 5 read 0.501% at -40 C and 1.62 V, and 0.16% to 0.43% at ff_hot, and `make slope-search` found trim code 29, count 8213 and slope code 6, with +0.154% and -0.129%. The seeded samples of the two circuits are not the same parts: a sample's period at code 63 moved by up to 1% between the runs, against 0.05% for the circuit without mismatch, so the kit's draws fell differently, and the worst sample of ten moves with them. A first run of `make slope-drift` with the hot search aimed at the stored count itself gave 0.17% to 0.53% at ss_cold and 0.11% to 0.32% at ff_hot, and in that run and the next two ff_hot samples lost their operating point and ran past the 30-minute limit; the deck has since put a 1 TOhm shunt on every node, as the model bench does (design notes, section 1.10).
 
 The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
 
@@ -158,8 +170,12 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | 724462a | 2026-12-25 | this host | 14.5 | 78.7 | PASS | PASS |
 | 48787e1 | 2026-12-25 | this host | 26.3 | 124.4 | PASS | PASS |
 | 73bebf9 | 2026-12-25 | this host | 25.1 | 127.5 | PASS | PASS |
+| b7337a2 | 2026-12-25 | this host | 14.6 | 77.4 | PASS | PASS |
+| c8c53fe | 2026-12-25 | this host | 23.3 | 111.0 | PASS | PASS |
 
-The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase is in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
+The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase was in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
+
+The slope units were then redrawn with 10 devices in place of 32 (design notes, section 1.10), and the dac bench's holds cut to 1 µs. The run of commit c8c53fe took 1399.6 s and 111.0 CPU minutes (user 6586.9 s and system 75.1 s); one ngspice run of `make slope-search` shared the host for its first 12 minutes. To measure the increase on the host of that day, the commit before the slope trim, b7337a2, was run again on a clean clone with nothing else running: 873.7 s and 77.4 CPU minutes (user 4592.3 s and system 52.8 s), so the slope trim adds 43%. In that pair of runs the drift, trim, startup and osc benches took 30% to 50% longer, the model bench about 95 CPU s more a corner over its six runs, and the dac bench about 6 CPU s more a run over 26 runs. The figure stands in signoff/pending (ci_cpu_time) with its three recorded attempts.
 
 The run of commit 724462a took 868.3 s of wall time and 78.70 CPU minutes (user 4665.5 s and system 56.4 s of the run's children). The run of commit 5c61bcc before it, on the same host with the same benches but for a curvature cell of fewer units and the curvature bench's transient fallback, which no point of that run needed, took 1075.8 s and 91.25 CPU minutes (user 5404.4 s and system 70.8 s), so runs of nearly the same work on this host moved by 16%. Against the run of commit 9d2b43f on the third host (80.0 CPU minutes), the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
@@ -194,6 +210,7 @@ The make targets are listed in the following table.
 | `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
 | `make curvature-mismatch` | runs the curvature bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
+| `make corner-mismatch` | runs the osc and dac benches with 10 seeded mismatch samples at ss_cold and at ff_hot, against the duty and DAC-step limits (sweeps/mismatch.toml) |
 | `make slope-drift` | runs the drift bench after both production trims, each sample with its own slope search at 125 C, with 10 seeded mismatch samples at ss_cold and at ff_hot (sweeps/slope.toml) |
 | `make slope-search` | runs both searches of the trim logic in d_cosim around the whole circuit at tt, then the drift at the codes found (sweeps/slope.toml) |
 | `make crossings` | runs each block's shortest bench at the four crossings of sweeps/crossings.toml, and drift with its trim code where the passives cross the transistors |
