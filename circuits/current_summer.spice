@@ -101,9 +101,10 @@ XW5  VDDA VSSA TRIM5 SEG5 SUM DUMP summer_steer
 * from -40 C to 125 C at trim code 32. At 16 um the devices fall in the
 * kit's next length bin from the 8 um units; the slope bench measures the
 * step at every corner. Four 8 um devices in series for each segment, in
-* the unit's own bin, gave the same step within 0.002% but took 32 devices
-* where these take 10, and made every whole-circuit transient about a
-* third slower.
+* the unit's own bin, gave a step about 0.002 percentage points smaller
+* but took 32 devices where these take 10: with them every whole-circuit
+* transient ran about a third longer than before the slope trim, with
+* these about a quarter longer.
 XSPT SPT  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ shared upper half, 15 slope units
 XSP0 SP0  VBP  SPT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  mult=1   $ LSB
 XSP1 SP1  VBP  SPT  VDDA sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  mult=2   $ 2 slope units

@@ -813,4 +813,4 @@ bench's records (up to about 0.02% of the drift figures), the hot hinge's
 overshoot of up to 0.31 uA while the bandgap starts, the whole-circuit run
 of both searches, which is a recorded make target and not part of CI
 because of its CPU time, and the CPU time of CI, which the slope trim
-raised by 43%.
+raised by 42%.

@@ -465,7 +465,7 @@ before the plan was changed. The cases are listed in the following table.
        The run of commit 724462a took 78.7 CPU minutes and 14.5 minutes
        of wall time, and the run of commit 5c61bcc, nearly the same work,
        91.3 and 17.9, against 80.0 and 21.4 for commit 9d2b43f. The slope
-       trim adds 43% (111.0 CPU minutes for commit c8c53fe against 77.4
+       trim adds 42% (110.2 CPU minutes for commit e576d44 against 77.4
        for commit b7337a2, run on one host on one day), after its slope
        units were redrawn from 32 devices to 10; it stands in
        signoff/pending (ci_cpu_time) with three recorded attempts.
