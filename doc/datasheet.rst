@@ -38,8 +38,9 @@ The summer holds 64 fixed units of each kind, a binary DAC of 1 to 32 units
 and a binary slope trim of 1 to 8 slope units of each kind, so
 I_SUM = I_UNIT·(65.875 + code) at slope code 8. A slope unit is a quarter
 of a unit, two devices of twice the unit's length in series, the upper one
-shared by the four segments of its kind. Slope bit k sends the PTAT half of its segment to the output and
-the CTAT half to the dump node when high, and the other way round when low,
+shared by the four segments of its kind. Slope bit k sends the PTAT half of
+its segment to the output and the CTAT half to the dump node when high, and
+the other way round when low,
 so each slope step moves a quarter unit from CTAT to PTAT. The two currents
 are nearly equal at 25 C, so the step tilts f by about 0.12% from -40 C to
 125 C and moves it at 25 C by about 0.012%. Two switched output cascodes steer I_SUM into one
@@ -245,7 +246,7 @@ column for each corner.
      - 0.10 to 0.37
      - extracted
    * - Drift after both insertions, 10 samples at each extreme corner
-       (%), ``make slope-drift``
+       (%), ``make slope-drift`` on commit 689163d
      - 
      - 
      - 0.15 to 0.32
@@ -795,9 +796,9 @@ samples drifted by 0.15% to 0.32% and the ff_hot samples by 0.19% to
 the first slope units, stacks of four devices, the same target gave 0.13%
 to 0.50% at ss_cold, one sample at 0.501%, and 0.16% to 0.43% at ff_hot;
 the seeded samples of the two circuits are not the same parts, so the
-worst of ten moves between them. Without the slope insertion the same kind
-of samples drifted by 0.18% to 0.57% at ss_cold and 0.17% to 0.46% at
-ff_hot (``make drift-mismatch``, before the slope trim). ``make
+worst of ten moves between them. Without the slope insertion, at slope
+code 8, the same kind of samples drifted by 0.14% to 0.48% at ss_cold and
+0.10% to 0.37% at ff_hot (``make drift-mismatch`` on commit 67198eb). ``make
 slope-search`` ran both searches of denro_trim in d_cosim around the whole
 circuit at tt, given in the README.
 

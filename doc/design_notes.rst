@@ -685,9 +685,9 @@ units are now two 1 um by 16 um devices in series, the upper one shared by
 the four segments of a kind: 10 devices in place of 32. In one
 side-by-side run at tt on this host the osc bench took 30.2 CPU s on the
 circuits before the slope trim and 34.6 s on the new ones; in another,
-31.9 s before and 41.8 s with the stacks. The new units fall in the kit's next
-length bin; the step went from 0.118%–0.121% to 0.120%–0.123%, and f at
-code 32 and tt moved by -0.046%. Three other ways were tried and not kept:
+31.9 s before and 41.8 s with the stacks. The new units fall in the kit's
+next length bin; the step went from 0.118%–0.121% to 0.120%–0.123%, and f
+at code 32 and tt moved by -0.046%. Three other ways were tried and not kept:
 
 - One 0.5 um by 16 um device a segment, 8 devices in all. Such narrow
   devices fall in another width bin of the kit and carried about 1.75
@@ -711,6 +711,15 @@ to about 450 us of the 128 MHz reference. Verilator built the same top,
 with the calls into each sample's model taken out since it cannot resolve
 them, in 126 CPU s, more than the whole Icarus run, so the bench stays in
 Icarus.
+
+**The first corner-mismatch run stopped at ss_cold.** ``make
+corner-mismatch`` first ran the osc and dac benches of signoff/denro.toml
+with ``--corner ss_cold``, which judges every row of those benches at that
+corner, and the locked osc_typical row, held at tt only, read 3.25 MHz
+against its 3.8 MHz and stopped the target before ff_hot. The target now
+runs sweeps/mismatch.toml, whose own rows hold the specification's duty
+and DAC-step limits over ten seeded samples at ss_cold and ff_hot and
+leave osc_typical to tt.
 
 **The logic kept its first run's stored code.** The first ``make
 slope-search`` read trim code 0 in the 125 C insertion and at power-up,

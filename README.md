@@ -73,7 +73,7 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.325 / 0.104 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the slope trim the drift was 0.118%, 0.292% and 0.252% at the three corners (the clean-clone run of commit 724462a). The slope units and the two fixed units of each kind that made room for them moved f at code 32 by -0.11% at tt (osc bench) and f(125 C)/f(-40 C) at the trim code and 1.8 V by +0.11% at tt (drift bench), about one slope step. After both insertions the model's 200 samples lie within 0.32%, 0.31% and 0.37% at the three corners, against 0.43%, 0.46% and 0.47% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees, and on transistors the 25 C insertion alone left up to 0.57% at ss_cold (section 2.2). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up, CI's CPU time), the trim bench's internal reference, and the whole-circuit slope search, which runs outside CI. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the slope trim the drift was 0.118%, 0.292% and 0.252% at the three corners (the clean-clone run of commit 724462a). The slope units and the two fixed units of each kind that made room for them moved f at code 32 by -0.11% at tt (osc bench) and f(125 C)/f(-40 C) at the trim code and 1.8 V by +0.11% at tt (drift bench), about one slope step. After both insertions the model's 200 samples lie within 0.32%, 0.31% and 0.37% at the three corners, against 0.43%, 0.46% and 0.47% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees, and on transistors the 25 C insertion alone left up to 0.48% at ss_cold (`make drift-mismatch` on commit 67198eb, section 2.2). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up, CI's CPU time), the trim bench's internal reference, and the whole-circuit slope search, which runs outside CI. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
@@ -141,7 +141,7 @@ The slope trim's recorded targets ran on the circuits and logic of commit 689163
 | `make slope-search`, tt | codes and count found by denro_trim in d_cosim | trim code 29, count 8217 stored as 8229, slope code 6, no flag; 127.8 µs for the 25 C insertion and 325.1 µs for the 125 C one |
 | `make slope-search`, tt | f at -40 C and 125 C against 25 C, 1.8 V, after both insertions, read with both codes from the store at power-up (%) | +0.176 and -0.139 (row slope_search_drift, at most 0.5, met) |
 
-The same targets on the first slope units, stacks of four 1 µm by 8 µm devices (commits 45ee861 to c8078e8, `make slope-drift` with the shunt of commit 72803b0), gave 0.13% to 0.50% at ss_cold, where sample 5 read 0.501% at -40 C and 1.62 V, and 0.16% to 0.43% at ff_hot, and `make slope-search` found trim code 29, count 8213 and slope code 6, with +0.154% and -0.129%. The seeded samples of the two circuits are not the same parts: a sample's period at code 63 moved by up to 1% between the runs, against 0.05% for the circuit without mismatch, so the kit's draws fell differently, and the worst sample of ten moves with them. A first run of `make slope-drift` with the hot search aimed at the stored count itself gave 0.17% to 0.53% at ss_cold and 0.11% to 0.32% at ff_hot, and in that run and the next two ff_hot samples lost their operating point and ran past the 30-minute limit; the deck has since put a 1 TOhm shunt on every node, as the model bench does (design notes, section 1.10).
+The same targets on the first slope units, stacks of four 1 µm by 8 µm devices (commits 45ee861 to c8078e8, `make slope-drift` with the shunt of commit 72803b0), gave 0.13% to 0.50% at ss_cold, where sample 5 read 0.501% at -40 C and 1.62 V, and 0.16% to 0.43% at ff_hot, and `make slope-search` found trim code 29, count 8213 and slope code 6, with +0.154% and -0.129%. The seeded samples of the two circuits are not the same parts: a sample's period at code 63 moved by up to 1% between the runs, against 0.05% for the circuit without mismatch, so the kit's draws fell differently, and the worst sample of ten moves with them. A first run of `make slope-drift` with the hot search aimed at the stored count itself gave 0.17% to 0.53% at ss_cold and 0.11% to 0.32% at ff_hot, and in that run and the next, ff_hot samples 1 and 3 lost their operating point and ran past the 30-minute limit; the deck has since put a 1 TOhm shunt on every node, as the model bench does (design notes, section 1.10).
 
 The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
 
