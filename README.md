@@ -173,10 +173,11 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | b7337a2 | 2026-12-25 | this host | 14.6 | 77.4 | PASS | PASS |
 | c8c53fe | 2026-12-25 | this host | 23.3 | 111.0 | PASS | PASS |
 | e576d44 | 2026-12-25 | this host | 22.5 | 110.2 | PASS | PASS |
+| bff9ea3 | 2026-12-25 | this host | 22.3 | 112.2 | PASS | PASS |
 
 The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase was in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
 
-The slope units were then redrawn with 10 devices in place of 32 (design notes, section 1.10), and the dac bench's holds cut to 1 µs. The run of commit c8c53fe took 1399.6 s and 111.0 CPU minutes (user 6586.9 s and system 75.1 s); one ngspice run of `make slope-search` shared the host for its first 12 minutes. To measure the increase on the host of that day, the commit before the slope trim, b7337a2, was run again on a clean clone with nothing else running: 873.7 s and 77.4 CPU minutes (user 4592.3 s and system 52.8 s), so the slope trim added 43% in that pair of runs. In that pair of runs the drift, trim, startup and osc benches took 30% to 50% longer, the model bench about 95 CPU s more a corner over its six runs, and the dac bench about 6 CPU s more a run over 26 runs. The clean-clone run of commit e576d44, with the recorded runs' docs and the `make corner-mismatch` configuration added and no other change, ran on the host with nothing else running and took 1347.1 s and 110.2 CPU minutes (user 6543.7 s and system 68.1 s), with figures identical to those of commit c8c53fe, 42% more than the run of commit b7337a2. The figure stands in signoff/pending (ci_cpu_time) with its three recorded attempts.
+The slope units were then redrawn with 10 devices in place of 32 (design notes, section 1.10), and the dac bench's holds cut to 1 µs. The run of commit c8c53fe took 1399.6 s and 111.0 CPU minutes (user 6586.9 s and system 75.1 s); one ngspice run of `make slope-search` shared the host for its first 12 minutes. To measure the increase on the host of that day, the commit before the slope trim, b7337a2, was run again on a clean clone with nothing else running: 873.7 s and 77.4 CPU minutes (user 4592.3 s and system 52.8 s), so the slope trim added 43% in that pair of runs. In that pair of runs the drift, trim, startup and osc benches took 30% to 50% longer, the model bench about 95 CPU s more a corner over its six runs, and the dac bench about 6 CPU s more a run over 26 runs. The clean-clone run of commit e576d44, with the recorded runs' docs and the `make corner-mismatch` configuration added and no other change, ran on the host with nothing else running and took 1347.1 s and 110.2 CPU minutes (user 6543.7 s and system 68.1 s), with figures identical to those of commit c8c53fe, 42% more than the run of commit b7337a2. A last clean-clone run, of commit bff9ea3 after docs-only mends, took 1338.8 s and 112.2 CPU minutes (user 6663.5 s and system 66.9 s) with the same figures. The figure stands in signoff/pending (ci_cpu_time) with its three recorded attempts.
 
 The run of commit 724462a took 868.3 s of wall time and 78.70 CPU minutes (user 4665.5 s and system 56.4 s of the run's children). The run of commit 5c61bcc before it, on the same host with the same benches but for a curvature cell of fewer units and the curvature bench's transient fallback, which no point of that run needed, took 1075.8 s and 91.25 CPU minutes (user 5404.4 s and system 70.8 s), so runs of nearly the same work on this host moved by 16%. Against the run of commit 9d2b43f on the third host (80.0 CPU minutes), the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
