@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch drift-mismatch curvature-mismatch corner-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch offset-mismatch drift-mismatch curvature-mismatch corner-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -95,9 +95,10 @@ flow:
 # Sign-off and recorded sweeps
 # ----------------------------------------------------------------------------
 
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	signoff run signoff/denro.toml
-	signoff run signoff/relax_core.toml
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # I_SUM/VTH from -40 C to 125 C, and I_SUM against the ramp voltage at
 # code 63, at each corner. Each run leaves its table in its run folder.
@@ -121,12 +122,15 @@ jitter:
 	done
 
 # The bandgap's I_PTAT from -40 C to 125 C in 30 seeded mismatch samples at
-# each corner. The spread of its hot-to-cold ratio is the slope error that
-# the amplifier's offset leaves.
-ptat-mismatch:
+# each corner, on the extracted leaves and on their schematics. The spread
+# of its hot-to-cold ratio is the slope error that the amplifier's offset
+# leaves.
+ptat-mismatch: layout
 	for corner in $(CORNERS); do \
 		signoff sim sweeps/sweeps.toml sweep_ptat --corner $$corner --samples 30 -j 2 \
 			--out $(BUILD)/sweeps/ptat_mismatch_$$corner || exit 1; \
+		signoff sim sweeps/sweeps.toml sweep_ptat --corner $$corner --samples 30 -j 2 --schematic \
+			--out $(BUILD)/sweeps/ptat_mismatch_schematic_$$corner || exit 1; \
 	done
 
 # The model bench on three seeded mismatch samples at the two extreme
@@ -136,6 +140,16 @@ model-mismatch: build
 	for corner in ss_cold ff_hot; do \
 		signoff sim signoff/denro.toml model --corner $$corner --samples 3 -j 3 \
 			--out $(BUILD)/sweeps/model_mismatch_$$corner || exit 1; \
+	done
+
+# The two amplifiers' offsets with 30 seeded mismatch samples at the two
+# extreme corners, which their rows, run at tt, do not reach
+offset-mismatch: layout
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/bandgap_amp.toml amp_offset --corner $$corner --samples 30 -j 2 \
+			--out $(BUILD)/sweeps/amp_offset_$$corner || exit 1; \
+		signoff sim signoff/ctat_ota.toml ota_offset --corner $$corner --samples 30 -j 2 \
+			--out $(BUILD)/sweeps/ota_offset_$$corner || exit 1; \
 	done
 
 # Drift with ten seeded mismatch samples at the two extreme corners, which
@@ -218,18 +232,41 @@ clean:
 	rm -rf $(COSIM_DIR) $(BUILD)/sweeps
 
 # ----------------------------------------------------------------------------
-# Layout of relax_core
+# Drawn leaf cells
 # ----------------------------------------------------------------------------
+# One target draws every leaf, extracts it through layout/extract.toml
+# (Magic, capacitance only, checked against its schematic) and merges the
+# parallel units back into m = mult = N, so that the netlist the benches
+# simulate is always made from the GDS just drawn. A leaf whose extraction
+# fails gets no merged netlist, and its sign-off then fails on the missing
+# file; the target itself goes on, so that a planted layout fault still
+# builds.
 
 .PHONY: layout layout-png
 
+LEAVES    := relax_core bandgap_amp bandgap_core ctat_ota ctat_core curvature
+DRAW      := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
 layout:
-	mkdir -p $(BUILD)/layout
-	$(or $(PYTHON_EXE),/opt/eda/bin/python3) layout/relax_core.py $(BUILD)/layout/relax_core.gds
+	mkdir -p $(BUILD)/layout $(BUILD)/merged
+	for cell in $(LEAVES); do \
+		$(DRAW) layout/$$cell.py $(BUILD)/layout/$$cell.gds || exit 1; \
+	done
+	for cell in $(LEAVES); do \
+		rm -f $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice; \
+		if signoff extract layout/extract.toml $$cell > $(BUILD)/layout/$$cell.extract.log 2>&1; then \
+			$(PYTHON) scripts/merge_extracted.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+		else \
+			echo "extraction of $$cell failed, no merged netlist; see $(BUILD)/layout/$$cell.extract.log"; \
+		fi; \
+	done
 
 # Datasheet curves from the last sign-off run of signoff/denro.toml
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(BUILD)/signoff/denro doc
 
+# Pictures of the drawn leaf cells
 layout-png: layout
-	$(or $(PYTHON_EXE),/opt/eda/bin/python3) layout/plot_layout.py $(BUILD)/layout/relax_core.gds doc/relax_core_layout.png
+	for cell in $(LEAVES); do \
+		$(DRAW) layout/plot_layout.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done

@@ -3,6 +3,9 @@ Bandgap loop stability
 * bg_loop.sp  Bandgap loop gain and phase margin
 * ----------------------------------------------------------------------------
 
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -22,8 +25,6 @@ Vcmp  cd    0     {vdd-0.6}
 * are copied on the amplifier side, with their drains held at the core's own
 * drain voltages, so the amplifier sees its whole load. The core keeps the
 * amplifier's input capacitance on VA and VB.
-
-.include ../circuits/bandgap.spice
 
 Xamp  vdd   0     en    vb    va    vbp        bandgap_amp
 Xcore vdd   0     en    vbpin va    vb    vth  bandgap_core

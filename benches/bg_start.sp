@@ -3,6 +3,9 @@ Bandgap start-up
 * bg_start.sp  Bandgap settling after supply ramp and enable
 * ----------------------------------------------------------------------------
 
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
+
 * ----------------------------------------------------------------------------
 * Supply ramp, EN tied to VDDA
 * ----------------------------------------------------------------------------

@@ -3,6 +3,9 @@ CTAT bias loop stability
 * ctat_loop.sp  CTAT loop gain and phase margin
 * ----------------------------------------------------------------------------
 
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and bandgap
 * ----------------------------------------------------------------------------
@@ -23,8 +26,6 @@ Xcurv vdd   0     en    vbp   vbpc  vth vth curvature
 * large L, and the test signal enters through a large C. A copy of the OTA's
 * input device, with its source and drain held at the OTA's own voltages,
 * keeps the input capacitance on node X.
-
-.include ../circuits/ctat_bias.spice
 
 Xota  vdd   0     en    vbp   inp   veb   vbpc  ctat_ota
 Xcore vdd   0     vbp   vbpc  veb   x          ctat_core

@@ -2,6 +2,9 @@ DENRO curvature correction of VTH against temperature
 * ----------------------------------------------------------------------------
 * curvature.sp  Hinge currents, knees and the VTH correction
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * The bias blocks run with their real loads, the summer's outputs held at
 * the ramp's mid voltage and the core's ramps held discharged. A transient
 * from EN low shows how the hinge currents settle while ctat_bias brings up

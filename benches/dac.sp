@@ -2,6 +2,9 @@ DENRO summed current over the trim codes
 * ----------------------------------------------------------------------------
 * dac.sp  Summed current over the 64 trim codes
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * The bias starts from EN low, and the code then steps from 0 to 63 with
 * ISUM1 held at the ramp's mid voltage, on the real bandgap, ctat_bias and
 * current_summer. relax_core is left out. It reaches VBP and VTH only

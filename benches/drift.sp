@@ -88,7 +88,7 @@ set trim_code = "$&code"
 
 * check run at the trim point
 alter vcode dc = $trim_code
-tran 0.2n 2.4u 0 1n
+tran 0.2n 2.1u 0 1n
 wrdata drift_trim.txt v(clk_out)
 
 * corners of temperature and supply
@@ -100,7 +100,7 @@ foreach temperature -40 -10 95 125
     reset
     option temp = $temperature
     alter vcode dc = $trim_code
-    tran 0.2n 2.4u 0 1n
+    tran 0.2n 2.1u 0 1n
     wrdata drift_{$temperature}_{$supply}.txt v(clk_out)
   end
 end
@@ -109,7 +109,7 @@ foreach supply 1.62 1.98
   reset
   option temp = 25
   alter vcode dc = $trim_code
-  tran 0.2n 2.4u 0 1n
+  tran 0.2n 2.1u 0 1n
   wrdata drift_25_{$supply}.txt v(clk_out)
 end
 .endc

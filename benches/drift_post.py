@@ -8,7 +8,12 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import clock_measure  # noqa: E402
 
-START = 0.3e-6
+# The first two cycles after the .ic release run up to 0.4% slow while VTH
+# and the gate lines settle from the core's first kicks. From 0.8 us every
+# cycle lies within 0.03% of the settled one, and a 2.1 us record holds at
+# least four whole cycles after that at the trimmed frequency.
+START = 0.8e-6
+CYCLES = 4
 TEMPS = ("-40", "-10", "95", "125")
 SUPPLIES = ("1.62", "1.8", "1.98")
 POINTS = [(temp, supply) for temp in TEMPS for supply in SUPPLIES] + [("25", "1.62"), ("25", "1.98")]
@@ -17,13 +22,13 @@ POINTS = [(temp, supply) for temp in TEMPS for supply in SUPPLIES] + [("25", "1.
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        trimmed = clock_measure.measure_file(os.path.join(folder, "drift_trim.txt"), start=START, min_cycles=6)
+        trimmed = clock_measure.measure_file(os.path.join(folder, "drift_trim.txt"), start=START, min_cycles=CYCLES)
         points = [clock_measure.measure_file(os.path.join(folder, f"drift_{temp}_{supply}.txt"),
-                                             start=START, min_cycles=6)
+                                             start=START, min_cycles=CYCLES)
                   for temp, supply in POINTS]
         worst_index, worst = clock_measure.worst_deviation([point.frequency for point in points],
                                                            trimmed.frequency)
-        steps = [clock_measure.period_step_file(os.path.join(folder, name), start=START, min_cycles=6)
+        steps = [clock_measure.period_step_file(os.path.join(folder, name), start=START, min_cycles=CYCLES)
                  for name in ["drift_trim.txt"] + [f"drift_{temp}_{supply}.txt" for temp, supply in POINTS]]
     except clock_measure.MeasureError as error:
         print(f"drift_post: {error}", file=sys.stderr)

@@ -16,6 +16,11 @@ import clock_measure  # noqa: E402
 
 TEMPLATES = os.path.join(ROOT, "benches", "model")
 TOP = os.path.join(ROOT, "circuits", "denro.spice")
+
+# bandgap and ctat_bias join two leaf cells each, so the block decks that
+# place them include them as the macro's top level does
+LEVELS = "\n".join(f".include {os.path.join(ROOT, 'circuits', name)}"
+                    for name in ("bandgap.spice", "ctat_bias.spice"))
 MODEL = os.path.join(ROOT, "model", "denro_osc.sv")
 TRIM_RTL = os.path.join(ROOT, "rtl", "denro_trim.sv")
 
@@ -135,6 +140,7 @@ def child_cpu():
 def fill(template, **fields):
     with open(os.path.join(TEMPLATES, template), encoding="utf-8") as handle:
         text = handle.read()
+    fields.setdefault("LEVELS", LEVELS)
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z]+@", text)

@@ -2,6 +2,9 @@ DENRO summed current over the slope codes
 * ----------------------------------------------------------------------------
 * slope.sp  Summed current over the 16 slope codes at three temperatures
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * At -40 C, 25 C and 125 C the bias starts from EN low, and the slope code
 * then steps from 0 to 15, at trim code 32 with ISUM1 held at the ramp's mid
 * voltage. relax_core is left out, as in the dac bench. VTH does not depend

@@ -1,80 +1,7 @@
 * ----------------------------------------------------------------------------
 * ctat_bias.spice  CTAT current from VEB over R3
 * ----------------------------------------------------------------------------
-
-* ----------------------------------------------------------------------------
-* OTA
-* ----------------------------------------------------------------------------
-* INP takes node X and INN takes VEB4. The pair is split into two tails with
-* RS between the sources, which cuts gm to about a sixth while the OTA keeps
-* 3 uA to slew the 25 pF on VBPC. The price is offset, since the load's
-* mismatch is referred to the input by the same factor of six.
-
-.subckt ctat_ota VDDA VSSA EN VBP INP INN OUT
-
-* enable
-XMI1  ENB  EN   VSSA VSSA sky130_fd_pr__nfet_01v8            w=0.42 l=0.5                          ad=0.122 as=0.122 pd=1.42  ps=1.42    $ min size
-XMI2  ENB  EN   VDDA VDDA sky130_fd_pr__pfet_01v8            w=0.42 l=0.5                          ad=0.122 as=0.122 pd=1.42  ps=1.42    $ min size
-XMI3  ENI  ENB  VSSA VSSA sky130_fd_pr__nfet_01v8            w=0.42 l=0.5                          ad=0.122 as=0.122 pd=1.42  ps=1.42    $ full VDDA swing
-XMI4  ENI  ENB  VDDA VDDA sky130_fd_pr__pfet_01v8            w=0.42 l=0.5                          ad=0.122 as=0.122 pd=1.42  ps=1.42    $ full VDDA swing
-
-* bias from VBP
-XMB1  NB   VBP  VDDA VDDA sky130_fd_pr__pfet_01v8            w=1    l=8           m=9    mult=9    ad=0.29  as=0.29  pd=2.58  ps=2.58    $ 9 units, 0.5 uA
-XMB2  NB   NB   VSSA VSSA sky130_fd_pr__nfet_01v8            w=8    l=8                            ad=2.32  as=2.32  pd=16.58 ps=16.58   $ low VDSAT for the tails
-
-* degenerated input pair
-XMT1  S1   NB   VSSA VSSA sky130_fd_pr__nfet_01v8            w=8    l=8           m=3    mult=3    ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 1.5 uA, area against offset
-XMT2  S2   NB   VSSA VSSA sky130_fd_pr__nfet_01v8            w=8    l=8           m=3    mult=3    ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 1.5 uA, area against offset
-XRS   S1   S2   VSSA      sky130_fd_pr__res_high_po          w=1    l=790                                                                $ 250 kohm degeneration
-XM1   D1   INP  S1   VSSA sky130_fd_pr__nfet_01v8_lvt        w=8    l=2                            ad=2.32  as=2.32  pd=16.58 ps=16.58   $ weak inversion at 0.51 V input
-XM2   OUT  INN  S2   VSSA sky130_fd_pr__nfet_01v8_lvt        w=8    l=2                            ad=2.32  as=2.32  pd=16.58 ps=16.58   $ weak inversion at 0.51 V input
-XM3   D1   D1   VDDA VDDA sky130_fd_pr__pfet_01v8            w=32   l=8                            ad=9.28  as=9.28  pd=64.58 ps=64.58   $ low VSG for headroom, large area
-XM4   OUT  D1   VDDA VDDA sky130_fd_pr__pfet_01v8            w=32   l=8                            ad=9.28  as=9.28  pd=64.58 ps=64.58   $ low VSG for headroom, large area
-
-* compensation
-* The mirror pole at D1 sits near 4 MHz, so VBPC carries extra capacitance to
-* VDDA. None goes from VBPC to node X, since that would pull the pole at X
-* below the unity-gain frequency.
-XCB   OUT  VDDA           sky130_fd_pr__cap_mim_m3_1         w=66   l=66                                                                 $ 9 pF on the dominant pole
-
-* slew boost
-* While node X is near ground the OTA alone would take several microseconds
-* to pull VBPC down from VDDA, so XS3 helps until X passes about 0.35 V.
-* XS2 then holds SU at ground and XS3 sits at zero gate voltage. X settles
-* near 0.49 V at ss and 125 C, and XS2 must still hold SU under 20 mV there
-* against XS1 at 1.98 V, or XS3 sinks current from VBPC and I_CTAT rises.
-XS1   SU   ENB  VDDA VDDA sky130_fd_pr__pfet_01v8            w=0.42 l=20                           ad=0.122 as=0.122 pd=1.42  ps=1.42    $ weak pull-up
-XS2   SU   INP  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt        w=4    l=1                            ad=1.16  as=1.16  pd=8.58  ps=8.58    $ holds SU at 0.49 V, ss, 125 C
-XS3   OUT  SU   VSSA VSSA sky130_fd_pr__nfet_01v8            w=0.42 l=4                            ad=0.122 as=0.122 pd=1.42  ps=1.42    $ about 20 uA
-XS4   SU   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8            w=0.42 l=0.5                          ad=0.122 as=0.122 pd=1.42  ps=1.42    $ boost off
-
-* shutdown
-XMO1  OUT  ENI  VDDA VDDA sky130_fd_pr__pfet_01v8            w=1    l=0.5                          ad=0.29  as=0.29  pd=2.58  ps=2.58    $ VBPC to VDDA
-XMO2  NB   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8            w=1    l=0.5                          ad=0.29  as=0.29  pd=2.58  ps=2.58    $ bias off
-
-.ends ctat_ota
-
-* ----------------------------------------------------------------------------
-* VEB reference, pass device and R3
-* ----------------------------------------------------------------------------
-* NC sets the pass device's unit count and R3_LENGTH the length of R3. Both
-* are tuned for zero drift, so they are kept as parameters.
-
-.subckt ctat_core VDDA VSSA VBP VBPC VEB X
-.param nc        = 67
-.param r3_length = 690
-
-XMQ   VEB  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8            w=1    l=8           m=19   mult=19   ad=0.29  as=0.29  pd=2.58  ps=2.58    $ 1 uA into Q4
-XQ4   VSSA VSSA VEB       sky130_fd_pr__pnp_05v5_W3p40L3p40                                                                              $ one unit
-
-XMP   X    VBPC VDDA VDDA sky130_fd_pr__pfet_01v8            w=1    l=8           m={nc} mult={nc} ad=0.29  as=0.29  pd=2.58  ps=2.58    $ mirror unit
-XR3   X    VSSA VSSA      sky130_fd_pr__res_high_po          w=1    l={r3_length}                                                        $ same width as R1
-
-.ends ctat_core
-
-* ----------------------------------------------------------------------------
-* CTAT bias
-* ----------------------------------------------------------------------------
+* The OTA and the core are leaf cells in files of their own.
 
 .subckt ctat_bias VDDA VSSA EN VBP VBPC
 Xota   VDDA VSSA EN VBP X VEB VBPC ctat_ota

@@ -4,18 +4,32 @@
 * The leaf blocks come from their own files through the sign-off tool, which
 * lists them as cells. Only the wiring between blocks lives here.
 
+.include bandgap.spice
+.include ctat_bias.spice
+
 .subckt denro VDDA VSSA EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3 CLK_OUT
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
 
-XBG   VDDA VSSA EN VBP VTH                bandgap
-XCT   VDDA VSSA EN VBP VBPC               ctat_bias
-XCV   VDDA VSSA EN VBP VBPC VTH VTH       curvature
-XSUM  VDDA VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3
+XBG   VDDB VSSA EN VBP VTH                bandgap
+XCT   VDDB VSSA EN VBP VBPC               ctat_bias
+XCV   VDDB VSSA EN VBP VBPC VTH VTH       curvature
+XSUM  VDDS VSSA EN VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SLOPE0 SLOPE1 SLOPE2 SLOPE3
 +     PH1 PH2 ISUM1 ISUM2 current_summer
-XCORE VDDA VSSA EN VBP VTH ISUM1 ISUM2 PH1 PH2 CLK_OUT relax_core
+XCORE VDDC VSSA EN VBP VTH ISUM1 ISUM2 PH1 PH2 CLK_OUT relax_core
+
+* ----------------------------------------------------------------------------
+* VDDA star
+* ----------------------------------------------------------------------------
+* One strap from the pin to each group, 5 um of metal 3, so that no group's
+* current drops more than 0.2 mV between the bias and a copy of its gate
+* lines. The lengths are those of the planned floorplan.
+
+RVB   VDDA  VDDB  sky130_fd_pr__res_generic_m3 w=5u l=300u   $ bandgap, ctat_bias, curvature, 22 uA
+RVS   VDDA  VDDS  sky130_fd_pr__res_generic_m3 w=5u l=200u   $ current_summer, 16 uA
+RVC   VDDA  VDDC  sky130_fd_pr__res_generic_m3 w=5u l=300u   $ relax_core and its buffer, 48 uA
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -730,9 +730,11 @@ temperature and quadratic supply terms. K has the same forms, times
 of the curvature cell. The slope step s(T) is quadratic in temperature
 and nearly zero at 25 C. t_d has a linear temperature and a quadratic
 supply term. The first edge comes 1 us after EN rises, EN low stops the
-clock at once, and the clock holds while TRIM or SLOPE is unknown. The model runs in Icarus
-and in Verilator with ``--timing``, and ``make test`` checks its frequency,
-enable and unknown-code behaviour in both.
+clock at once, and the clock holds while TRIM or SLOPE is unknown. The
+model runs in Icarus and in Verilator with ``--timing``, and ``make test``
+checks its frequency and enable behaviour in both. The unknown-code case is
+checked in Icarus alone, because Verilator holds no unknown values and its
+run reports that case as two-state.
 
 The model bench (``model``) fits every parameter at each corner from short
 runs of the summer, the bandgap, ctat_bias and curvature (operating points

@@ -729,3 +729,108 @@ state across the runs of one deck, so the stored words that the script
 loaded from DC sources never reached it. The deck now presents every
 stored bit inverted until 10 ns and then true, as a store read after
 power-up, and the same run found slope code 6 with no flag.
+
+1.11 Drawn bias leaves
+----------------------
+
+The bias was rewritten in the form that is drawn before any layout was
+made. bandgap and ctat_bias are now the level above two leaf cells each
+(bandgap_amp and bandgap_core, ctat_ota and ctat_core), so that the loop
+benches, which break each loop between its halves, take their phase
+margins on the extracted halves. Units stay ``m = mult = N`` of the unit,
+wide gates became fingers of one width, every res_high_po became a string
+of one kit-width segment, and the MIM capacitors over 30 um became arrays
+of equal units. The segments are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 22 28
+
+   * - Resistor
+     - Segment
+     - Segments
+     - Value at tt
+   * - R1, R2, R3, RZ
+     - res_high_po_1p41, 59 um
+     - 2, 19, 16, 3
+     - 27.8, 264, 222, 41.7 kOhm
+   * - RA, RB (divider)
+     - res_high_po_0p69, 123 um
+     - 4, 17
+     - 235, 998 kOhm
+   * - RS (OTA degeneration)
+     - res_high_po_0p69, 181 um
+     - 3
+     - 258 kOhm
+   * - RB (amplifier bias)
+     - res_high_po_0p35, 224 um
+     - 10
+     - 2.24 MOhm
+
+The kit's combined models used by sign-off give the kit-width names as the
+generic res_high_po at that width, with one head of about 221 Ohm at
+1.41 um, 409 Ohm at 0.69 um and 717 Ohm at 0.35 um on every segment.
+Because R1, R2 and R3 share one segment, their ratios are counts of
+segments and the heads cancel in them.
+
+**R2 one segment from its ratio tilted the drift by 0.77%.** R2 to R1 went
+from 9.76 to 9.5, the nearest count of the shared segment, which takes
+2.7% from the PTAT share of VBG. VTH then falls 47 ppm/K faster, and with
+the pass device at 68 units the drift bench at tt read -0.29% at -40 C and
++0.48% at 125 C (schematic). The pass device's count sets the CTAT unit
+current, so it was tuned again with R3 at 16 segments: 67 units gave
+0.24% and 66 units 0.17%, with the worst point at -40 C. One unit moves the
+hot-to-cold tilt by about 0.42%, so 66 is kept. The CTAT unit current rose
+by 2.7% against the strip-drawn circuit, which moved the knees from
+62 C and 11 C to 67 C and 16 C (curvature bench, extracted). The
+amplifier's fingers and RZ in three segments left its phase margin at
+58.4 degrees at tt (extracted halves), against 60.2 before.
+
+**The drift bench read the settling of the bias.** Read cycle by cycle, the
+first two cycles after the ``.ic`` release ran 0.16% to 0.40% and 0.06% to
+0.15% slow while VTH and the gate lines settled from the core's first
+kicks, and every cycle from 0.85 us lay within 0.025% of the last ones
+(schematic, tt, all 15 records). The bench now reads four whole cycles
+from 0.8 us in records of 2.1 us, where it read from 0.3 us in 2.4 us, so
+every point is read settled and each record is 12% shorter. The largest
+cycle-to-cycle change of the period, which the bench also prints, fell from
+0.105% to 0.011% at tt.
+
+**LVS saw a resistor string one segment short.** The planted layout fault
+was first R3 drawn with 15 of its 16 segments, which the plan expected LVS
+to pass. The sign-off's LVS merges the series string and compares its
+length, and reported R3 at 885 um against 944 um. The planted fault is now
+every R3 segment drawn 58.5 um long for 59 um, 0.85% short, which LVS
+passes inside its 1% and the ctat_core row ``r3_units`` (R3 in units of
+its own segment, 15.9 to 16.1) fails at 15.87.
+
+**signoff extract needed the netlist it was to make.** Each leaf's own
+configuration names its merged netlist as ``extracted``, and ``signoff
+extract`` on that configuration first checks that file, so a clean build
+could not make it. ``make layout`` extracts through layout/extract.toml,
+which lists the leaves with their layout and schematic only.
+
+**The offset benches cost 30 CPU s a sample.** A DC sweep of 1000 points
+found the crossing of the amplifier's output, and 30 samples took 15 CPU
+minutes. A bench source now feeds the output's distance from its target
+back to INP, so one operating point gives the offset, 30 samples take
+about 10 CPU s, and the figures agree with the sweep within its step.
+
+**The kit holds the 3.4 um pnp under another name.** The only
+W3p40L3p40 pnp cell in the kit's GDS is sky130_fd_pr__rf_pnp_05v5_W3p40L3p40.
+Magic extracts it as sky130_fd_pr__pnp_05v5_W3p40L3p40 by its emitter area,
+and LVS matches it with the schematic's device.
+
+**Magic wants more room at a gate contact than the kit's deck.** Magic
+needs 0.235 um from a poly contact to p diffusion, against 0.19 um in the
+KLayout deck, so the curvature and ctat_core rows place their gate
+contacts 0.245 um from the diffusion.
+
+**The hinge overshoot is not what holds the bandgap's start-up.** A cascode
+on the hot hinge's output, its gate on HR (the CTAT mirror's diode, which
+stays at ground until VBPC is up), cut the hot hinge's peak after a supply
+ramp at ss_cold from 246 nA to 128 nA, but the bandgap's settling moved
+only from 13.52 us to 13.34 us (curvature and bg_start benches, ss_cold,
+schematic), because I_PTAT itself settles at 12.80 us. The cascode also
+took 0.04% from the hot correction at 125 C, so it was not kept, and the
+item stays open.

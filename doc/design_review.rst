@@ -469,3 +469,118 @@ before the plan was changed. The cases are listed in the following table.
        for commit b7337a2, run on one host on one day), after its slope
        units were redrawn from 32 devices to 10; it stands in
        signoff/pending (ci_cpu_time) with three recorded attempts.
+
+7. Cases of the review of the netlists before drawing and of the drawn macro plan
+=================================================================================
+
+The netlists were read by one reviewer with the kit's model and generator
+files, and the plan for the drawn blocks by another who had no part in it,
+by reading and hand calculation. Each finding was checked against the kit's
+files, the landed netlists or the sign-off tool's help before the plan was
+changed. The cases are listed in the following table. DR18 and DR19 concern
+current_summer and the top cell, which are not drawn yet, and are covered
+when they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Units written as one device with m = mult = N extract as N devices.
+       Drawn unit by unit, the bias and the summer hold about 780 devices
+       against 227 instances, and the whole-circuit benches would cost two
+       to three times as much. Merged with m alone, a group draws one
+       unit's mismatch, and merged into one wide gate it falls in another
+       size.
+     - High
+     - Every unit is drawn as its own gate, wide devices are written as
+       the fingers that are drawn, and ``make layout`` merges identical
+       parallel devices of the extraction back into one instance with
+       m = mult = N.
+     - tests/test_merge_extracted.py: for each drawn leaf the merged
+       netlist holds the schematic's total width, area or unit count for
+       every device kind and length, no more instances than the
+       schematic, and m equal to mult on every device, and each net keeps
+       Magic's capacitance. The six merged leaves hold 274 instances for
+       693 extracted devices. ``make ptat-mismatch`` on the extracted and
+       the schematic bandgap (README, section 2.2).
+   * - DR16
+     - R1, R2, R3 and RZ were res_high_po at widths that the kit does not
+       characterise, and the long strips must be folded, each strip adding
+       a head with no temperature coefficient. R3 in ten strips gains
+       about 1.6%.
+     - High
+     - Every resistor is a string of one kit-width segment. R1, R2, R3 and
+       RZ share the 1.41 um by 59 um segment and RA and RB the 0.69 um by
+       123 um one, so the ratios are counts and the heads cancel. R2 to R1
+       went from 9.76 to 9.5, and the pass device was tuned again from 67
+       to 66 units with R3 at 16 segments (design notes, section 1.11).
+     - ``drift`` rows at every corner on the merged extracted leaves, and
+       ``make drift-mismatch`` (README, section 2.2).
+   * - DR17
+     - Every copy of VBP and VBPC sits in another block than its
+       reference, and 1 mV of VDDA drop between them moves a copy by 1.0%
+       to 1.7%.
+     - High
+     - circuits/denro.spice feeds the bias blocks, the summer and the
+       core each through its own estimated strap of 5 um metal 3 (2.8,
+       1.9 and 2.8 Ohm, the kit's metal resistor), and every drawn leaf
+       takes VDDA on one strap. R3 is drawn from R1's segment in R1's
+       orientation.
+     - ``drift`` rows with the straps in place. The straps' values are
+       estimates until the top cell is drawn.
+   * - DR18
+     - Listing only a flat drawn top cell would drop the leaf subcircuits
+       that the block benches and the model bench use.
+     - High
+     - signoff/denro.toml keeps the drawn leaves as cells, each with its
+       layout and merged netlist, and circuits/denro.spice stays the level
+       above.
+     - Done for the drawn bias leaves. The flat top cell's own
+       configuration is not made yet (signoff/pending).
+   * - DR19
+     - The circuit faults patch circuits/current_summer.spice, which a
+       drawn summer would no longer simulate.
+     - High
+     - A drawn block's faults move into its layout script, with a build
+       that remakes the GDS and the merged netlist.
+     - Not yet due, because current_summer is not drawn. The new leaf
+       fault follows the rule: tests/faults/r3_segments_short.patch
+       changes layout/ctat_core.py and is built by ``make layout``.
+   * - DR20
+     - The loop benches break each loop between its halves, so with the
+       bandgap and ctat_bias drawn as one cell each, the phase margins
+       would still be taken on schematics.
+     - High
+     - bandgap and ctat_bias are each drawn as two leaf cells, and the
+       loop and start-up benches instantiate the leaves.
+     - ``bandgap_phase_margin``, ``ctat_phase_margin`` and
+       ``bandgap_startup`` in signoff/denro.toml, now on the merged
+       extracted halves.
+   * - DR21
+     - The clean-clone CI took 107 to 112 CPU minutes, and a slow 2-core
+       host would need about 120 minutes before anything new is drawn.
+     - High
+     - The drift bench reads four settled cycles from 0.8 us of records
+       cut from 2.4 us to 2.1 us, the drawn cells are simulated from
+       merged netlists, and the new configurations hold one short bench
+       each.
+     - The README's CPU table, with the clean-clone run of the commit
+       before and a run pinned to two cores.
+   * - DR22
+     - Nothing tied the project's merged netlist to the current layout,
+       and LVS was expected to pass a resistor string one segment short.
+     - Medium
+     - One target, ``make layout``, draws, extracts and merges, and CI's
+       build and every layout fault's build call it. The sign-off's LVS
+       did report a string one segment short (885 um against 944 um), so
+       the planted fault that LVS cannot see is every R3 segment 0.85%
+       short, inside LVS's 1%.
+     - tests/test_merge_extracted.py, and the faults check of
+       signoff/ctat_core.toml, where the short segments fail
+       ``r3_units``.

@@ -2,6 +2,9 @@ DENRO period jitter estimate from small-signal noise
 * ----------------------------------------------------------------------------
 * jitter.sp  Noise of I_SUM, VTH and the comparator input at code 32
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * ngspice has no periodic noise analysis and its devices are silent in a
 * transient, so the jitter is estimated from three .noise runs at the
 * operating point of the ramp's crossing. jitter_post.py integrates them.

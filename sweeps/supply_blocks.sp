@@ -2,6 +2,9 @@ DENRO analog supply current of each block while oscillating
 * ----------------------------------------------------------------------------
 * supply_blocks.sp  Mean VDDA current of each block at code 32
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * The bench repeats the wiring of circuits/denro.spice, with its wire loads,
 * so that each block can take VDDA through an ammeter of its own. Keep it in
 * step with that file. Sources, .ic, load and cycles are those of the supply

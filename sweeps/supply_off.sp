@@ -2,6 +2,9 @@ DENRO analog supply current with EN low
 * ----------------------------------------------------------------------------
 * supply_off.sp  Mean VDDA current of each block, disabled, code 32
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * The bench repeats the wiring of circuits/denro.spice, with its wire loads,
 * so that each block can take VDDA through an ammeter of its own. Keep it in
 * step with that file and with sweeps/supply_blocks.sp.

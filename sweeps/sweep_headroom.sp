@@ -3,6 +3,9 @@ DENRO summed current against output voltage at code 63
 * sweep_headroom.sp  I_SUM against ISUM1 voltage, code 63
 * ----------------------------------------------------------------------------
 
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
+
 VSUP  vdda  0     {vdd}
 VEN   en    0     {vdd}
 VPH1  ph1   0     {vdd}

@@ -2,6 +2,9 @@ DENRO summed current over threshold against temperature
 * ----------------------------------------------------------------------------
 * sweep_isum.sp  I_SUM/VTH from -40 C to 125 C at code 32
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * The frequency of an ideal core is I_SUM/(2 C VTH), so the spread of this
 * ratio over temperature is the drift that the bias and summer leave.
 

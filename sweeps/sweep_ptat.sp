@@ -2,9 +2,15 @@ DENRO bandgap PTAT current against temperature
 * ----------------------------------------------------------------------------
 * sweep_ptat.sp  I_PTAT from -40 C to 125 C, for mismatch samples
 * ----------------------------------------------------------------------------
-* I_PTAT is the current of R1 in the bandgap core. An amplifier offset adds
-* a constant to VT*ln(8), so it shows as a change of the hot-to-cold ratio.
+
+* I_PTAT is read from a bench copy of the core's 39-unit mirror on VBP, its
+* drain held at the core's 0.7 V, because the drawn R1 is a string whose
+* extracted devices carry no schematic names. An amplifier offset adds a
+* constant to VT*ln(8), so it shows as a change of the hot-to-cold ratio.
 * The loads are those of the whole circuit at code 32, as in sweep_isum.sp.
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 
 VSUP  vdda  0     {vdd}
 VEN   en    0     {vdd}
@@ -29,6 +35,8 @@ XBG   vdda 0 en vbp vth  bandgap
 XCT   vdda 0 en vbp vbpc ctat_bias
 XSUM  vdda 0 en vbp vbpc t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 ph1 ph2 isum1 isum2 current_summer
 XCORE vdda 0 en vbp vth core_ramp1 core_ramp2 core_ph1 core_ph2 core_clk relax_core
+XIPT  ipt  vbp  vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 m=39 mult=39 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VIPT  ipt  0    0.7
 VCR1  core_ramp1 0 0
 VCR2  core_ramp2 0 0
 CPH1  core_ph1 0 15f
@@ -44,9 +52,9 @@ CCLK  core_clk 0 0.2p
 
 .control
 set num_threads=1
-save @r.xbg.xcore.xr1.rbody[i] v(xbg.va) v(xbg.vb) vis1#branch
+save vipt#branch v(xbg.va) v(xbg.vb) vis1#branch
 dc temp -40 125 5
-let iptat_ua = 1e6*abs(@r.xbg.xcore.xr1.rbody[i])
+let iptat_ua = 1e6*abs(vipt#branch)
 let offset_mv = 1e3*(v(xbg.va) - v(xbg.vb))
 let hot_cold  = iptat_ua[33]/iptat_ua[0]
 let iptat_25  = iptat_ua[13]

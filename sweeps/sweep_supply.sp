@@ -2,6 +2,9 @@ DENRO summed current over threshold against supply
 * ----------------------------------------------------------------------------
 * sweep_supply.sp  I_SUM/VTH at 1.62 V and 1.98 V, three temperatures
 * ----------------------------------------------------------------------------
+
+.include ../circuits/bandgap.spice
+.include ../circuits/ctat_bias.spice
 * Code 32 with ISUM1 held at the mid-ramp voltage. The spread of I_SUM/VTH
 * between the supply ends is the part of the supply sensitivity that the
 * bias blocks and the summer leave at DC, apart from the relaxation core.

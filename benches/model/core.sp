@@ -10,6 +10,7 @@ DENRO model fit, relax_core charged from a bench source
 
 .include @HEADER@
 .include @NETLIST@
+@LEVELS@
 
 * ----------------------------------------------------------------------------
 * Supply and enable

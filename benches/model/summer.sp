@@ -11,6 +11,7 @@ DENRO model fit, summed current and threshold at DC
 
 .include @HEADER@
 .include @NETLIST@
+@LEVELS@
 
 * ----------------------------------------------------------------------------
 * Supply and controls

@@ -14,16 +14,29 @@ The signal flow is shown below.
     curvature ─────┘ IHOT, ICOLD (VBP and VBPC in)
     denro_trim (SAR) ── TRIM0..5, SLOPE0..3 ──► current_summer ◄── PH1, PH2 ── relax_core
 
-Each block is one SPICE subcircuit in circuits/. The top level, circuits/denro.spice, connects them and carries the estimated wire loads between blocks. relax_core is drawn by a klayout.db script and is simulated from its extracted layout in every whole-circuit bench.
+Each leaf block is one SPICE subcircuit in its own file in circuits/. bandgap joins bandgap_amp and bandgap_core, and ctat_bias joins ctat_ota and ctat_core, so that each loop bench breaks its loop between two drawn halves. The top level, circuits/denro.spice, connects the blocks and carries the estimated wire loads and the VDDA straps between them. Every leaf but current_summer is drawn by a klayout.db script in layout/ and is simulated from its merged extracted netlist in every bench.
 
 | Block | Function |
 |---|---|
-| bandgap | pnp_05v5 core with a two-stage Miller op-amp, start-up, PTAT gate line VBP and VTH from a divider |
-| ctat_bias | OTA and PMOS pass device forcing VEB4 across R3, CTAT gate line VBPC |
-| curvature | two rectified differences of PTAT and CTAT units, each about 20 nA at its end of the range, sunk from VTH |
+| bandgap_amp | two-stage Miller amplifier of the bandgap, nlvt input pair, output VBP; drawn |
+| bandgap_core | pnp_05v5 core (Q1 and eight Q2 units in a common-centroid array), PTAT mirrors, output branch, VTH divider and start-up; drawn |
+| ctat_ota | degenerated single-stage OTA driving VBPC; drawn |
+| ctat_core | pnp Q4, pass device of 66 units and R3, forcing VEB4 across R3; drawn |
+| curvature | two rectified differences of PTAT and CTAT units, each about 20 nA at its end of the range, sunk from VTH; drawn |
 | current_summer | 64 fixed units and a binary DAC of 63 units, each unit a PTAT and a CTAT PMOS, and a binary slope trim of 15 quarter units of each kind that sends either the PTAT or the CTAT half of each segment to the output, steered into two switched output cascodes |
-| relax_core | two MIM capacitors of four units each (1.22 pF), two comparators, NAND latch, switch sequencer, lock-up guard and output buffer; drawn (layout/relax_core.py) |
+| relax_core | two MIM capacitors of four units each (1.22 pF), two comparators, NAND latch, switch sequencer, lock-up guard and output buffer; drawn |
 | denro_trim | two-flip-flop synchroniser, 32-cycle and 256-cycle reference counts, 6-bit frequency search and 4-bit slope search with rounding, stored-code paths (rtl/) |
+
+The views of each block are given in the following table. The merged extracted netlist is Magic's extraction of the drawn GDS (capacitance only), with identical parallel units merged back into one instance with m = mult = N, made by `make layout` in the same step that draws the GDS.
+
+| Block | Schematic | Layout | Simulated as | Model |
+|---|---|---|---|---|
+| bandgap_amp, bandgap_core | circuits/bandgap_amp.spice, circuits/bandgap_core.spice | layout/bandgap_amp.py, layout/bandgap_core.py | merged extraction | VTH, I_PTAT terms |
+| ctat_ota, ctat_core | circuits/ctat_ota.spice, circuits/ctat_core.spice | layout/ctat_ota.py, layout/ctat_core.py | merged extraction | I_CTAT terms |
+| curvature | circuits/curvature.spice | layout/curvature.py | merged extraction | VTH hinges |
+| current_summer | circuits/current_summer.spice | not drawn | schematic | I_SUM(code, T, V), slope term |
+| relax_core | circuits/relax_core.spice | layout/relax_core.py | merged extraction | K, t_d |
+| denro (top level) | circuits/denro.spice | not drawn | leaves as above | model/denro_osc.sv |
 
 The pins of the macro are listed in the following table.
 
@@ -83,15 +96,35 @@ The model rows come from the real-number model fitted at each corner (model/denr
 | the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.5% to 17.8% over the corners |
 | the second comparator's inputs swapped in the layout (signoff/relax_core.toml) | LVS |
 
-### 2.1 The drawn core
+### 2.1 The drawn cells
 
-relax_core is drawn by layout/relax_core.py in 146.3 µm by 61.5 µm (9003 µm²), shown in doc/relax_core_layout.png. C1 and C2 are four MIM units each in one common-centroid row with a dummy at each end, the comparators are mirror images with interdigitated input pairs, and every port is labelled on metal. Its own configuration, signoff/relax_core.toml, gave SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck and Magic, an LVS match, and its project row on the extracted core alone, given in the following table. The planted layout fault (the second comparator's inputs swapped) fails LVS.
+Six leaf cells are drawn, each by a short klayout.db script in layout/ that shares layer numbers and a few primitives with the others through layout/primitives.py. Their sizes and pictures are given in the following table.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| core_delay (ns), ramp crossing VTH to the CLK_OUT edge at 10 µA, extracted | at most 12 | 6.35 | 7.61 | 5.38 | met |
+| Cell | Size (µm) | Area (µm²) | Picture |
+|---|---|---|---|
+| relax_core | 146.3 by 61.5 | 9003 | doc/relax_core_layout.png |
+| bandgap_amp | 240.7 by 83.8 | 20179 | doc/bandgap_amp_layout.png |
+| bandgap_core | 122.3 by 134.7 | 16482 | doc/bandgap_core_layout.png |
+| ctat_ota | 230.3 by 77.7 | 17904 | doc/ctat_ota_layout.png |
+| ctat_core | 90.9 by 71.7 | 6513 | doc/ctat_core_layout.png |
+| curvature | 85.3 by 53.5 | 4557 | doc/curvature_layout.png |
 
-Magic finds 49 fF and 52 fF of wiring on the two ramps. The drawn delay is still well above the schematic's, mostly from wiring on the comparators' inner nodes. The comparator outputs set the phase latch directly, with no inverter or gating gate between, because each gate on that edge is slower at 1.62 V and moved the frequency with the supply (design notes, section 1.7).
+The matching that the netlists assume is drawn as follows. In bandgap_core, Q1 sits in the centre of a 3 by 3 array of the kit's pnp cell with the eight Q2 units around it, inside a ring of Q3 and 15 dummies; the 117 mirror units of XMA, XMB and XMC are three rows that each run A B C in turn, offset by one from row to row, with dummies at the row ends; R1's two strips sit symmetrically in the middle of R2's nineteen, and RA's four strips are spread through RB's seventeen, each array with a dummy strip at both ends. In bandgap_amp the input pair is ABBA ABBA and XM3 and XM4 lie mirrored in the middle of XM5's twenty fingers. In ctat_ota the load pair is ABBA ABBA and the tails are interleaved about the bias device, with RS point-symmetric between them. ctat_core's R3 is drawn from R1's segment in R1's orientation, with dummy strips, and Q4 sits in the middle of eight dummy pnp cells. In curvature the PTAT and CTAT units of each hinge are interleaved in one row, the NMOS mirrors are ABAB, and each output copy sits in the middle of its diode. Every dummy has all its terminals on one rail, so LVS drops it, and VDDA and VSSA each enter a cell on one strap, for the star of circuits/denro.spice.
+
+Each drawn cell has its own configuration of kind analog (signoff/NAME.toml with the locked corners of signoff/NAME.limits.toml): zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and one project row on the cell alone, simulated from its merged extracted netlist. The rows are given in the following table, from runs of those configurations on the commit of this README's sign-off figures.
+
+| Cell | Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| relax_core | core_delay (ns), ramp crossing VTH to the CLK_OUT edge at 10 µA | at most 12 | 6.35 | 7.61 | 5.38 | met |
+| bandgap_amp | amp_offset (mV, 1 sigma of 30 seeded samples), input offset with its output at the core's VBP | at most 1.0 | 0.76 | | | met |
+| bandgap_core | core_vth (V), its loop closed by a bench amplifier | 0.78 to 0.82 | 0.7994 | 0.7982 | 0.7933 | met |
+| ctat_ota | ota_offset (mV, 1 sigma of 30 seeded samples), input offset with VBPC at the pass device's level | at most 4.0 | 3.14 | | | met |
+| ctat_core | r3_units, R3 in units of its own segment from VEB and I_CTAT | 15.9 to 16.1 | 15.998 | 16.017 | 15.973 | met |
+| curvature | knee_hot / knee_cold, CTAT to PTAT unit current at each knee (10/14 and 8/8 by design) | 0.70 to 0.74 / 0.97 to 1.03 | 0.7206 / 0.9899 | 0.7210 / 0.9899 | 0.7209 / 0.9887 | met |
+
+The planted layout faults are each caught by their configuration's faults check. The second comparator's inputs swapped in relax_core fail LVS. Every R3 segment of ctat_core drawn 58.5 µm for 59 µm (tests/faults/r3_segments_short.patch) is 0.85% short, which LVS passes inside its 1%, and fails r3_units at 15.87. A string one whole segment short, the slip first planned, fails LVS itself, because the sign-off's LVS compares the length of a merged series string (design notes, section 1.11).
+
+Magic finds 49 fF and 52 fF of wiring on the two ramps of relax_core. The drawn delay is still well above the schematic's, mostly from wiring on the comparators' inner nodes. The comparator outputs set the phase latch directly, with no inverter or gating gate between, because each gate on that edge is slower at 1.62 V and moved the frequency with the supply (design notes, section 1.7).
 
 ### 2.2 Recorded runs outside sign-off
 
@@ -197,17 +230,18 @@ The make targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic for d_cosim and the core's layout, and runs the oscillator bench at tt |
-| `make layout` | draws relax_core into build/layout/relax_core.gds |
-| `make layout-png` | redraws doc/relax_core_layout.png from that GDS |
-| `make test` | runs the tests of the clock, curvature and slope measurements, and the model's check in Icarus and in Verilator |
+| `make` | builds the trim logic for d_cosim and the drawn leaves with their merged netlists, and runs the oscillator bench at tt |
+| `make layout` | draws every drawn leaf into build/layout/, extracts it through layout/extract.toml into build/extracted/ and merges its parallel units into build/merged/ |
+| `make layout-png` | redraws the pictures of the drawn leaves in doc/ from their GDS |
+| `make test` | runs the tests of the clock, curvature and slope measurements and of the merge of extracted netlists, and the model's check in Icarus and in Verilator |
 | `make logic` | runs the trim logic's testbench and reset test in Icarus |
 | `make flow` | takes denro_trim through OpenROAD-flow-scripts into build/flow/work |
 | `make plots` | redraws the datasheet's curves from build/signoff/denro, the output of the last `signoff run` |
-| `make signoff` | runs `signoff run` on signoff/denro.toml and signoff/relax_core.toml |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ |
 | `make sweep-isum` | records I_SUM/VTH from -40 C to 125 C at each corner |
 | `make sweep-headroom` | records I_SUM against the ramp voltage at code 63 at each corner |
-| `make ptat-mismatch` | records the bandgap's I_PTAT from -40 C to 125 C in 30 seeded samples at each corner |
+| `make ptat-mismatch` | records the bandgap's I_PTAT from -40 C to 125 C in 30 seeded samples at each corner, on the extracted leaves and on their schematics |
+| `make offset-mismatch` | runs the two amplifiers' offset benches with 30 seeded samples at ss_cold and at ff_hot |
 | `make jitter` | estimates the period jitter from .noise at each corner |
 | `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
@@ -226,14 +260,14 @@ CI (.ci/run) installs what it uses, builds the logic and the layout, runs `make 
 | Folder | Contents |
 |---|---|
 | circuits/ | the blocks as hand-written SPICE subcircuits |
-| layout/ | relax_core.py, the klayout.db script that draws the core, and plot_layout.py |
+| layout/ | the klayout.db script of each drawn leaf, primitives.py that they share, extract.toml for `make layout`, and plot_layout.py |
 | rtl/ | denro_trim and its d_cosim wrappers |
 | model/ | denro_osc.sv, the real-number model for chip simulations |
 | tb/ | the trim logic's self-checking testbench and reset test |
 | flow/ | the OpenROAD-flow-scripts configuration, constraints and script of denro_trim |
 | doc/ | the datasheet, the design notes, the design review record and the curves |
 | benches/ | ngspice benches and the scripts that read their records |
-| scripts/ | clock_measure.py, the frequency and duty measurement, and plot_datasheet.py, which draws the datasheet's curves |
+| scripts/ | clock_measure.py, the frequency and duty measurement, merge_extracted.py, which merges the parallel units of an extracted netlist, and plot_datasheet.py, which draws the datasheet's curves |
 | tests/ | tests of the measurement, the generated records they read in tests/cases/, and planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (whole macro and drawn core), the locked limits and the open items |
+| signoff/ | the sign-off configurations (whole macro and each drawn leaf), the locked limits and the open items |
 | sweeps/ | recorded design sweeps outside sign-off |

@@ -15,3 +15,14 @@ The records are listed in the following table.
 | no_crossing.txt | stuck high | fails |
 | garbled.txt | one line cut short | fails |
 | backwards.txt | one sample whose time steps back | fails |
+
+## Merge of extracted netlists
+
+The netlists in merge/ are written by hand for `tests/test_merge_extracted.py`, which checks scripts/merge_extracted.py on them, as given in the following table.
+
+| Netlist | Content | Expected result |
+|---|---|---|
+| merge/fingers.spice | four 2 um fingers on the same nets, two of them with drain and source exchanged, a 4 um gate and a gate on another net beside them, two MIM units in parallel, a resistor string of two segments and three wiring capacitors | the four fingers become one device with m = mult = 4 and the junction areas of their own sides averaged, the MIM units one device with m = mult = 2, everything else unchanged |
+| merge/no_ends.spice | no .ends | fails |
+| merge/garbled.spice | a width of 2u7 | fails |
+| merge/unequal_counts.spice | m = 4 and mult = 2 | fails |
