@@ -35,6 +35,9 @@ RS1   0      s1    1k
 RS2   0      s2    1k
 RS3   s_high s3    1k
 
+* The sign-off's mismatch switch, 1 in a seeded sample
+VMM   mismatch 0   {MC_MM_SWITCH}
+
 * ----------------------------------------------------------------------------
 * Macro and load
 * ----------------------------------------------------------------------------
@@ -48,7 +51,7 @@ CLOAD clk_out 0 0.2p
 
 .control
 set num_threads=1
-save v(clk_out) v(xdut.xcore.q1) v(xdut.xcore.sw1) v(xdut.xcore.sw2) v(xdut.isum1) v(xdut.isum2)
+save v(clk_out) v(mismatch) v(xdut.xcore.q1) v(xdut.xcore.sw1) v(xdut.xcore.sw2) v(xdut.isum1) v(xdut.isum2)
 save v(xdut.xbg.xcore.su) v(xdut.xct.xota.su)
 
 tran 0.2n 2.5u 0 1n
@@ -78,13 +81,20 @@ let ct_su_max_mv = 1e3*ct_su_max
 echo "bg_su_max_mv = $&bg_su_max_mv"
 echo "ct_su_max_mv = $&ct_su_max_mv"
 
-alter vcode dc = 0
-tran 0.2n 2u 0 1n
-wrdata osc_code0.txt v(clk_out)
-
-alter vcode dc = 63
-tran 0.2n 2u 0 1n
-wrdata osc_code63.txt v(clk_out)
+* The trim's reach at codes 0 and 63. A mismatch sample feeds only the duty
+* row at code 32, so it skips these two records, which are 60% of the run.
+let sample = v(mismatch)[0]
+if sample < 0.5
+  echo "codes_0_63 = 1"
+  alter vcode dc = 0
+  tran 0.2n 2u 0 1n
+  wrdata osc_code0.txt v(clk_out)
+  alter vcode dc = 63
+  tran 0.2n 2u 0 1n
+  wrdata osc_code63.txt v(clk_out)
+else
+  echo "codes_0_63 = 0"
+end
 
 rusage totaltime
 .endc
