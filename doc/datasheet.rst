@@ -13,7 +13,7 @@ from a VEB-over-R bias, chosen so that I_SUM/VTH rises with temperature just
 enough to cancel the slopes of the poly resistors and the comparator delay.
 The sum leaves a curvature that puts both ends of the temperature range
 about 1% below the value at 25 C, so the curvature cell sinks two hinge
-currents from VTH, one above about 62 C and one below about 11 C, each about
+currents from VTH, one above about 67 C and one below about 16 C, each about
 20 nA at its end of the range, and lowers VTH there by about 0.9%. A 6-bit
 DAC in the summer trims the process spread of R and C at production test,
 and the synthesised trim logic denro_trim finds the code by a
@@ -48,11 +48,13 @@ of two 1.22 pF MIM capacitors at a time, and two comparators against VTH set
 a NAND latch that sequences the switches and drives CLK_OUT.
 
 The figures of this datasheet come from one ``signoff run`` of
-signoff/denro.toml in .ci/run on a clean clone of commit c8c53fe
-(2026-12-25), except where a row names a recorded make target. Each figure
-names its source. Extracted means the drawn relax_core with its Magic
-capacitance and the schematics of bandgap, ctat_bias, curvature and
-current_summer.
+signoff/denro.toml in .ci/run on a clean clone of commit 63c3133
+(2026-12-25), except where a row names another run or a recorded make
+target. Each figure names its source. Extracted means the drawn leaf cells
+(bandgap_amp, bandgap_core, ctat_ota, ctat_core, curvature and relax_core),
+each from its merged Magic extraction with capacitance, and the schematic
+of current_summer, with the estimated wire loads and VDDA straps of the top
+level.
 Model means the real-number model fitted at that corner. Estimate means a
 small-signal calculation.
 
@@ -222,85 +224,86 @@ column for each corner.
      - Source
    * - Frequency after trim, 25 C and 1.8 V (MHz), chosen code
      - 3.96 to 4.04
-     - 3.9880 (29)
-     - 4.0147 (56)
-     - 3.9909 (6)
+     - 4.0099 (28)
+     - 3.9991 (54)
+     - 4.0140 (5)
      - extracted
    * - Drift from the trimmed value, -40 C to 125 C, 1.62 V to 1.98 V (%)
      - at most 2.0 (1.0 goal)
-     - 0.082
-     - 0.334
-     - 0.182
+     - 0.174
+     - 0.216
+     - 0.283
      - extracted
    * - Drift under mismatch, 5 samples at tt (%)
      - at most 2.0
-     - 0.105 to 0.307
+     - 0.117 to 0.434
      - 
      - 
      - extracted
    * - Drift under mismatch, 10 samples at each extreme corner (%),
-       ``make drift-mismatch`` on commit 67198eb, slope code 8
+       ``make drift-mismatch`` on commit 63c3133, slope code 8
      - at most 2.0
      - 
-     - 0.14 to 0.48
-     - 0.10 to 0.37
+     - 0.16 to 0.45
+     - 0.13 to 0.58
      - extracted
    * - Drift after both insertions, 10 samples at each extreme corner
-       (%), ``make slope-drift`` on commit 689163d
+       (%), ``make slope-drift`` on commit 689163d, before the bias was
+       drawn
      - 
      - 
      - 0.15 to 0.32
      - 0.19 to 0.37
-     - extracted
+     - extracted core, schematic bias
    * - Supply spread of f, 1.62 V to 1.98 V at one temperature (%)
      - 
-     - 0.086
-     - 0.256
-     - 0.144
+     - 0.087
+     - 0.240
+     - 0.142
      - extracted
    * - Free-running frequency, code 32 (MHz)
      - 3.1 to 5.7
-     - 4.108
-     - 3.254
-     - 5.363
+     - 4.172
+     - 3.295
+     - 5.465
      - extracted
    * - Frequency at code 0 / code 63 (MHz)
      - 
-     - 2.806 / 5.335
-     - 2.228 / 4.213
-     - 3.663 / 6.969
+     - 2.851 / 5.417
+     - 2.257 / 4.266
+     - 3.734 / 7.100
      - extracted
    * - Smallest / largest DAC step of I_SUM (%)
      - 0.2 to 2.0
      - 0.780 / 1.515
      - 0.777 / 1.513
      - 0.781 / 1.516
-     - schematic
+     - extracted
    * - Smallest / largest DAC step under mismatch (%), 20 samples at tt,
-       10 at each extreme corner (``make corner-mismatch``, commit 67198eb)
+       10 at each extreme corner (``make corner-mismatch``, commit 63c3133)
      - 0.2 to 2.0
-     - 0.564 / 1.731
-     - 0.299 / 1.782
-     - 0.740 / 1.676
-     - schematic
+     - 0.441 / 1.652
+     - 0.302 / 1.618
+     - 0.549 / 1.592
+     - extracted
    * - Slope step, change of f(125 C)/f(-40 C), smallest / largest (%)
      - 0.08 to 0.18
-     - 0.121 / 0.122
      - 0.121 / 0.123
+     - 0.122 / 0.123
      - 0.120 / 0.123
-     - schematic
+     - extracted
    * - Slope range, code 0 to 15 (%)
      - at least 1.5
-     - 1.843
-     - 1.847
-     - 1.838
-     - schematic
+     - 1.845
+     - 1.849
+     - 1.839
+     - extracted
    * - Largest change of I_SUM at 25 C over the slope codes (%)
      - at most 0.15
-     - 0.096
-     - 0.095
-     - 0.097
-     - schematic
+     - 0.067
+     - 0.066
+     - 0.069
+     - extracted
    * - Duty cycle into 0.2 pF (%)
      - 45 to 55
      - 49.99
@@ -308,67 +311,67 @@ column for each corner.
      - 50.00
      - extracted
    * - Duty cycle under mismatch (%), 10 samples at each corner
-       (extreme corners: ``make corner-mismatch``, commit 67198eb)
+       (extreme corners: ``make corner-mismatch``, commit 63c3133)
      - 45 to 55
-     - 49.66 to 50.62
-     - 49.60 to 50.59
-     - 49.67 to 50.65
+     - 49.57 to 50.49
+     - 49.50 to 50.46
+     - 49.59 to 50.52
      - extracted
    * - Frequency error 20 us after EN rises (%)
      - at most 1.0
-     - 0.0131
-     - 0.0192
-     - 0.0053
+     - 0.0129
+     - 0.0206
+     - 0.0058
      - extracted
    * - Frequency error 20 us after a 10 us supply ramp starts (%)
      - at most 1.0
-     - 0.0131
-     - 0.0202
-     - 0.0054
+     - 0.0130
+     - 0.0229
+     - 0.0058
      - extracted
    * - Bandgap output within 1% after a ramp or enable (us)
      - at most 15
-     - 10.81
-     - 13.50
-     - 11.17
-     - schematic
+     - 11.01
+     - 13.96
+     - 11.11
+     - extracted
    * - Hinge currents at 125 C / -40 C (nA)
      - 
-     - 20.7 / 21.8
-     - 18.3 / 19.4
-     - 24.1 / 25.3
-     - schematic
+     - 19.3 / 24.1
+     - 17.0 / 21.4
+     - 22.6 / 28.0
+     - extracted
    * - Knees of the hinges, hot / cold (C)
      - 
-     - 62.5 / 10.8
-     - 62.8 / 11.0
-     - 62.1 / 10.6
-     - schematic
+     - 67.3 / 15.5
+     - 67.6 / 15.8
+     - 66.8 / 15.3
+     - extracted
    * - VTH lowered at -40 C / 125 C (%)
      - 
-     - 0.92 / 0.94
-     - 0.91 / 0.93
-     - 0.92 / 0.95
-     - schematic
+     - 1.01 / 0.88
+     - 1.00 / 0.87
+     - 1.01 / 0.89
+     - extracted
    * - Hinge currents settled after EN rises (us)
      - at most 10
-     - 5.55
-     - 5.98
-     - 4.05
-     - schematic
+     - 6.54
+     - 8.33
+     - 6.92
+     - extracted
    * - Current of the hinge that is off, far end of the range (nA)
      - at most 1.0
-     - 0.043
-     - 0.038
-     - 0.052
-     - schematic
+     - 0.044
+     - 0.039
+     - 0.054
+     - extracted
    * - Supply current, oscillating (uA)
      - at most 160
      - 86.7
      - 
      - 
      - extracted
-   * - Period jitter, rms (ps), ``make jitter``
+   * - Period jitter, rms (ps), ``make jitter`` on commit 104c6ea
      - 
      - 263
      - 240
@@ -377,7 +380,7 @@ column for each corner.
    * - Model against transistors, codes 0, 32, 63 (%)
      - at most 0.5
      - 0.009
-     - 0.076
+     - 0.077
      - 0.017
      - model
    * - Mismatch samples trimmed within 1% (%), 200 samples
@@ -389,14 +392,14 @@ column for each corner.
 
 The drift and its 1% goal are met at every corner and in every mismatch
 sample at the nominal slope code 8, which is what a part tested at one
-temperature keeps. Without the curvature cell both ends of the temperature range lay
-about 1% low at every corner, the curvature of VEB and of res_high_po left
-once the slope is nulled. The cell lengthens the bandgap's settling after a
-supply ramp at ss_cold from 12.42 us to 13.50 us. The bg_start bench
-changed only by the cell, and the likely cause is the hot hinge, which
-sinks up to 0.3 uA from VTH while ctat_bias is still starting (curvature
-bench), but the two were not separated by a run. The supply
-spread at ss_cold is above the 0.2% aim of the design.
+temperature keeps. Without the curvature cell both ends of the temperature
+range lay about 1% low at every corner, the curvature of VEB and of
+res_high_po left once the slope is nulled. The bandgap's settling after a
+supply ramp at ss_cold is 13.96 us on the drawn halves, against 13.50 us
+on the schematics before they were drawn. The bandgap can start only near
+the end of the ramp there, and VTH then follows through the divider's
+0.8 us time constant (design notes, section 1.11). The supply spread at
+ss_cold is above the 0.2% aim of the design.
 
 4.1 Supply current by block
 ---------------------------
@@ -808,12 +811,12 @@ circuit at tt, given in the README.
 ==============
 
 The items that are not met are listed in signoff/pending and printed by
-every CI run. They are the supply spread at ss_cold (0.26% against an aim
-of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to 7.6 ns
-against about 3 ns in the drift budget), the trim bench's internal 128 MHz
-reference, the settling of the bias in the first cycles of the drift
-bench's records (up to about 0.02% of the drift figures), the hot hinge's
-overshoot of up to 0.31 uA while the bandgap starts, the whole-circuit run
-of both searches, which is a recorded make target and not part of CI
-because of its CPU time, and the CPU time of CI, which the slope trim
-raised by 42%.
+every CI run. They are the supply spread at ss_cold (0.24% against
+an aim of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to
+7.6 ns against about 3 ns in the drift budget), the trim bench's internal
+128 MHz reference, the bandgap's settling after a supply ramp at ss_cold
+(13.96 us against an aim of 12 us, with three recorded attempts), the
+whole-circuit run of both searches, which is a recorded make target and not
+part of CI because of its CPU time, the CPU time of CI, and the drawing of
+current_summer and the top cell, whose VDDA straps and wire loads are
+still estimates.

@@ -784,7 +784,10 @@ hot-to-cold tilt by about 0.42%, so 66 is kept. The CTAT unit current rose
 by 2.7% against the strip-drawn circuit, which moved the knees from
 62 C and 11 C to 67 C and 16 C (curvature bench, extracted). The
 amplifier's fingers and RZ in three segments left its phase margin at
-58.4 degrees at tt (extracted halves), against 60.2 before.
+58.4 degrees at tt (extracted halves), against 60.2 before. The tuning
+ran the drift bench at tt on the schematics, and the leaves were drawn in
+parallel with it, so the drift, osc and trim benches ran at the three
+corners on the merged extractions and not on the schematics first.
 
 **The drift bench read the settling of the bias.** Read cycle by cycle, the
 first two cycles after the ``.ic`` release ran 0.16% to 0.40% and 0.06% to
@@ -802,7 +805,7 @@ to pass. The sign-off's LVS merges the series string and compares its
 length, and reported R3 at 885 um against 944 um. The planted fault is now
 every R3 segment drawn 58.5 um long for 59 um, 0.85% short, which LVS
 passes inside its 1% and the ctat_core row ``r3_units`` (R3 in units of
-its own segment, 15.9 to 16.1) fails at 15.87.
+its own segment, 15.9 to 16.1) fails at 15.84 to 15.88 over the corners.
 
 **signoff extract needed the netlist it was to make.** Each leaf's own
 configuration names its merged netlist as ``extracted``, and ``signoff
@@ -826,11 +829,26 @@ needs 0.235 um from a poly contact to p diffusion, against 0.19 um in the
 KLayout deck, so the curvature and ctat_core rows place their gate
 contacts 0.245 um from the diffusion.
 
-**The hinge overshoot is not what holds the bandgap's start-up.** A cascode
-on the hot hinge's output, its gate on HR (the CTAT mirror's diode, which
-stays at ground until VBPC is up), cut the hot hinge's peak after a supply
-ramp at ss_cold from 246 nA to 128 nA, but the bandgap's settling moved
-only from 13.52 us to 13.34 us (curvature and bg_start benches, ss_cold,
-schematic), because I_PTAT itself settles at 12.80 us. The cascode also
-took 0.04% from the hot correction at 125 C, so it was not kept, and the
-item stays open.
+**The hinge overshoot is not what holds the bandgap's start-up.** Three
+changes were tried on schematics at ss_cold (curvature and bg_start
+benches), against 13.52 us for the bandgap's settling after a supply ramp,
+with I_PTAT itself settled at 12.80 us and the hot hinge peaking at
+246 nA:
+
+1. A cascode on the hot hinge's output, its gate on HR (the CTAT mirror's
+   diode, which stays at ground until VBPC is up): the peak fell to
+   128 nA and the settling to 13.34 us. The cascode took 0.04% from the
+   hot correction at 125 C.
+2. A stronger start-up, XS3 at 2 um for 4 um or XS1 at 8 um for 20 um:
+   I_PTAT settled at 11.89 us or 12.62 us, and VTH at 13.07 us or
+   12.96 us.
+3. Both, with the cascode: I_PTAT settled at 11.62 us, but VTH only at
+   13.70 us.
+
+At ss_cold the bandgap can start only near the end of the 10 us ramp, when
+VDDA covers VEB and the mirror's VSG, and VTH then follows VBG through the
+divider and its 2.3 pF, a time constant of about 0.8 us, so it settles 1.5
+to 2 us after I_PTAT whatever the start-up does. Reaching 12 us would take
+a smaller VTH capacitor than the 2 pF that comparator kickback needs, or a
+path that charges it at start-up. None of the three changes was kept, and
+the item stays open with its best figure, 12.96 us on schematics.

@@ -1,6 +1,6 @@
 # DENRO
 
-DENRO is a trimmed 4 MHz RC relaxation oscillator hard macro on SKY130. It is the housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off or starting. A PTAT current from the bandgap and a CTAT current from a VEB-over-R bias are weighted and summed, and the sum charges two MIM capacitors in turn to a threshold taken from the bandgap, so the frequency f = I_SUM/(2·VTH·C) stays flat over temperature and supply. Two hinge currents, one above 62 C and one below 11 C, pull VTH down at both ends of the range and take out the curvature that the sum leaves. A 6-bit DAC in the summer trims the process spread of R and C, and a successive-approximation search in synthesisable SystemVerilog finds the code against a 128 MHz tester reference. A 4-bit slope trim moves current between PTAT-only and CTAT-only units of the summer, and the same logic sets it at a second, hot test insertion for parts that are tested at two temperatures.
+DENRO is a trimmed 4 MHz RC relaxation oscillator hard macro on SKY130. It is the housekeeping clock of a 2.4 GHz low-power radio SoC while the crystal is off or starting. A PTAT current from the bandgap and a CTAT current from a VEB-over-R bias are weighted and summed, and the sum charges two MIM capacitors in turn to a threshold taken from the bandgap, so the frequency f = I_SUM/(2·VTH·C) stays flat over temperature and supply. Two hinge currents, one above about 67 C and one below about 16 C, pull VTH down at both ends of the range and take out the curvature that the sum leaves. A 6-bit DAC in the summer trims the process spread of R and C, and a successive-approximation search in synthesisable SystemVerilog finds the code against a 128 MHz tester reference. A 4-bit slope trim moves current between PTAT-only and CTAT-only units of the summer, and the same logic sets it at a second, hot test insertion for parts that are tested at two temperatures.
 
 ## 1. Block diagram
 
@@ -51,33 +51,33 @@ The pins of the macro are listed in the following table.
 
 ## 2. Results
 
-The whole-circuit figures below come from the extracted layout of relax_core (Magic capacitance) with the schematics of bandgap, ctat_bias, curvature and current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit c8c53fe (the slope trim with its redrawn slope units), on 2026-12-25. The datasheet, doc/datasheet.rst, gives the same figures with the pins, the production trim procedure and the main curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt. Every drift row is signed off at the nominal slope code 8, which a part tested at one temperature keeps.
+The whole-circuit figures below come from the merged extracted layouts of the six drawn leaves (Magic capacitance) with the schematic of current_summer, from one run of `signoff run signoff/denro.toml` in .ci/run on a clean clone of commit 63c3133 (the bias drawn as five leaves), on 2026-12-25; the clean-clone run of commit 708fd6a, whose osc bench skips codes 0 and 63 in mismatch samples and is otherwise the same, is listed in section 2.3. The datasheet, doc/datasheet.rst, gives the main figures with the pins, the production trim procedure and the curves. The corners are tt (25 C, 1.8 V), ss_cold (-40 C, 1.62 V, resistors and capacitors high) and ff_hot (125 C, 1.98 V, resistors and capacitors low). Mismatch rows take the seeded samples that signoff draws at tt. Every drift row is signed off at the nominal slope code 8, which a part tested at one temperature keeps. The sign-off tool reports the rows as met on the schematic because current_summer is still a schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 3.9880 (29) | 4.0147 (56) | 3.9909 (6) | met |
-| drift (%) | at most 2.0 | 0.082 | 0.334 | 0.182 | met |
-| drift_mismatch (%), 5 samples | at most 2.0 | 0.105 to 0.307 | | | met |
-| drift_stretch (%) | at most 1.0 | 0.082 | 0.334 | 0.182 | met, a stretch goal |
+| trim_frequency (MHz, chosen code), each corner's process at 25 C and 1.8 V | 3.96 to 4.04 | 4.0099 (28) | 3.9991 (54) | 4.0140 (5) | met |
+| drift (%) | at most 2.0 | 0.174 | 0.216 | 0.283 | met |
+| drift_mismatch (%), 5 samples | at most 2.0 | 0.117 to 0.434 | | | met |
+| drift_stretch (%) | at most 1.0 | 0.174 | 0.216 | 0.283 | met, a stretch goal |
 | dac_step_min / dac_step_max (%) | at least 0.2 / at most 2.0 | 0.780 / 1.515 | 0.777 / 1.513 | 0.781 / 1.516 | met |
-| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.564 / 1.731 (worst) | | | met |
-| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.108 | | | met |
-| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.108 | 3.254 | 5.363 | met |
+| dac steps with mismatch (%), 20 samples | at least 0.2 / at most 2.0 | 0.441 / 1.652 (worst) | | | met |
+| osc_typical (MHz, code 32) | 3.8 to 4.4 | 4.172 | | | met |
+| osc_corners (MHz, code 32) | 3.1 to 5.7 | 4.172 | 3.295 | 5.465 | met |
 | duty (%) | 45 to 55 | 49.99 | 49.95 | 50.00 | met |
-| duty_mismatch (%) | 45 to 55 | 49.66 to 50.62 | | | met |
-| startup_enable (%) | at most 1.0 | 0.0131 | 0.0192 | 0.0053 | met |
-| startup_ramp (%) | at most 1.0 | 0.0131 | 0.0202 | 0.0054 | met |
+| duty_mismatch (%) | 45 to 55 | 49.57 to 50.49 | | | met |
+| startup_enable (%) | at most 1.0 | 0.0129 | 0.0206 | 0.0058 | met |
+| startup_ramp (%) | at most 1.0 | 0.0130 | 0.0229 | 0.0058 | met |
 | supply_current (µA) | at most 160 | 86.7 | | | met |
-| bandgap_phase_margin (deg) | at least 45 | 60.2 | 64.1 | 55.8 | met |
-| ctat_phase_margin (deg) | at least 45 | 71.8 | 68.3 | 62.8 | met |
-| bandgap_startup (µs) | at most 15 | 10.81 | 13.50 | 11.17 | met |
-| lockup_start (cycles, project row) | at least 6 | 9 | 7 | 12 | met |
-| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 5.55 | 5.98 | 4.05 | met |
-| curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.043 | 0.038 | 0.052 | met |
-| slope_step_min / slope_step_max (%, project rows), change of f(125 C)/f(-40 C) for one slope step at trim code 32 | at least 0.08 / at most 0.18 | 0.121 / 0.122 | 0.121 / 0.123 | 0.120 / 0.123 | met |
-| slope_range (%, project row), slope code 0 to 15 | at least 1.5 | 1.843 | 1.847 | 1.838 | met |
-| slope_isum25 (%, project row), largest change of I_SUM at 25 C over the slope codes | at most 0.15 | 0.096 | 0.095 | 0.097 | met |
-| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.009 | 0.076 | 0.017 | met |
+| bandgap_phase_margin (deg), extracted halves | at least 45 | 58.4 | 62.7 | 54.1 | met |
+| ctat_phase_margin (deg), extracted halves | at least 45 | 69.9 | 65.9 | 61.0 | met |
+| bandgap_startup (µs), extracted halves | at most 15 | 11.01 | 13.96 | 11.11 | met |
+| lockup_start (cycles, project row) | at least 6 | 10 | 7 | 12 | met |
+| curvature_settle (µs, project row), hinge currents within 0.5 nA after enable | at most 10 | 6.54 | 8.33 | 6.92 | met |
+| curvature_leak (nA, project row), the hinge that is off at the far end of the range | at most 1.0 | 0.044 | 0.039 | 0.054 | met |
+| slope_step_min / slope_step_max (%, project rows), change of f(125 C)/f(-40 C) for one slope step at trim code 32 | at least 0.08 / at most 0.18 | 0.121 / 0.123 | 0.122 / 0.123 | 0.120 / 0.123 | met |
+| slope_range (%, project row), slope code 0 to 15 | at least 1.5 | 1.845 | 1.849 | 1.839 | met |
+| slope_isum25 (%, project row), largest change of I_SUM at 25 C over the slope codes | at most 0.15 | 0.067 | 0.066 | 0.069 | met |
+| model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.009 | 0.077 | 0.017 | met |
 | trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
 | slope_trim_share (%, project row), 200 model samples within 0.5% over temperature and supply after both insertions | at least 99 (stretch) | 100 | 100 | 100 | met |
 | logic_bench (failures), 20 cases around the model, no analog corner | 0 | 0 | | | met |
@@ -86,15 +86,16 @@ The whole-circuit figures below come from the extracted layout of relax_core (Ma
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.325 / 0.104 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. Before the slope trim the drift was 0.118%, 0.292% and 0.252% at the three corners (the clean-clone run of commit 724462a). The slope units and the two fixed units of each kind that made room for them moved f at code 32 by -0.11% at tt (osc bench) and f(125 C)/f(-40 C) at the trim code and 1.8 V by +0.11% at tt (drift bench), about one slope step. After both insertions the model's 200 samples lie within 0.32%, 0.31% and 0.37% at the three corners, against 0.43%, 0.46% and 0.47% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees, and on transistors the 25 C insertion alone left up to 0.48% at ss_cold (`make drift-mismatch` on commit 67198eb, section 2.2). signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the settling in the drift bench's records, the hinge overshoot at start-up, CI's CPU time), the trim bench's internal reference, and the whole-circuit slope search, which runs outside CI. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. With the bias still schematic, before it was written in drawn form, the drift was 0.082%, 0.334% and 0.182% at the three corners (the clean-clone run of commit c8c53fe); the drawn form's R2 of 19 segments and the pass device of 66 units move it to 0.174%, 0.216% and 0.283% (design notes, section 1.11), and the knees of the hinges to about 67 C and 16 C. After both insertions the model's 200 samples lie within 0.40%, 0.35% and 0.46% at the three corners, against 0.55%, 0.47% and 0.59% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the bandgap's settling after a supply ramp at ss_cold, CI's CPU time), the trim bench's internal reference, the whole-circuit slope search, which runs outside CI, and the drawing of current_summer and the top cell. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
 | the DAC's MSB segment one unit short (tests/faults/dac_msb_short.patch) | dac_step_min, -0.05% at ss_cold |
 | the logic's measurement window one edge short (tests/faults/window_one_edge_short.patch) | logic_bench, 645 failures |
 | the hot slope search aimed at a fixed 8192 counts instead of the stored count (tests/faults/slope_aims_1024.patch) | logic_bench, 18 failures |
-| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.5% to 17.8% over the corners |
+| the second output cascode 0.8 µm wide instead of 8 µm (tests/faults/summer_cascode_narrow.patch) | model_agreement, 1.6% to 18.5% over the corners |
 | the second comparator's inputs swapped in the layout (signoff/relax_core.toml) | LVS |
+| every R3 segment of ctat_core drawn 58.5 µm for 59 µm (signoff/ctat_core.toml) | r3_units, 15.84 to 15.88 over the corners |
 
 ### 2.1 The drawn cells
 
@@ -111,24 +112,44 @@ Six leaf cells are drawn, each by a short klayout.db script in layout/ that shar
 
 The matching that the netlists assume is drawn as follows. In bandgap_core, Q1 sits in the centre of a 3 by 3 array of the kit's pnp cell with the eight Q2 units around it, inside a ring of Q3 and 15 dummies; the 117 mirror units of XMA, XMB and XMC are three rows that each run A B C in turn, offset by one from row to row, with dummies at the row ends; R1's two strips sit symmetrically in the middle of R2's nineteen, and RA's four strips are spread through RB's seventeen, each array with a dummy strip at both ends. In bandgap_amp the input pair is ABBA ABBA and XM3 and XM4 lie mirrored in the middle of XM5's twenty fingers. In ctat_ota the load pair is ABBA ABBA and the tails are interleaved about the bias device, with RS point-symmetric between them. ctat_core's R3 is drawn from R1's segment in R1's orientation, with dummy strips, and Q4 sits in the middle of eight dummy pnp cells. In curvature the PTAT and CTAT units of each hinge are interleaved in one row, the NMOS mirrors are ABAB, and each output copy sits in the middle of its diode. Every dummy has all its terminals on one rail, so LVS drops it, and VDDA and VSSA each enter a cell on one strap, for the star of circuits/denro.spice.
 
-Each drawn cell has its own configuration of kind analog (signoff/NAME.toml with the locked corners of signoff/NAME.limits.toml): zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and one project row on the cell alone, simulated from its merged extracted netlist. The rows are given in the following table, from runs of those configurations on the commit of this README's sign-off figures.
+Each drawn cell has its own configuration of kind analog (signoff/NAME.toml with the locked corners of signoff/NAME.limits.toml): zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and project rows on the cell alone at the three corners, simulated from its merged extracted netlist. The two amplifiers' offset rows also hold 30 seeded mismatch samples at tt, and `make offset-mismatch` runs the same samples at ss_cold and ff_hot (section 2.2). The rows are given in the following table, from the runs of those configurations in the clean-clone CI run of commit 63c3133; the two rows of systematic offset were added after it and come from `signoff run` of their configurations on the same layouts.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | relax_core | core_delay (ns), ramp crossing VTH to the CLK_OUT edge at 10 µA | at most 12 | 6.35 | 7.61 | 5.38 | met |
 | bandgap_amp | amp_offset (mV, 1 sigma of 30 seeded samples), input offset with its output at the core's VBP | at most 1.0 | 0.76 | | | met |
+| bandgap_amp | amp_offset_nominal (mV), the same offset without mismatch | at most 0.2 | 0.022 | 0.018 | 0.031 | met |
 | bandgap_core | core_vth (V), its loop closed by a bench amplifier | 0.78 to 0.82 | 0.7994 | 0.7982 | 0.7933 | met |
 | ctat_ota | ota_offset (mV, 1 sigma of 30 seeded samples), input offset with VBPC at the pass device's level | at most 4.0 | 3.14 | | | met |
+| ctat_ota | ota_offset_nominal (mV), the same offset without mismatch | at most 2.0 | 1.37 | 1.15 | 1.59 | met |
 | ctat_core | r3_units, R3 in units of its own segment from VEB and I_CTAT | 15.9 to 16.1 | 15.998 | 16.017 | 15.973 | met |
 | curvature | knee_hot / knee_cold, CTAT to PTAT unit current at each knee (10/14 and 8/8 by design) | 0.70 to 0.74 / 0.97 to 1.03 | 0.7206 / 0.9899 | 0.7210 / 0.9899 | 0.7209 / 0.9887 | met |
 
-The planted layout faults are each caught by their configuration's faults check. The second comparator's inputs swapped in relax_core fail LVS. Every R3 segment of ctat_core drawn 58.5 µm for 59 µm (tests/faults/r3_segments_short.patch) is 0.85% short, which LVS passes inside its 1%, and fails r3_units at 15.87. A string one whole segment short, the slip first planned, fails LVS itself, because the sign-off's LVS compares the length of a merged series string (design notes, section 1.11).
+The planted layout faults are each caught by their configuration's faults check. The second comparator's inputs swapped in relax_core fail LVS. Every R3 segment of ctat_core drawn 58.5 µm for 59 µm (tests/faults/r3_segments_short.patch) is 0.85% short, which LVS passes inside its 1%, and fails r3_units at 15.84 to 15.88. A string one whole segment short, the slip first planned, fails LVS itself, because the sign-off's LVS compares the length of a merged series string (design notes, section 1.11).
 
 Magic finds 49 fF and 52 fF of wiring on the two ramps of relax_core. The drawn delay is still well above the schematic's, mostly from wiring on the comparators' inner nodes. The comparator outputs set the phase latch directly, with no inverter or gating gate between, because each gate on that edge is slower at 1.62 V and moved the frequency with the supply (design notes, section 1.7).
 
 ### 2.2 Recorded runs outside sign-off
 
-`make drift-mismatch` and `make corner-mismatch` ran on the circuits and benches of commit 67198eb, with the redrawn slope units at the nominal slope code 8 (extracted core, 2026-12-25), and their figures are given in the following table.
+The recorded targets run on the drawn bias leaves, commit 63c3133 (2026-12-25), are given in the following table. Extracted means the merged extractions of every drawn leaf with the schematic of current_summer. `make ptat-mismatch` now reads I_PTAT from a bench copy of the core's 39-unit mirror, because the drawn R1 is a string whose extracted devices carry no schematic names, and its seeded samples are not the same parts on the extraction and on the schematic, because the merged netlist orders its devices otherwise.
+
+| Run | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `make ptat-mismatch`, 30 samples, extracted | amplifier offset VA less VB (mV, 1 sigma) | 0.77 | 0.76 | 0.77 |
+| `make ptat-mismatch`, 30 samples, extracted | hot-to-cold ratio of I_PTAT / of I_SUM at code 32 (%, 1 sigma) | 0.91 / 0.30 | 0.91 / 0.31 | 0.90 / 0.29 |
+| `make ptat-mismatch`, 30 samples, schematic | amplifier offset VA less VB (mV, 1 sigma) | 0.90 | 0.90 | 0.90 |
+| `make ptat-mismatch`, 30 samples, schematic | hot-to-cold ratio of I_PTAT / of I_SUM at code 32 (%, 1 sigma) | 0.96 / 0.25 | 0.96 / 0.25 | 0.95 / 0.24 |
+| `make offset-mismatch`, 30 samples, extracted (tt from the rows of section 2.1) | bandgap_amp offset (mV, 1 sigma), limit 1.0 | 0.76 | 0.79 | 0.76 |
+| `make offset-mismatch`, 30 samples, extracted | ctat_ota offset (mV, 1 sigma), limit 4.0 | 3.14 | 3.42 | 2.80 |
+| `make drift-mismatch`, 10 samples, extracted | drift (%), every sample within 1 | | 0.16 to 0.45 | 0.13 to 0.58 |
+| `make drift-mismatch`, extracted | trim codes, supply spread (%), largest cycle-to-cycle change of the period (%) | | 53 to 56, 0.21 to 0.27, at most 0.052 | 4 to 6, 0.13 to 0.16, at most 0.016 |
+| `make corner-mismatch`, 10 samples, extracted | duty (%), row duty_corner_mismatch, limit 45 to 55 | | 49.50 to 50.46 | 49.59 to 50.52 |
+| `make corner-mismatch`, extracted | smallest / largest DAC step (%), limits at least 0.2 / at most 2.0 | | 0.302 to 0.772 / 1.499 to 1.618 | 0.549 to 0.775 / 1.505 to 1.592 |
+| `make corner-mismatch`, extracted | f at code 32 (MHz), largest cycle-to-cycle change of the period (%), DAC settling within a hold (ppm) | | 3.26 to 3.34, at most 0.101, at most 94 | 5.42 to 5.54, at most 0.029, at most 4 |
+
+All 330 records of `make drift-mismatch` were read cycle by cycle: every cycle that the bench reads, from 0.8 µs, lies within 0.039% of its record's mean, while the first cycle after the `.ic` release lies up to 0.85% away, and no point started from a transient operating point. The worst sample, 0.58% at ff_hot (sample 10), is worst at -40 C; the locked drift limit is 2% and the stretch aim 1%, and the slope trim of a two-temperature part takes such a tilt out.
+
+The same targets before the bias was drawn are given below. `make drift-mismatch` and `make corner-mismatch` ran on the circuits and benches of commit 67198eb, with the redrawn slope units at the nominal slope code 8 (extracted core, 2026-12-25), and their figures are given in the following table.
 
 | Run | Figure | Result |
 |---|---|---|
