@@ -570,8 +570,11 @@ when they are.
        cut from 2.4 us to 2.1 us, the drawn cells are simulated from
        merged netlists, and the new configurations hold one short bench
        each.
-     - The README's CPU table, with the clean-clone run of the commit
-       before and a run pinned to two cores.
+     - The README's CPU table: pinned to two cores side by side with
+       commit c27eb1b, commit 708fd6a took 125.9 CPU minutes against
+       124.2, 1.4% more and inside the 8.5% by which commit c27eb1b moved
+       between two such runs, so the item stays in signoff/pending
+       (ci_cpu_time).
    * - DR22
      - Nothing tied the project's merged netlist to the current layout,
        and LVS was expected to pass a resistor string one segment short.

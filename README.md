@@ -197,7 +197,7 @@ The slope trim's recorded targets ran on the circuits and logic of commit 689163
 
 The same targets on the first slope units, stacks of four 1 µm by 8 µm devices (commits 45ee861 to c8078e8, `make slope-drift` with the shunt of commit 72803b0), gave 0.13% to 0.50% at ss_cold, where sample 5 read 0.501% at -40 C and 1.62 V, and 0.16% to 0.43% at ff_hot, and `make slope-search` found trim code 29, count 8213 and slope code 6, with +0.154% and -0.129%. The seeded samples of the two circuits are not the same parts: a sample's period at code 63 moved by up to 1% between the runs, against 0.05% for the circuit without mismatch, so the kit's draws fell differently, and the worst sample of ten moves with them. A first run of `make slope-drift` with the hot search aimed at the stored count itself gave 0.17% to 0.53% at ss_cold and 0.11% to 0.32% at ff_hot, and in that run and the next, ff_hot samples 1 and 3 lost their operating point and ran past the 30-minute limit; the deck has since put a 1 TOhm shunt on every node, as the model bench does (design notes, section 1.10).
 
-The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted core it is 0.09% at tt, 0.25% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
+The drift bench also prints the supply spread, the largest change of f between 1.62 V and 1.98 V at one temperature. On the extracted leaves it is 0.09% at tt, 0.24% at ss_cold and 0.14% at ff_hot (the CI run above), against an aim of 0.2%. The ss_cold figure stays in signoff/pending after three recorded attempts, because the bias chain runs 0.19% to 0.28% fast at 1.62 V at every corner while the core's delay pulls 0.53% the other way at ss and -40 C but only 0.05% at ff and 125 C (design notes, section 1.7).
 
 The supply current of each block, and the supply current with EN low, come from `make supply-blocks` and `make supply-off` (extracted core, the circuits of commit a9451bb, before the curvature cell's units were raised), given in the datasheet, sections 4.1 and 4.2. At tt the blocks draw 13.40 µA (bandgap), 7.63 µA (ctat_bias), 1.05 µA (curvature), 15.95 µA (current_summer) and 47.60 µA (relax_core, with its output buffer), 85.64 µA in all. The larger hinge units of commit cbf3b9c raise the total to 86.49 µA (supply bench). With EN low the macro draws 7.1 nA at tt, 0.54 nA at ss_cold and 5.45 µA at ff_hot, almost all of it in off short-channel PMOS of relax_core and the summer.
 
@@ -228,6 +228,13 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | c8c53fe | 2026-12-25 | this host | 23.3 | 111.0 | PASS | PASS |
 | e576d44 | 2026-12-25 | this host | 22.5 | 110.2 | PASS | PASS |
 | bff9ea3 | 2026-12-25 | this host | 22.3 | 112.2 | PASS | PASS |
+| c27eb1b | 2026-12-25 | this host, cores 2 and 3 | 64.7 | 114.5 | PASS | PASS |
+| 63c3133 | 2026-12-25 | this host, cores 0 and 1 | 69.2 | 121.1 | PASS | PASS |
+| 63c3133 | 2026-12-25 | this host, cores 4 to 7 | 46.9 | 132.7 | PASS | PASS |
+| c27eb1b | 2026-12-25 | this host, cores 2 and 3 | 70.5 | 124.2 | PASS | PASS |
+| 708fd6a | 2026-12-25 | this host, cores 0 and 1 | 72.0 | 125.9 | PASS | PASS |
+
+The runs from commit c27eb1b on were each pinned with `taskset`, and the five new configurations of the drawn leaves gave SIGNOFF PASS in every run of commits 63c3133 and 708fd6a. They ran in two pairs, the commit before the drawn leaves (c27eb1b, with a copy of the locked files of its own day beside it) on cores 2 and 3 side by side with the new commit on cores 0 and 1, while recorded make targets, or the third run, took cores 4 to 7. The first pair, commit 63c3133, took 121.1 CPU minutes against 114.5, 5.8% more (user 7176.8 s and system 90.7 s, against 6794.6 s and 73.1 s), and 69.2 minutes of wall time on two cores. Read from the run folders, the drift bench took 6% less with its shorter records, and the osc, startup, trim, dac and model benches 5% to 18% more on the extracted leaves, whose kit-width resistor strings add heads and nodes to every whole-circuit transient. The osc bench's mismatch samples then dropped codes 0 and 63, which no row reads in a sample, and the second pair, commit 708fd6a, took 125.9 CPU minutes against 124.2 for commit c27eb1b (user 7460.1 s and system 91.5 s, against 7377.6 s and 77.1 s), 1.4% more, with 72.0 minutes of wall time on two cores, and figures identical to those of commit 63c3133. The same commit c27eb1b took 8.5% more CPU time in the second pair than in the first, so the 1.4% lies inside the run-to-run spread of this host, but the run is not shown to be at or below the run before it, and ci_cpu_time stays in signoff/pending. The third run, commit 63c3133 on four cores while the other two ran, took 132.7 CPU minutes in 46.9 minutes of wall time. Each pair shared this host with other work, so its runs were slower than a run alone (the unpinned runs above took 107 to 112 CPU minutes), but on a 2-core host 2.14 times slower than this one both commits alike would need more than CI's 120 minutes, which is why ci_cpu_time is open.
 
 The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase was in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
 
@@ -235,13 +242,16 @@ The slope units were then redrawn with 10 devices in place of 32 (design notes, 
 
 The run of commit 724462a took 868.3 s of wall time and 78.70 CPU minutes (user 4665.5 s and system 56.4 s of the run's children). The run of commit 5c61bcc before it, on the same host with the same benches but for a curvature cell of fewer units and the curvature bench's transient fallback, which no point of that run needed, took 1075.8 s and 91.25 CPU minutes (user 5404.4 s and system 70.8 s), so runs of nearly the same work on this host moved by 16%. Against the run of commit 9d2b43f on the third host (80.0 CPU minutes), the curvature correction adds the drift bench's six points at each of its eight runs, the curvature bench (about 43 CPU s a corner) and the model bench's temperature grid and settled records (118 to 191 CPU s a corner alone, about 40 s more than before, and counted twice, because the cascode fault runs the model bench again). A run of commit 95aff95 that shared the machine with six other ngspice runs (32.2 minutes, 166.4 CPU minutes) is no measure and is left out.
 
-Earlier savings, still in place, are given in the following table.
+Savings still in place are given in the following table.
 
 | Change | Saving |
 |---|---|
 | KLU solver in every configuration (same figures to the sixth digit) | 19% of the osc bench at tt |
 | nodeset and two gmin steps in the dac bench, whose DC points sign-off's ngspice finds from scratch | 38 to 4 CPU s at tt, over 23 runs |
 | records cut to what the measurements read: drift 3 to 2.4 µs a point, osc 3 to 2.5 µs at code 32, startup 25.5 and 25 to 23.5 and 23 µs | 23% of the drift bench's simulated time, 7% of the osc and startup benches' |
+| drift records of 2.1 µs read from 0.8 µs, in place of 2.4 µs read from 0.3 µs, so that every point is read settled | 6% of the drift bench in both pairs of runs |
+| osc mismatch samples at code 32 alone | 44% of the osc bench in the second pair |
+| drawn leaves simulated from merged extractions, at no more instances than their schematics | 693 extracted devices run as 274 |
 
 ## 3. Use
 
