@@ -18,8 +18,8 @@ Vcmp  cd    0     {vdd-0.6}
 * ----------------------------------------------------------------------------
 * Loop broken at the amplifier output
 * ----------------------------------------------------------------------------
-* The amplifier and core come from the cell's own file, so the loop is
-* measured on exactly the parts that make up the bandgap. The amplifier
+* The amplifier and core are the two leaf cells of the bandgap, so the loop
+* is measured on exactly the parts that make it up. The amplifier
 * output reaches the core's VBP (vbpin) through a large L, and the test
 * signal enters the core through a large C. The core's three mirror devices
 * are copied on the amplifier side, with their drains held at the core's own

@@ -21,8 +21,8 @@ Xcurv vdd   0     en    vbp   vbpc  vth vth curvature
 * ----------------------------------------------------------------------------
 * Loop broken at the OTA input
 * ----------------------------------------------------------------------------
-* The OTA and core come from the cell's own file, so the loop is measured on
-* exactly the parts that make up ctat_bias. Node X feeds the OTA through a
+* The OTA and core are the two leaf cells of ctat_bias, so the loop is
+* measured on exactly the parts that make it up. Node X feeds the OTA through a
 * large L, and the test signal enters through a large C. A copy of the OTA's
 * input device, with its source and drain held at the OTA's own voltages,
 * keeps the input capacitance on node X.

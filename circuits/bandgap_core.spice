@@ -26,7 +26,7 @@ XMC   VBG  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8            w=1    l=8    m=39 
 XQ3   VSSA VSSA E3        sky130_fd_pr__pnp_05v5_W3p40L3p40                                                                   $ one unit
 
 * R2
-XR2_1   VBG   R2N1  VSSA   sky130_fd_pr__res_high_po_1p41    l=59              $ 19 units of R1, flat VBG
+XR2_1   VBG   R2N1  VSSA   sky130_fd_pr__res_high_po_1p41    l=59              $ 19 units of R1, VBG near 1.2 V
 XR2_2   R2N1  R2N2  VSSA   sky130_fd_pr__res_high_po_1p41    l=59
 XR2_3   R2N2  R2N3  VSSA   sky130_fd_pr__res_high_po_1p41    l=59
 XR2_4   R2N3  R2N4  VSSA   sky130_fd_pr__res_high_po_1p41    l=59
