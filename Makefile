@@ -11,7 +11,7 @@ TRIM_RTL  := rtl/denro_trim_cosim.sv rtl/denro_trim.sv
 
 CORNERS   := tt ss_cold ff_hot
 
-.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch offset-mismatch drift-mismatch curvature-mismatch corner-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
+.PHONY: all build cosim test logic flow plots signoff sweep-isum sweep-headroom ptat-mismatch jitter model-mismatch leaf-mismatch drift-mismatch curvature-mismatch corner-mismatch slope-drift slope-search crossings supply-blocks supply-off cases clean
 
 # ----------------------------------------------------------------------------
 # Oscillator at tt
@@ -142,14 +142,18 @@ model-mismatch: build
 			--out $(BUILD)/sweeps/model_mismatch_$$corner || exit 1; \
 	done
 
-# The two amplifiers' offsets with 30 seeded mismatch samples at the two
-# extreme corners, which their rows, run at tt, do not reach
-offset-mismatch: layout
+# Each drawn leaf's own bench with 30 seeded mismatch samples at the two
+# extreme corners, which its rows, run at tt or without samples, do not
+# reach
+LEAF_BENCHES := bandgap_amp:amp_offset bandgap_core:core_vth ctat_ota:ota_offset ctat_core:r3_segments curvature:knees
+
+leaf-mismatch: layout
 	for corner in ss_cold ff_hot; do \
-		signoff sim signoff/bandgap_amp.toml amp_offset --corner $$corner --samples 30 -j 2 \
-			--out $(BUILD)/sweeps/amp_offset_$$corner || exit 1; \
-		signoff sim signoff/ctat_ota.toml ota_offset --corner $$corner --samples 30 -j 2 \
-			--out $(BUILD)/sweeps/ota_offset_$$corner || exit 1; \
+		for pair in $(LEAF_BENCHES); do \
+			cell=$${pair%%:*}; bench=$${pair##*:}; \
+			signoff sim signoff/$$cell.toml $$bench --corner $$corner --samples 30 -j 2 \
+				--out $(BUILD)/sweeps/leaf_$${bench}_$$corner || exit 1; \
+		done; \
 	done
 
 # Drift with ten seeded mismatch samples at the two extreme corners, which

@@ -112,7 +112,7 @@ Six leaf cells are drawn, each by a short klayout.db script in layout/ that shar
 
 The matching that the netlists assume is drawn as follows. In bandgap_core, Q1 sits in the centre of a 3 by 3 array of the kit's pnp cell with the eight Q2 units around it, inside a ring of Q3 and 15 dummies; the 117 mirror units of XMA, XMB and XMC are three rows that each run A B C in turn, offset by one from row to row, with dummies at the row ends; R1's two strips sit symmetrically in the middle of R2's nineteen, and RA's four strips are spread through RB's seventeen, each array with a dummy strip at both ends. In bandgap_amp the input pair is ABBA ABBA and XM3 and XM4 lie mirrored in the middle of XM5's twenty fingers. In ctat_ota the load pair is ABBA ABBA and the tails are interleaved about the bias device, with RS point-symmetric between them. ctat_core's R3 is drawn from R1's segment in R1's orientation, with dummy strips, and Q4 sits in the middle of eight dummy pnp cells. In curvature the PTAT and CTAT units of each hinge are interleaved in one row, the NMOS mirrors are ABAB, and each output copy sits in the middle of its diode. Every dummy has all its terminals on one rail, so LVS drops it, and VDDA and VSSA each enter a cell on one strap, for the star of circuits/denro.spice.
 
-Each drawn cell has its own configuration of kind analog (signoff/NAME.toml with the locked corners of signoff/NAME.limits.toml): zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and project rows on the cell alone at the three corners, simulated from its merged extracted netlist. The two amplifiers' offset rows also hold 30 seeded mismatch samples at tt, and `make offset-mismatch` runs the same samples at ss_cold and ff_hot (section 2.2). The rows are given in the following table, from the runs of those configurations in the clean-clone CI run of commit 63c3133; the two rows of systematic offset were added after it and come from `signoff run` of their configurations on the same layouts.
+Each drawn cell has its own configuration of kind analog (signoff/NAME.toml with the locked corners of signoff/NAME.limits.toml): zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and project rows on the cell alone at the three corners, simulated from its merged extracted netlist. The two amplifiers' offset rows also hold 30 seeded mismatch samples at tt, and `make leaf-mismatch` runs every leaf's bench with 30 samples at ss_cold and ff_hot (section 2.2). The other rows judge the leaf without mismatch, as checks of its drawn ratios, and under mismatch they spread beyond their windows (signoff/pending, leaf_rows_mismatch). The rows are given in the following table, from the runs of those configurations in the clean-clone CI run of commit 63c3133; the two rows of systematic offset were added after it and come from `signoff run` of their configurations on the same layouts.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -139,8 +139,11 @@ The recorded targets run on the drawn bias leaves, commit 63c3133 (2026-12-25), 
 | `make ptat-mismatch`, 30 samples, extracted | hot-to-cold ratio of I_PTAT / of I_SUM at code 32 (%, 1 sigma) | 0.91 / 0.30 | 0.91 / 0.31 | 0.90 / 0.29 |
 | `make ptat-mismatch`, 30 samples, schematic | amplifier offset VA less VB (mV, 1 sigma) | 0.90 | 0.90 | 0.90 |
 | `make ptat-mismatch`, 30 samples, schematic | hot-to-cold ratio of I_PTAT / of I_SUM at code 32 (%, 1 sigma) | 0.96 / 0.25 | 0.96 / 0.25 | 0.95 / 0.24 |
-| `make offset-mismatch`, 30 samples, extracted (tt from the rows of section 2.1) | bandgap_amp offset (mV, 1 sigma), limit 1.0 | 0.76 | 0.79 | 0.76 |
-| `make offset-mismatch`, 30 samples, extracted | ctat_ota offset (mV, 1 sigma), limit 4.0 | 3.14 | 3.42 | 2.80 |
+| `make leaf-mismatch`, 30 samples, extracted (tt from the rows of section 2.1) | bandgap_amp offset (mV, 1 sigma), limit 1.0 | 0.76 | 0.79 | 0.76 |
+| `make leaf-mismatch`, 30 samples, extracted | ctat_ota offset (mV, 1 sigma), limit 4.0 | 3.14 | 3.42 | 2.80 |
+| `make leaf-mismatch`, 30 samples, extracted | core_vth (V), row 0.78 to 0.82 | | 0.790 to 0.805 | 0.786 to 0.799 |
+| `make leaf-mismatch`, 30 samples, extracted | r3_units, row 15.9 to 16.1 without mismatch | | 15.85 to 16.13 | 15.81 to 16.08 |
+| `make leaf-mismatch`, 30 samples, extracted | knee_hot / knee_cold, rows 0.70 to 0.74 / 0.97 to 1.03 without mismatch | | 0.702 to 0.753 / 0.946 to 1.023 | 0.708 to 0.743 / 0.959 to 1.011 |
 | `make drift-mismatch`, 10 samples, extracted | drift (%), every sample within 1 | | 0.16 to 0.45 | 0.13 to 0.58 |
 | `make drift-mismatch`, extracted | trim codes, supply spread (%), largest cycle-to-cycle change of the period (%) | | 53 to 56, 0.21 to 0.27, at most 0.052 | 4 to 6, 0.13 to 0.16, at most 0.016 |
 | `make corner-mismatch`, 10 samples, extracted | duty (%), row duty_corner_mismatch, limit 45 to 55 | | 49.50 to 50.46 | 49.59 to 50.52 |
@@ -273,7 +276,7 @@ The make targets are listed in the following table.
 | `make sweep-isum` | records I_SUM/VTH from -40 C to 125 C at each corner |
 | `make sweep-headroom` | records I_SUM against the ramp voltage at code 63 at each corner |
 | `make ptat-mismatch` | records the bandgap's I_PTAT from -40 C to 125 C in 30 seeded samples at each corner, on the extracted leaves and on their schematics |
-| `make offset-mismatch` | runs the two amplifiers' offset benches with 30 seeded samples at ss_cold and at ff_hot |
+| `make leaf-mismatch` | runs each drawn leaf's own bench with 30 seeded samples at ss_cold and at ff_hot |
 | `make jitter` | estimates the period jitter from .noise at each corner |
 | `make model-mismatch` | runs the model bench on 3 seeded mismatch samples at ss_cold and at ff_hot |
 | `make drift-mismatch` | runs the drift bench with 10 seeded mismatch samples at ss_cold and at ff_hot |
