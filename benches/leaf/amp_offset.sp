@@ -3,9 +3,9 @@ Bandgap amplifier input offset
 * amp_offset.sp  Input offset of the bandgap amplifier alone
 * ----------------------------------------------------------------------------
 * The inputs sit at a VEB-like common mode. A bench feedback source moves INP
-* by the output's distance from the VBP that gives the core its
-* 2 uA (a diode of 39 units), so one operating point leaves INP - INN at the
-* offset, within 0.01% at the amplifier's gain of over 80 dB. The output carries the
+* by the output's distance from the VBP that gives the core its 2 uA (a
+* diode of 39 units), so one operating point leaves INP - INN at the offset,
+* within 0.01% at the amplifier's gain of over 80 dB. The output carries the
 * summer's and the core's gate load on VBP.
 
 Vdd   vdd   0     {vdd}

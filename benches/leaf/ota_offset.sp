@@ -3,10 +3,11 @@ CTAT OTA input offset
 * ota_offset.sp  Input offset of the CTAT OTA alone
 * ----------------------------------------------------------------------------
 * VBP comes from a diode of 39 units fed by the bandgap's 2 uA, as the
-* bandgap core sets it. A bench feedback source moves INP (node X) by ten
-* times the output's distance from the VBPC that gives the pass device its
-* 3.1 uA (a diode of 66 units), so one operating point leaves INP - INN at
-* the offset. The output carries the summer's CTAT gates.
+* bandgap core sets it. A bench feedback source moves INP (node X) by the
+* output's distance from the VBPC that gives the pass device its 3.1 uA (a
+* diode of 66 units), so one operating point leaves INP - INN at the offset,
+* less a share of one over the OTA's gain. The output carries the summer's
+* CTAT gates.
 
 Vdd   vdd   0     {vdd}
 Ven   en    0     {vdd}
