@@ -573,8 +573,9 @@ when they are.
      - The README's CPU table: pinned to two cores side by side with
        commit c27eb1b, commit 708fd6a took 125.9 CPU minutes against
        124.2, 1.4% more and inside the 8.5% by which commit c27eb1b moved
-       between two such runs, so the item stays in signoff/pending
-       (ci_cpu_time).
+       between two such runs; in a third pair commit f53d3bb took 102.4
+       CPU minutes against 101.7, 0.7% more, so the item stays in
+       signoff/pending (ci_cpu_time).
    * - DR22
      - Nothing tied the project's merged netlist to the current layout,
        and LVS was expected to pass a resistor string one segment short.
