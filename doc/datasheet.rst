@@ -817,6 +817,7 @@ an aim of 0.2%), the comparator-and-latch delay of the drawn core (5.4 to
 128 MHz reference, the bandgap's settling after a supply ramp at ss_cold
 (13.96 us against an aim of 12 us, with three recorded attempts), the
 whole-circuit run of both searches, which is a recorded make target and not
-part of CI because of its CPU time, the CPU time of CI, and the drawing of
-current_summer and the top cell, whose VDDA straps and wire loads are
-still estimates.
+part of CI because of its CPU time, the CPU time of CI, the spread of the
+drawn leaves' own rows under mismatch, which judge each leaf without it,
+and the drawing of current_summer and the top cell, whose VDDA straps and
+wire loads are still estimates.

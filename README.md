@@ -240,7 +240,7 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | c27eb1b | 2026-12-25 | this host, cores 2 and 3 | 57.4 | 101.7 | PASS | PASS |
 | f53d3bb | 2026-12-25 | this host, cores 0 and 1 | 58.2 | 102.4 | PASS | PASS |
 
-The runs from commit c27eb1b on were each pinned with `taskset`, and the five new configurations of the drawn leaves gave SIGNOFF PASS in every run of commits 63c3133 and 708fd6a. They ran in two pairs, the commit before the drawn leaves (c27eb1b, with a copy of the locked files of its own day beside it) on cores 2 and 3 side by side with the new commit on cores 0 and 1, while recorded make targets, or the third run, took cores 4 to 7. The first pair, commit 63c3133, took 121.1 CPU minutes against 114.5, 5.8% more (user 7176.8 s and system 90.7 s, against 6794.6 s and 73.1 s), and 69.2 minutes of wall time on two cores. Read from the run folders, the drift bench took 6% less with its shorter records, and the osc, startup, trim, dac and model benches 5% to 18% more on the extracted leaves, whose kit-width resistor strings add heads and nodes to every whole-circuit transient. The osc bench's mismatch samples then dropped codes 0 and 63, which no row reads in a sample, and the second pair, commit 708fd6a, took 125.9 CPU minutes against 124.2 for commit c27eb1b (user 7460.1 s and system 91.5 s, against 7377.6 s and 77.1 s), 1.4% more, with 72.0 minutes of wall time on two cores, and figures identical to those of commit 63c3133. The same commit c27eb1b took 8.5% more CPU time in the second pair than in the first, so the 1.4% lies inside the run-to-run spread of this host, but the run is not shown to be at or below the run before it, and ci_cpu_time stays in signoff/pending. The third run, commit 63c3133 on four cores while the other two ran, took 132.7 CPU minutes in 46.9 minutes of wall time. A last run of commit 03ee22d (708fd6a with two more leaf rows and docs), unpinned with nothing else running, took 119.4 CPU minutes (user 7074.0 s and system 89.3 s) and 24.0 minutes of wall time, against 107.1 to 112.2 CPU minutes for the unpinned runs of the commits before it on earlier days, which were not run side by side with it. Each pair shared this host with other work, so its runs were slower than a run alone (the unpinned runs above took 107 to 112 CPU minutes), but on a 2-core host 2.14 times slower than this one both commits alike would need more than CI's 120 minutes, which is why ci_cpu_time is open. A third pair ran with only short one-core runs on the other cores: commit f53d3bb, which differs from commit 708fd6a only in docs, comments and the recorded target `make leaf-mismatch`, took 102.4 CPU minutes (user 6071.7 s and system 72.5 s) and 58.2 minutes of wall time on cores 0 and 1, against 101.7 CPU minutes (user 6041.8 s and system 60.1 s) and 57.4 minutes for commit c27eb1b on cores 2 and 3, 0.7% more, with every figure equal to those of commit 63c3133. A host 2.14 times slower would need about 125 minutes of wall time for commit f53d3bb and 123 for commit c27eb1b. One drift point at tt (2.1 us of record, a one-off copy of the drift deck with ngspice's rusage, not kept) took 3747 accepted and 745 rejected time points over 1811 equations, with 70% of the transient analysis time in device evaluation and 16% in matrix factoring, so the remaining cost lies in the simulated time that the rows fix and in the devices, not in the solver.
+The runs of commits c27eb1b, 63c3133, 708fd6a and f53d3bb were each pinned with `taskset`, and the five new configurations of the drawn leaves gave SIGNOFF PASS in every run of commits 63c3133, 708fd6a, 03ee22d and f53d3bb. They ran in three pairs, the commit before the drawn leaves (c27eb1b, with a copy of the locked files of its own day beside it) on cores 2 and 3 side by side with the new commit on cores 0 and 1, while in the first two pairs recorded make targets, or a run of commit 63c3133 on four cores, took cores 4 to 7. The first pair, commit 63c3133, took 121.1 CPU minutes against 114.5, 5.8% more (user 7176.8 s and system 90.7 s, against 6794.6 s and 73.1 s), and 69.2 minutes of wall time on two cores. Read from the run folders, the drift bench took 6% less with its shorter records, and the osc, startup, trim, dac and model benches 5% to 18% more on the extracted leaves, whose kit-width resistor strings add heads and nodes to every whole-circuit transient. The osc bench's mismatch samples then dropped codes 0 and 63, which no row reads in a sample, and the second pair, commit 708fd6a, took 125.9 CPU minutes against 124.2 for commit c27eb1b (user 7460.1 s and system 91.5 s, against 7377.6 s and 77.1 s), 1.4% more, with 72.0 minutes of wall time on two cores, and figures identical to those of commit 63c3133. The same commit c27eb1b took 8.5% more CPU time in the second pair than in the first, so the 1.4% lies inside the run-to-run spread of this host, but the run is not shown to be at or below the run before it, and ci_cpu_time stays in signoff/pending. The run of commit 63c3133 on four cores while the first pair ran took 132.7 CPU minutes and 46.9 minutes of wall time. A last run of commit 03ee22d (708fd6a with two more leaf rows and docs), unpinned with nothing else running, took 119.4 CPU minutes (user 7074.0 s and system 89.3 s) and 24.0 minutes of wall time, against 107.1 to 112.2 CPU minutes for the unpinned runs of the commits before it on earlier days, which were not run side by side with it. Each pair shared this host with other work, so its runs were slower than a run alone (the unpinned runs above took 107 to 112 CPU minutes), but on a 2-core host 2.14 times slower than this one both commits alike would need more than CI's 120 minutes, which is why ci_cpu_time is open. The third pair ran with only short one-core runs on the other cores: commit f53d3bb, which adds to commit 708fd6a the two leaf rows of systematic offset, docs, comments and the recorded target `make leaf-mismatch`, took 102.4 CPU minutes (user 6071.7 s and system 72.5 s) and 58.2 minutes of wall time on cores 0 and 1, against 101.7 CPU minutes (user 6041.8 s and system 60.1 s) and 57.4 minutes for commit c27eb1b on cores 2 and 3, 0.7% more, with every figure equal to those of commit 63c3133. A host 2.14 times slower would need about 125 minutes of wall time for commit f53d3bb and 123 for commit c27eb1b. One drift point at tt (2.1 us of record, a one-off copy of the drift deck with ngspice's rusage, not kept) took 3747 accepted and 745 rejected time points over 1811 equations, with 70% of the transient analysis time in device evaluation and 16% in matrix factoring, so the remaining cost lies in the simulated time that the rows fix and in the devices, not in the solver.
 
 The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase was in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
 
@@ -255,8 +255,8 @@ Savings still in place are given in the following table.
 | KLU solver in every configuration (same figures to the sixth digit) | 19% of the osc bench at tt |
 | nodeset and two gmin steps in the dac bench, whose DC points sign-off's ngspice finds from scratch | 38 to 4 CPU s at tt, over 23 runs |
 | records cut to what the measurements read: drift 3 to 2.4 µs a point, osc 3 to 2.5 µs at code 32, startup 25.5 and 25 to 23.5 and 23 µs | 23% of the drift bench's simulated time, 7% of the osc and startup benches' |
-| drift records of 2.1 µs read from 0.8 µs, in place of 2.4 µs read from 0.3 µs, so that every point is read settled | 6% of the drift bench in both pairs of runs |
-| osc mismatch samples at code 32 alone | 44% of the osc bench in the second pair |
+| drift records of 2.1 µs read from 0.8 µs, in place of 2.4 µs read from 0.3 µs, so that every point is read settled | 6% to 7% of the drift bench in the three pairs of runs |
+| osc mismatch samples at code 32 alone | 43% and 44% of the osc bench in the second and third pairs |
 | drawn leaves simulated from merged extractions, at no more instances than their schematics | 693 extracted devices run as 274 |
 
 ## 3. Use
