@@ -749,18 +749,23 @@ def fit_macro(fit):
     return ["`timescale 1ns / 1fs", f"`define MODEL_FIT {overrides}", ""]
 
 
-def period_top(module, fit, points):
-    """Icarus top with one model instance for each (name, code, temperature, supply)."""
+def period_top(module, fit, points, default_points=()):
+    """Icarus top with one model instance for each (name, code, temperature, supply).
+
+    The instances of default_points take the parameter defaults of the
+    model file, with no overrides.
+    """
     lines = fit_macro(fit) + [
         f"module {module};",
         "    logic en = 1'b0;",
         "    int   finished = 0;",
         ""]
-    for index, (name, code, temp, supply) in enumerate(points):
+    instances = [(point, "#(`MODEL_FIT) ") for point in points] + [(point, "") for point in default_points]
+    for index, ((name, code, temp, supply), overrides) in enumerate(instances):
         lines += [f"    logic clk{index};",
                   f"    real  temp{index} = {temp:.6f};",
                   f"    real  vdda{index} = {supply:.6f};",
-                  f"    denro_osc #(`MODEL_FIT) osc{index} (.EN(en), .TRIM(6'd{code}), .SLOPE(4'd{SLOPE_NOMINAL}), "
+                  f"    denro_osc {overrides}osc{index} (.EN(en), .TRIM(6'd{code}), .SLOPE(4'd{SLOPE_NOMINAL}), "
                   f".temp_c(temp{index}), .vdda(vdda{index}), .CLK_OUT(clk{index}));",
                   "",
                   f"    initial begin : measure{index}",
@@ -774,7 +779,7 @@ def period_top(module, fit, points):
                   ""]
     lines += ["    initial begin",
               "        #10 en = 1'b1;",
-              f"        wait (finished == {len(points)});",
+              f"        wait (finished == {len(instances)});",
               "        $finish;",
               "    end",
               "endmodule",
@@ -782,12 +787,12 @@ def period_top(module, fit, points):
     return "\n".join(lines)
 
 
-def model_periods(folder, module, fit, points):
+def model_periods(folder, module, fit, points, default_points=()):
     """Period of each point in the model, by name."""
     with open(os.path.join(folder, f"{module}.sv"), "w", encoding="utf-8") as handle:
-        handle.write(period_top(module, fit, points))
+        handle.write(period_top(module, fit, points, default_points))
     log = icarus(folder, module, [f"{module}.sv", MODEL], "icarus")
-    return {name: echoed(log, "period", name)[0] for name, _, _, _ in points}
+    return {name: echoed(log, "period", name)[0] for name, _, _, _ in list(points) + list(default_points)}
 
 
 def trim_steps(corner_temp, corner_vdd):
@@ -1095,9 +1100,12 @@ def bench():
     # ------------------------------------------------------------------------
     # 3. Model prediction at codes 0, 32 and 63
     # ------------------------------------------------------------------------
+    # The fit of this run, and the defaults of the model file as they ship
     periods = model_periods(folder, "model_check", fit,
-                            [(str(code), code, corner_temp, corner_vdd) for code in CHECK_CODES])
+                            [(str(code), code, corner_temp, corner_vdd) for code in CHECK_CODES],
+                            [(f"default{code}", code, corner_temp, corner_vdd) for code in CHECK_CODES])
     model_period = {code: periods[str(code)] for code in CHECK_CODES}
+    default_period = {code: periods[f"default{code}"] for code in CHECK_CODES}
 
     # ------------------------------------------------------------------------
     # 4. Whole circuit at the same codes
@@ -1120,6 +1128,7 @@ def bench():
                                                     min_cycles=WHOLE_CYCLES)[-1]
         settling[code] = last / spice_frequency[code] - 1.0
     errors = {code: 1.0 / (model_period[code] * spice_frequency[code]) - 1.0 for code in CHECK_CODES}
+    default_errors = {code: 1.0 / (default_period[code] * spice_frequency[code]) - 1.0 for code in CHECK_CODES}
 
     # ------------------------------------------------------------------------
     # 5. Model drift at the trimmed code
@@ -1274,6 +1283,10 @@ def bench():
                     (f"f_spice_code{code}_mhz", 1e-6 * spice_frequency[code], "{:.6f}"),
                     (f"error_code{code}_pct", 100.0 * errors[code], "{:.4f}"),
                     (f"settle_code{code}_pct", 100.0 * settling[code], "{:.4f}")]
+    figures += [("defaults_error_pct", 100.0 * max(abs(value) for value in default_errors.values()), "{:.4f}")]
+    for code in CHECK_CODES:
+        figures += [(f"f_defaults_code{code}_mhz", 1e-6 / default_period[code], "{:.6f}"),
+                    (f"defaults_error_code{code}_pct", 100.0 * default_errors[code], "{:.4f}")]
     figures += [("drift_pct", 100.0 * abs(drift[0]), "{:.4f}"),
                 ("drift_temp_c", drift[1], "{:g}"),
                 ("drift_vdd_v", drift[2], "{:g}"),
