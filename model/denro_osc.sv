@@ -4,9 +4,10 @@
 
 `timescale 1ns / 1fs
 
-// The defaults below come from the model bench at tt (25 C, 1.8 V), on the
-// circuits with the slope trim. The bench fits them again at each corner
-// and passes them per instance.
+// The defaults below are the model bench's fit at tt (25 C, 1.8 V) on the
+// drawn bias leaves, and the row model_defaults holds them to the whole
+// circuit there. The bench fits every parameter again at each corner and
+// passes them per instance.
 module denro_osc #(
     // ------------------------------------------------------------------------
     // Reference point of the temperature and supply terms
@@ -19,25 +20,25 @@ module denro_osc #(
     // ------------------------------------------------------------------------
     // I_SUM = I_UNIT_A * (1 + I_TC1*dT + I_TC2*dT^2 + I_TC3*dT^3 + tilt_error*dT) * (1 + I_VC*dV + I_VC2*dV^2)
     //         * (FIXED_UNITS + sum of the selected segments + slope step * (SLOPE - SLOPE_NOMINAL))
-    parameter real I_UNIT_A         = 9.50637e-8,
-    parameter real I_TC1            = 3.23122e-5,      // 1/K
-    parameter real I_TC2            = -1.86302e-6,     // 1/K^2
-    parameter real I_TC3            = 1.78823e-9,      // 1/K^3
-    parameter real I_VC             = -0.0066784,      // 1/V
-    parameter real I_VC2            = -0.0028387,      // 1/V^2
+    parameter real I_UNIT_A         = 9.61585e-8,
+    parameter real I_TC1            = -6.90195e-6,     // 1/K
+    parameter real I_TC2            = -1.85316e-6,     // 1/K^2
+    parameter real I_TC3            = 1.89629e-9,      // 1/K^3
+    parameter real I_VC             = -0.00659939,     // 1/V
+    parameter real I_VC2            = -0.00292125,     // 1/V^2
     parameter real FIXED_UNITS      = 65.875,
-    parameter real SEGMENT_UNITS_0  = 0.99828,
+    parameter real SEGMENT_UNITS_0  = 0.998248,
     parameter real SEGMENT_UNITS_1  = 1.9966,
-    parameter real SEGMENT_UNITS_2  = 3.9930,
-    parameter real SEGMENT_UNITS_3  = 7.9850,
+    parameter real SEGMENT_UNITS_2  = 3.99299,
+    parameter real SEGMENT_UNITS_3  = 7.98515,
     parameter real SEGMENT_UNITS_4  = 15.966,
-    parameter real SEGMENT_UNITS_5  = 31.914,
+    parameter real SEGMENT_UNITS_5  = 31.9138,
 
     // Slope trim: each step from code 8 moves a slope unit from CTAT to PTAT
     // and adds SLOPE_S0 + SLOPE_S1*dT + SLOPE_S2*dT^2 fixed units
-    parameter real SLOPE_S0         = 1.17225e-2,
-    parameter real SLOPE_S1         = 7.25683e-4,      // 1/K
-    parameter real SLOPE_S2         = -1.27561e-7,     // 1/K^2
+    parameter real SLOPE_S0         = 8.25373e-3,
+    parameter real SLOPE_S1         = 7.25555e-4,      // 1/K
+    parameter real SLOPE_S2         = -9.82220e-8,     // 1/K^2
     parameter int  SLOPE_NOMINAL    = 8,
 
     // ------------------------------------------------------------------------
@@ -46,27 +47,27 @@ module denro_osc #(
     // K = C_eff * VTH_eff in coulombs, with the threshold's own terms
     // K = K_C * (1 + K_TC1*dT + K_TC2*dT^2 + K_TC3*dT^3) * (1 + K_VC*dV + K_VC2*dV^2)
     //         * (1 - K_HOT*max(0, T - T_HOT_C) - K_COLD*max(0, T_COLD_C - T))
-    parameter real K_C              = 1.08339e-12,
-    parameter real K_TC1            = 1.04587e-5,      // 1/K
-    parameter real K_TC2            = -6.52133e-7,     // 1/K^2
-    parameter real K_TC3            = 7.04627e-10,     // 1/K^3
-    parameter real K_VC             = 4.14835e-4,      // 1/V
-    parameter real K_VC2            = -4.99338e-4,     // 1/V^2
+    parameter real K_C              = 1.07812e-12,
+    parameter real K_TC1            = -2.81949e-5,     // 1/K
+    parameter real K_TC2            = -6.86987e-7,     // 1/K^2
+    parameter real K_TC3            = 9.97119e-10,     // 1/K^3
+    parameter real K_VC             = 4.09967e-4,      // 1/V
+    parameter real K_VC2            = -5.01843e-4,     // 1/V^2
 
     // Curvature cell: hinge currents sunk from VTH beyond each knee
-    parameter real K_HOT            = 1.42227e-4,      // 1/K
-    parameter real T_HOT_C          = 62.9,
-    parameter real K_COLD           = 1.75748e-4,      // 1/K
-    parameter real T_COLD_C         = 10.5,
+    parameter real K_HOT            = 1.47620e-4,      // 1/K
+    parameter real T_HOT_C          = 67.8,
+    parameter real K_COLD           = 1.71579e-4,      // 1/K
+    parameter real T_COLD_C         = 15.5,
 
     // ------------------------------------------------------------------------
     // Comparator and latch delay
     // ------------------------------------------------------------------------
     // t_d = TD_S * (1 + TD_TC1*dT) * (1 + TD_VC*dV + TD_VC2*dV^2), the same at every current
-    parameter real TD_S             = 5.18143e-9,
-    parameter real TD_TC1           = -6.04322e-5,     // 1/K
-    parameter real TD_VC            = -0.15976,        // 1/V
-    parameter real TD_VC2           = 0.25087,         // 1/V^2
+    parameter real TD_S             = 5.18758e-9,
+    parameter real TD_TC1           = -4.91522e-5,     // 1/K
+    parameter real TD_VC            = -0.159734,       // 1/V
+    parameter real TD_VC2           = 0.248196,        // 1/V^2
 
     // First edge after EN rises
     parameter real START_DELAY_S    = 1.0e-6
