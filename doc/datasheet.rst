@@ -383,6 +383,12 @@ column for each corner.
      - 0.077
      - 0.017
      - model
+   * - Model with the defaults of its file against transistors, codes 0, 32, 63 (%), ``signoff sim`` on commit 638d95f
+     - at most 0.5
+     - 0.009
+     - 
+     - 
+     - model
    * - Mismatch samples trimmed within 1% (%), 200 samples
      - at least 99 (goal)
      - 100
@@ -656,12 +662,14 @@ within half a step. The count is resolved to one reference cycle (0.1%)
 and a tie goes to the lower code, so the search can pick the neighbour near
 a boundary. Over 212 process offsets across the trim range and 63 boundary
 points the logic bench found the trimmed frequency within 0.726% of
-4.00 MHz, with a mean of 0.26% (model with its tt defaults, in the same
-sign-off run). The drift from the trimmed value comes on top (section 4).
+4.00 MHz, with a mean of 0.26% (model with its tt defaults, ``signoff sim``
+of the logic bench on commit 638d95f). The drift from the trimmed value
+comes on top (section 4).
 The second insertion rotates the curve about 25 C, which leaves the 25 C
 frequency in place to about 0.012% a slope step. Over a sweep of slope
-errors the logic bench found the slope code within 0.46 of a step of the
-code that brings the 125 C count nearest the stored count (0.054% of f).
+errors the logic bench found the slope code within 0.58 of a step of the
+code that brings the 125 C count nearest the stored count (0.041% of f, the
+same run).
 The tester stores the count plus 12, which aims the search about two
 steps (0.15% of f) below the 25 C frequency on purpose, because the cold
 end of the curve lies low at ss and the best code there lies one to four
@@ -744,6 +752,9 @@ runs of the summer, the bandgap, ctat_bias and curvature (operating points
 at three supplies and on a grid of 18 temperatures), and relax_core driven
 at the currents of codes 0, 32 and 63, and then compares the model with the
 whole circuit at those codes. The defaults in the file are the tt fit. The
+bench also runs the model with those defaults and no overrides, which the
+project row model_defaults holds within 0.5% of the whole circuit at tt
+(0.009%, ``signoff sim`` of the model bench at tt on commit 638d95f). The
 model is checked against the transistors only at each corner's own
 temperature and supply. Its drift over the range at the code nearest
 4.00 MHz, read on a 5 K grid at the three supplies, is 0.19% at tt, 0.24% at

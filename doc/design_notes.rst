@@ -393,6 +393,23 @@ too small where it lies below. Every code's disagreement stays within 0.5%
 with that much added. The fit's own core records were not read in this
 way. Section 1.9 gives the fix, figures from two cycles after 1.5 us.
 
+**The model shipped with defaults 1.6% slow.** The parameter defaults of
+model/denro_osc.sv, which chip simulations take, were last written from the
+model bench at tt on commit 73212be. The drawn bias of commit 63c3133, with
+its pass device of 66 units, raised f at code 32 from 4.108 MHz to
+4.172 MHz, and the defaults were not fitted again. The model as shipped
+then ran 1.52% to 1.58% slow at codes 0, 32 and 63 at tt (``signoff sim``
+of the model bench on commit 4e17aed). No check read the defaults, because
+the model bench passes its own fit to every instance, the model's
+testbench sets parameters of its own, and the logic bench judges the search
+against the model itself. The model bench now also runs three instances
+with no overrides, which the project row ``model_defaults`` holds within
+0.5% at tt, and the defaults are that run's tt fit rounded to six digits,
+which gives 0.009% (commit 638d95f). Against the 15 points of the
+``drift`` bench at code 28 at tt, from -40 C to 125 C and 1.62 V to 1.98 V,
+the defaults lie -0.044% to +0.129% from the transistors (a one-off
+comparison in Icarus, not kept, on commit 638d95f).
+
 1.9 Curvature correction
 ------------------------
 

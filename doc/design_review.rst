@@ -322,7 +322,7 @@ following table.
      - None in the logic. The residual error after trim is stated in the
        datasheet from the bench's sweep.
      - ``logic_bench`` figures ``residual_max_pct`` (0.726%) and
-       ``residual_mean_pct`` (0.26%, clean-clone run of commit c8c53fe)
+       ``residual_mean_pct`` (0.26%, ``signoff sim`` on commit 638d95f)
        over 212 process offsets and 63
        boundary points, and the case ``tie_to_lower_code``.
    * - L3
@@ -367,7 +367,8 @@ following table.
      - Low
      - A monitor of every final comparison with equal distances, and the
        case ``start_held_high``.
-     - ``logic_bench``. Its 48 exact ties all keep the lower code.
+     - ``logic_bench``. Its 46 exact ties all keep the lower code
+       (``signoff sim`` on commit 638d95f).
    * - L8
      - A tester that stops clk_ref during a search leaves the part on a
        trial code, because the timeout counts reference cycles.
@@ -588,3 +589,9 @@ when they are.
      - tests/test_merge_extracted.py, and the faults check of
        signoff/ctat_core.toml, where the short segments fail
        ``r3_units``.
+   * - DR23
+     - Once the bias leaves landed, the model's defaults were still the
+       older tt fit, 1.6% slow, and no row read them.
+     - Medium
+     - Defaults fitted again from the model bench at tt.
+     - Project row ``model_defaults`` (0.009% at tt).

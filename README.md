@@ -78,6 +78,7 @@ The whole-circuit figures below come from the merged extracted layouts of the si
 | slope_range (%, project row), slope code 0 to 15 | at least 1.5 | 1.845 | 1.849 | 1.839 | met |
 | slope_isum25 (%, project row), largest change of I_SUM at 25 C over the slope codes | at most 0.15 | 0.067 | 0.066 | 0.069 | met |
 | model_agreement (%), model against the whole circuit at codes 0, 32 and 63 | at most 0.5 | 0.009 | 0.077 | 0.017 | met |
+| model_defaults (%, project row), the model with the defaults of its file against the whole circuit at codes 0, 32 and 63, at tt | at most 0.5 | 0.009 | | | met |
 | trim_yield (%), 200 model mismatch samples trimmed within 1% | at least 99 (stretch) | 100 | 100 | 100 | met |
 | slope_trim_share (%, project row), 200 model samples within 0.5% over temperature and supply after both insertions | at least 99 (stretch) | 100 | 100 | 100 | met |
 | logic_bench (failures), 20 cases around the model, no analog corner | 0 | 0 | | | met |
@@ -86,7 +87,7 @@ The whole-circuit figures below come from the merged extracted layouts of the si
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.325 / 0.104 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), the logic rows from Icarus around the model, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. With the bias still schematic, before it was written in drawn form, the drift was 0.082%, 0.334% and 0.182% at the three corners (the clean-clone run of commit c8c53fe); the drawn form's R2 of 19 segments and the pass device of 66 units move it to 0.174%, 0.216% and 0.283% (design notes, section 1.11), and the knees of the hinges to about 67 C and 16 C. After both insertions the model's 200 samples lie within 0.40%, 0.35% and 0.46% at the three corners, against 0.55%, 0.47% and 0.59% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the bandgap's settling after a supply ramp at ss_cold, CI's CPU time), the trim bench's internal reference, the whole-circuit slope search, which runs outside CI, and the drawing of current_summer and the top cell. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), except model_defaults, which runs the model with the defaults of its file and no overrides, and comes from `signoff sim` of the model bench at tt on commit 638d95f, where the defaults were fitted again (design notes, section 1.8). The logic rows come from Icarus around the model with its defaults, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. With the bias still schematic, before it was written in drawn form, the drift was 0.082%, 0.334% and 0.182% at the three corners (the clean-clone run of commit c8c53fe); the drawn form's R2 of 19 segments and the pass device of 66 units move it to 0.174%, 0.216% and 0.283% (design notes, section 1.11), and the knees of the hinges to about 67 C and 16 C. After both insertions the model's 200 samples lie within 0.40%, 0.35% and 0.46% at the three corners, against 0.55%, 0.47% and 0.59% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the bandgap's settling after a supply ramp at ss_cold, CI's CPU time), the trim bench's internal reference, the whole-circuit slope search, which runs outside CI, and the drawing of current_summer and the top cell. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
