@@ -754,13 +754,18 @@ at the currents of codes 0, 32 and 63, and then compares the model with the
 whole circuit at those codes. The defaults in the file are the tt fit. The
 bench also runs the model with those defaults and no overrides, which the
 project row model_defaults holds within 0.5% of the whole circuit at tt
-(0.009%, ``signoff sim`` of the model bench at tt on commit 638d95f). The
-model is checked against the transistors only at each corner's own
-temperature and supply. Its drift over the range at the code nearest
-4.00 MHz, read on a 5 K grid at the three supplies, is 0.19% at tt, 0.24% at
-ss_cold and 0.22% at ff_hot (model bench figure ``drift_pct``, in the same
-sign-off run), against 0.08%, 0.33% and 0.18% from the drift bench on the
-transistors, so the model's drift is good to about 0.1%.
+(0.009%, ``signoff sim`` of the model bench at tt on commit 638d95f). At
+ss_cold and ff_hot the model takes that corner's own fit, which the model
+bench prints in its log one parameter a line
+(``model_bench: NAME = value``) and which is passed to the instance as
+parameter overrides. ``rc_scale`` on the tt defaults is no substitute, and
+is not held to the model rows. The model is checked against the transistors
+only at each corner's own temperature and supply. Its drift over the range
+at the code nearest 4.00 MHz, read on a 5 K grid at the three supplies, is
+0.19% at tt, 0.24% at ss_cold and 0.22% at ff_hot (model bench figure
+``drift_pct``, in the same sign-off run), against 0.08%, 0.33% and 0.18%
+from the drift bench on the transistors, so the model's drift is good to
+about 0.1%.
 
 The bench's 200 mismatch samples draw the DAC and slope segment errors,
 the half periods and a tilt of I_SUM over temperature, whose spread (0.18%
