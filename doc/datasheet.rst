@@ -762,13 +762,13 @@ parameter overrides. ``rc_scale`` on the tt defaults is no substitute, and
 is not held to the model rows. The model is checked against the transistors
 only at each corner's own temperature and supply. Its drift over the range
 at the code nearest 4.00 MHz, read on a 5 K grid at the three supplies, is
-0.19% at tt, 0.24% at ss_cold and 0.22% at ff_hot (model bench figure
-``drift_pct``, in the same sign-off run), against 0.08%, 0.33% and 0.18%
-from the drift bench on the transistors, so the model's drift is good to
-about 0.1%.
+0.28% at tt, 0.21% at ss_cold and 0.32% at ff_hot (model bench figure
+``drift_pct``, the clean-clone CI run of commit 52cc603), against 0.17%,
+0.22% and 0.28% from the drift bench on the transistors in the same run
+(section 4), so the model's drift is good to about 0.1%.
 
 The bench's 200 mismatch samples draw the DAC and slope segment errors,
-the half periods and a tilt of I_SUM over temperature, whose spread (0.18%
+the half periods and a tilt of I_SUM over temperature, whose spread (0.20%
 hot to cold, 1 sigma) comes from the seeded DC runs of the bias at -40 C
 and 125 C. They carry no spread of the hinge knees and no change of the
 supply term, so they read lower than the transistors after the 25 C
@@ -777,7 +777,8 @@ trimmed as in production, the frequency search at 25 C and 1.8 V and then
 the slope search at 125 C against the stored count plus 12, both by
 denro_trim in Icarus, and its worst deviation over the 5 K grid at the
 three supplies is read at its own codes and at slope code 8. The results
-are listed in the following table (model bench, in the same sign-off run).
+are listed in the following table (model bench, the clean-clone CI run of
+commit 52cc603).
 
 .. list-table::
    :header-rows: 1
@@ -792,20 +793,20 @@ are listed in the following table (model bench, in the same sign-off run).
      - 100
      - 100
    * - Worst sample after both insertions (%)
-     - 0.320
-     - 0.307
-     - 0.369
+     - 0.398
+     - 0.351
+     - 0.455
    * - Samples within 0.5% after the 25 C insertion alone (%)
+     - 99
      - 100
-     - 100
-     - 100
+     - 98
    * - Worst sample after the 25 C insertion alone (%)
-     - 0.430
-     - 0.456
-     - 0.473
+     - 0.546
+     - 0.466
+     - 0.587
    * - Slope codes found
      - 3 to 11
-     - 0 to 9
+     - 0 to 10
      - 4 to 10
 
 On the transistors, ``make slope-drift`` ran both insertions on ten seeded
