@@ -87,7 +87,7 @@ The whole-circuit figures below come from the merged extracted layouts of the si
 | flow_setup_fast / flow_hold_fast (ns), routed, 5% derate | at least 0 | 2.325 / 0.104 | | | met |
 | flow_violations (routing and antenna) | 0 | 0 | | | met |
 
-The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), except model_defaults, which runs the model with the defaults of its file and no overrides, and comes from `signoff sim` of the model bench at tt on commit 638d95f, where the defaults were fitted again (design notes, section 1.8); the clean-clone CI run of commit 5b84696 gave the same 0.009%, and its faults check gave the failure counts of the logic faults below. The logic rows come from Icarus around the model with its defaults, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. With the bias still schematic, before it was written in drawn form, the drift was 0.082%, 0.334% and 0.182% at the three corners (the clean-clone run of commit c8c53fe); the drawn form's R2 of 19 segments and the pass device of 66 units move it to 0.174%, 0.216% and 0.283% (design notes, section 1.11), and the knees of the hinges to about 67 C and 16 C. After both insertions the model's 200 samples lie within 0.40%, 0.35% and 0.46% at the three corners, against 0.55%, 0.47% and 0.59% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct). The model's samples carry no spread of the hinge knees. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the bandgap's settling after a supply ramp at ss_cold, CI's CPU time), the trim bench's internal reference, the whole-circuit slope search, which runs outside CI, and the drawing of current_summer and the top cell. The planted faults were each caught in the faults check of the same run, as listed in the following table.
+The model rows come from the real-number model fitted at each corner (model/denro_osc.sv and the model bench), except model_defaults, which runs the model with the defaults of its file and no overrides, and comes from `signoff sim` of the model bench at tt on commit 638d95f, where the defaults were fitted again (design notes, section 1.8); the clean-clone CI run of commit 5b84696 gave the same 0.009%, and its faults check gave the failure counts of the logic faults below. The logic rows come from Icarus around the model with its defaults, and the flow rows from denro_trim routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 128 MHz (123.4 µm by 123.4 µm, 933 cells, 121 flip-flops). The signoff verdict of signoff/denro.toml is SIGNOFF PASS. With the bias still schematic, before it was written in drawn form, the drift was 0.082%, 0.334% and 0.182% at the three corners (the clean-clone run of commit c8c53fe); the drawn form's R2 of 19 segments and the pass device of 66 units move it to 0.174%, 0.216% and 0.283% (design notes, section 1.11), and the knees of the hinges to about 67 C and 16 C. After both insertions the model's 200 samples lie within 0.40%, 0.35% and 0.46% at the three corners, against 0.55%, 0.47% and 0.59% after the 25 C insertion alone (model bench, slope_trim_worst_pct and single_trim_worst_pct, the clean-clone CI run of commit 52cc603). The model's samples carry no spread of the hinge knees. signoff/pending still lists, under the project's own keys, the figures short of the design's aims (the supply spread at ss_cold, the drawn core's delay, the bandgap's settling after a supply ramp at ss_cold, CI's CPU time), the trim bench's internal reference, the whole-circuit slope search, which runs outside CI, and the drawing of current_summer and the top cell. The planted faults were each caught in the faults check of the same run, as listed in the following table.
 
 | Fault | Caught by |
 |---|---|
@@ -242,10 +242,14 @@ The clean-clone runs of .ci/run, each with an empty HOME, are listed in the foll
 | f53d3bb | 2026-12-25 | this host, cores 0 and 1 | 58.2 | 102.4 | PASS | PASS |
 | 639b392 | 2026-12-26 | this host, cores 2 and 3 | 66.7 | 116.4 | PASS | PASS |
 | 5b84696 | 2026-12-26 | this host, cores 0 and 1 | 66.3 | 116.1 | PASS | PASS |
+| 34d3418 | 2026-12-26 | this host, cores 2 and 3 | 68.0 | 120.2 | PASS | PASS |
+| 52cc603 | 2026-12-26 | this host, cores 0 and 1 | 68.6 | 121.2 | PASS | PASS |
 
 The runs of commits c27eb1b, 63c3133, 708fd6a and f53d3bb were each pinned with `taskset`, and the five new configurations of the drawn leaves gave SIGNOFF PASS in every run of commits 63c3133, 708fd6a, 03ee22d and f53d3bb. They ran in three pairs, the commit before the drawn leaves (c27eb1b, with a copy of the locked files of its own day beside it) on cores 2 and 3 side by side with the new commit on cores 0 and 1, while in the first two pairs recorded make targets, or a run of commit 63c3133 on four cores, took cores 4 to 7. The first pair, commit 63c3133, took 121.1 CPU minutes against 114.5, 5.8% more (user 7176.8 s and system 90.7 s, against 6794.6 s and 73.1 s), and 69.2 minutes of wall time on two cores. Read from the run folders, the drift bench took 6% less with its shorter records, and the osc, startup, trim, dac and model benches 5% to 18% more on the extracted leaves, whose kit-width resistor strings add heads and nodes to every whole-circuit transient. The osc bench's mismatch samples then dropped codes 0 and 63, which no row reads in a sample, and the second pair, commit 708fd6a, took 125.9 CPU minutes against 124.2 for commit c27eb1b (user 7460.1 s and system 91.5 s, against 7377.6 s and 77.1 s), 1.4% more, with 72.0 minutes of wall time on two cores, and figures identical to those of commit 63c3133. The same commit c27eb1b took 8.5% more CPU time in the second pair than in the first, so the 1.4% lies inside the run-to-run spread of this host, but the run is not shown to be at or below the run before it, and ci_cpu_time stays in signoff/pending. The run of commit 63c3133 on four cores while the first pair ran took 132.7 CPU minutes and 46.9 minutes of wall time. A last run of commit 03ee22d (708fd6a with two more leaf rows and docs), unpinned with nothing else running, took 119.4 CPU minutes (user 7074.0 s and system 89.3 s) and 24.0 minutes of wall time, against 107.1 to 112.2 CPU minutes for the unpinned runs of the commits before it on earlier days, which were not run side by side with it. Each pair shared this host with other work, so its runs were slower than a run alone (the unpinned runs above took 107 to 112 CPU minutes), but on a 2-core host 2.14 times slower than this one both commits alike would need more than CI's 120 minutes, which is why ci_cpu_time is open. The third pair ran with only short one-core runs on the other cores: commit f53d3bb, which adds to commit 708fd6a the two leaf rows of systematic offset, docs, comments and the recorded target `make leaf-mismatch`, took 102.4 CPU minutes (user 6071.7 s and system 72.5 s) and 58.2 minutes of wall time on cores 0 and 1, against 101.7 CPU minutes (user 6041.8 s and system 60.1 s) and 57.4 minutes for commit c27eb1b on cores 2 and 3, 0.7% more, with every figure equal to those of commit 63c3133. A host 2.14 times slower would need about 125 minutes of wall time for commit f53d3bb and 123 for commit c27eb1b. One drift point at tt (2.1 us of record, a one-off copy of the drift deck with ngspice's rusage, not kept) took 3747 accepted and 745 rejected time points over 1811 equations, with 70% of the transient analysis time in device evaluation and 16% in matrix factoring, so the remaining cost lies in the simulated time that the rows fix and in the devices, not in the solver.
 
 A fourth pair ran on 2026-12-26 with no other simulation on the host. Commit 5b84696, which adds the row model_defaults and fits the model's defaults again, took 116.1 CPU minutes (user 6878.1 s and system 89.8 s) and 66.3 minutes of wall time on cores 0 and 1, against 116.4 CPU minutes (user 6889.5 s and system 91.3 s) and 66.7 minutes for commit 639b392, the commit before it, on cores 2 and 3, 0.2% less. Every configuration gave SIGNOFF PASS in both runs. The row tables of all seven configurations (spec/values.csv) are equal between the two runs but for the new row, and the logic bench's figures that are not rows moved with the new defaults (datasheet, section 7). The new row adds three model instances to an Icarus run that the model bench already makes. Both commits took 13% to 14% more CPU time than in the third pair on the day before, so a host 2.14 times slower would need about 142 minutes for either, and ci_cpu_time stays in signoff/pending.
+
+A fifth pair ran later the same day, again with no other simulation on the host. Commit 52cc603, which changes only the datasheet, took 121.2 CPU minutes (user 7184.5 s and system 85.8 s) and 68.6 minutes of wall time on cores 0 and 1, against 120.2 CPU minutes (user 7122.5 s and system 87.4 s) and 68.0 minutes for commit 34d3418, the commit before it, on cores 2 and 3. Every configuration gave SIGNOFF PASS in both runs, and the row tables of all seven configurations are byte-identical between them. Both took about 4% more CPU time than the fourth pair a few hours before, though no bench, circuit or configuration changed between commit 5b84696 and commit 52cc603, and a host 2.14 times slower would need about 147 minutes.
 
 The run of commit 48787e1, the slope trim, took 1580.4 s of wall time and 124.4 CPU minutes (user 7384.4 s and system 79.4 s of the run's children), 58% more than the run of commit 724462a where 10% is allowed, and it stands in signoff/pending (ci_cpu_time) with its causes. One ngspice run of `make slope-search` shared the host with it. A second clean-clone run, of commit 73bebf9 (docs, open items and the slope drift deck changed since), took 1503.4 s and 127.5 CPU minutes (user 7576.8 s and system 73.6 s) with the same verdicts. Most of the increase was in the whole-circuit benches, each a third slower with the slope units' four-device stacks (osc bench at tt, 37.0 CPU s before and 49.3 s after).
 
